@@ -1,0 +1,77 @@
+# dune-clamp build and test
+
+export PDK = ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON3 ?= python3
+VENV := .venv
+HDL21 := .venv-hdl21
+PY := $(VENV)/bin/python
+CELLS := rs4
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=cells/%.spice)
+VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all cells netlists gds views commit-views test pytest signoff clean
+
+all: cells
+
+# VENVS
+$(VENV)/.done: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q "klayout>=0.30" psutil "pytest>=7"
+	touch $@
+
+# ihp-hdl21 lives apart because it pins its own hdl21 and pydantic
+$(HDL21)/.done:
+	$(PYTHON3) -m venv $(HDL21) && $(HDL21)/bin/pip install -q ihp-hdl21==7.0.0 \
+	  || { echo "make: the Hdl21 venv could not be made; netlists come from duneclamp.spice"; rm -rf $(HDL21); }
+	if [ -x $(HDL21)/bin/python ]; then touch $@; fi
+
+# CELLS
+cells: cells/template.json netlists gds views
+
+cells/template.json: duneclamp/template.py | $(VENV)/.done
+	$(PY) -m duneclamp.template -o $@
+
+netlists: $(NETLISTS)
+
+cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.done $(HDL21)/.done
+	if [ -x $(HDL21)/bin/python ]; then \
+	  $(HDL21)/bin/python cells/$*.py -o $@; \
+	else \
+	  $(PY) -m duneclamp.spice $* -o $@; \
+	fi
+
+gds: $(GDS)
+
+build/gds/%.gds: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/kit.py | $(VENV)/.done
+	$(PY) -m duneclamp.stick $< -o $@
+
+views: $(VIEWS)
+
+build/lef/%.lef build/verilog/%.v: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
+	$(PY) -m duneclamp.views $< --gds build/gds/$*.gds -o build
+
+# copy the rebuilt views over the committed ones
+commit-views: views
+	for cell in $(CELLS); do \
+	  cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; \
+	done
+
+# TESTS
+pytest: | $(VENV)/.done $(HDL21)/.done
+	$(PY) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/dune_clamp.toml
+
+test: cells pytest
+	git diff --stat --exit-code -- cells lef verilog
+	signoff run signoff/dune_clamp.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,647 @@
+Design review
+=============
+
+dune-clamp is a small library of ESD cells for IHP SG13G2, drawn at the pitch
+of the kit's sg13g2_io ring, for the 1.2 V core rail and the reference-clock
+input of a radar chip. Every diode in a string is the base-emitter junction of
+an npn13G2, so the parasitic transistors described in "ESD-Protection Design
+With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS
+Process" (sections III and IV) are simulated as real devices with the kit's
+VBIC model. The strings (rs4, mr4, conv4) are leakage references and trigger
+strings. The rail-entry cells rs4_trig and mr4_trig feed a string into the
+base of a clamp array of at least 45 npn13G2 of Nx=10, which must carry the
+1.33 A peak of a 2 kV HBM zap.
+
+The first cell is rs4. It contains four npn13G2 base-emitter junctions in
+series from vdd to vss, with every collector on net ``col`` and a shunt of four
+rhigh resistors (w 0.5 um, l 101.47 um each, about 1.2 MOhm) from ``col`` to
+vdd. The shunt length was chosen from ngspice operating points of the rs4
+schematic at hbt_bcs and res_bcs, 125 C and vdd = 1.32 V, where the leakage
+is highest (``benches/review/rs4_shunt_length.sp``, run with
+``ngspice -b rs4_shunt_length.sp``). There four segments of 25 um gave
+2.05 uA, of 50 um 1.17 uA, of 100 um 0.661 uA and of the drawn 101.47 um
+0.653 uA. The kit's model reads the drawn shunt as 1.32 MOhm at typ and 25 C,
+about 10 % above the 1.2 MOhm that the generator sizes it for, because the
+model card applies the width offset a second time.
+
+What this issue builds
+----------------------
+
+The tables below name these checks where they apply:
+
+- the rs4 signoff run in CI (drc, lvs, pex, lef, original)
+- the [[fault]] entry "collector strap of stage 2 cut", which must fail lvs
+- the [[fault]] entry "anode and cathode swapped in the subcircuit line",
+  which must fail lvs through the port-order item
+- the leak bench (``benches/leak.sp``), with leak_ua max 1 uA judged at 25, 75
+  and 125 C and vdd = 1.32 V at every corner
+- the trigger bench (``benches/trigger.sp``), with v_1ma as a stretch row
+- ``minutes = 3`` on every bench
+
+Any other check in the tables is not built yet, and its row names the cell or
+part that brings it.
+
+Findings of the first review
+----------------------------
+
+The findings are those of "Design review of the first plan". Severities are
+carried over from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - 1
+     - mr4 needs 3.97 V for 1 mA at typ (3.95 V at bcs, 4.00 V at wcs, still
+       3.63 V at Nx=10), because three of its four stages carry base current
+       only. rs4 needs 3.04 V at wcs. No mr4 size meets both a 3.0 V v_1ma and
+       leak_ua.
+     - high
+     - v_1ma became a stretch figure for the strings. The rail clamps are
+       judged by v_t1 and v_hold instead.
+     - Trigger bench, v_1ma stretch row for rs4 (this issue). The mr4 and
+       conv4 rows come with those cells.
+   * - 2
+     - rs4_trig reaches 1 mA only through the clamp's own avalanche and then
+       snaps back (2.91 V peak near 100 uA, 2.66 V at 1 mA). mr4_trig peaks at
+       3.8 V. A voltage sweep stops at the peak with "timestep too small",
+       and signoff voids such a run.
+     - high
+     - The trigger bench forces current. v_t1 is the peak and v_hold is a
+       row of its own. Ro sets v_t1 (100 kOhm gives 2.30 V). The datasheet
+       states that the clamp runs outside the model's VCE range.
+     - Comes with rs4_trig: forced-current trigger bench at every corner and
+       an Ro sweep in the datasheet. mr4_trig brings its own rows.
+   * - 3
+     - A reversed string never nears 1 mA at 4 x BVEBO in simulation, because
+       the VBIC model has no emitter-base breakdown (about 10 pA at 3 V). A
+       forced-current run on a reversed cell has no DC solution, which is an
+       error and catches nothing.
+     - high
+     - No check relies on reverse breakdown. Swapped ports are caught by
+       signoff's port-order item, because the LEF takes its pin order from
+       the stick file and not from the schematic.
+     - [[fault]] "anode and cathode swapped in the subcircuit line", which
+       must fail lvs through the port-order item (this issue).
+   * - 4
+     - A v_1ma ceiling of 3.0 V lies above the core NMOS BVDSS (2.0 V min,
+       2.7 V typ), so passing it says little about protecting the core.
+     - medium
+     - v_t1 between 1.5 V and 2.7 V, with its reason stated against BVDSS.
+       Case 4 of the second review (below) shows that 2.7 V is still too
+       high.
+     - Comes with rs4_trig and mr4_trig: v_t1 rows.
+   * - 5
+     - At hbt_bcs and 125 C the model's avalanche eats nearly all of the
+       80 mV BVCEO headroom. An open-base npn13G2 draws 0.68 uA at 1.32 V,
+       570 times its current without avalanche, and conv4 draws 102 uA
+       against 84 uA. Equations (1) to (14) have no avalanche term.
+     - medium
+     - Headroom is stated at bcs and 125 C, the datasheet prints the
+       avalanche share, and the analytic model is compared only where
+       avalanche adds under 5 %.
+     - The leak bench judges rs4 at 125 C and 1.32 V at every corner (this
+       issue). The avalanche-off run at one point comes with
+       duneclamp.model and its tests, and the avalanche share with the
+       datasheet.
+   * - 6
+     - A triggered clamp has a second, conducting DC state. At 1.8 V, bcs and
+       125 C, rs4_trig (R = 10 kOhm) draws 85.8 mA and stays on down to about
+       1.7 V. An op sweep can land on it.
+     - medium
+     - v_hold row, min 1.5 V at 125 C. Sweep points above 1 mA are reported
+       as "clamp on".
+     - Comes with rs4_trig (v_hold row, see case 3 below) and with
+       duneclamp.sweep (a sweep case that lands in the on state).
+   * - 7
+     - Leakage read after a supply ramp has not settled. 10 us after a 10 us
+       ramp at 25 C, rs4 reads 1.6 times and mr4 2.0 times the DC value, and
+       mr4 needs about 1 ms. The kit's RC clamp transient with a 100 ns step
+       did not finish in 150 s.
+     - medium
+     - Our cells are read at the DC operating point. Only the kit RC clamp
+       bench ramps, with a fixed 1 us step and a 1 ms hold. Every bench has
+       ``minutes = 3``.
+     - The leak bench reads rs4 at the DC operating point with
+       ``minutes = 3`` (this issue). kit.sp comes with the kit comparison.
+   * - 8
+     - A leg with its pad and core pins on one metal net fails LVS ("the ports
+       pad and core are shorted"). An ideal resistor between them is refused,
+       and the kit has no metal resistor.
+     - high
+     - One pad pin with two LEF ports.
+     - Comes with leg_p and leg_n: lvs in their signoff run.
+   * - 9
+     - At 1 GHz the pad capacitance is mostly the diode model's series
+       resistance. A kit-sized leg reads 61 fF at 1 GHz and 107 fF at 1 MHz
+       (sg13g2_IOPadIn 68.6 fF and 122.5 fF), so a 5 % cross-check at 1 GHz
+       fails by a factor of 1.78.
+     - medium
+     - c_pad_ff and c_match_ff are taken at 10 MHz and by charge over swing,
+       which agree within 0.1 %. 1 GHz is a stretch figure with that caveat.
+       The kit anchor is 122 fF.
+     - Comes with leg_p and leg_n (cap bench) and with the Liberty writer
+       (pin-capacitance cross-check in tests/).
+   * - 10
+     - A 2 um side keep-out breaks NW.b1 next to any sg13g2_io cell. The kit's
+       NWell reaches 0.62 um past its boundary and leaves 1.38 um where
+       1.80 um is needed. A segment without kit cells never shows it.
+     - medium
+     - Keep-out of 2.5 um below Metal3. The segment is flanked by kit
+       sg13g2_Filler1000 cells.
+     - Comes with the segment: DRC of the merged segment. The rs4 drc in this
+       issue sees the cell alone and cannot show it.
+   * - 11
+     - A 1 um spacer fails DRC, because its TopMetal1 and TopMetal2 rails are
+       narrower than 1.64 um and 2.0 um.
+     - medium
+     - The narrowest spacer is 2 um.
+     - Comes with space2: signoff drc.
+   * - 12
+     - The R sweep has no optimum. Leakage of rs4 and mr4 falls with R from
+       500 Ohm to 1 MOhm at every corner and temperature, so every 2k to 40k
+       curve ends at its edge. At 25 C mr4 is flat to 1e-5 and solver noise
+       makes a false minimum. rs4 reaches 1 uA near 0.5 MOhm at bcs, 125 C
+       and 1.32 V, so a shunt capped at 40 kOhm would call a reachable row
+       out of reach.
+     - medium
+     - The finder reports "at edge" and "flat" (least point under 1 % better
+       than its neighbours), sweeps may reach 10 MOhm, and R is chosen from
+       the sweep.
+     - rs4's shunt of about 1.2 MOhm was chosen from runs at bcs, 125 C and
+       1.32 V, and the leak bench gates it (this issue). The finder tests
+       (flat with noise, edge at either end, unequal sweeps in both orders)
+       come with duneclamp.finder, and the rs4 sweep to 10 MOhm in the
+       datasheet comes with duneclamp.sweep.
+   * - 13
+     - The first plan's clamp (m=8, Nx=10) is valid to 240 mA, 18 % of the
+       1.33 A peak of 2 kV HBM, and ngspice finds no solution at 1.33 A.
+     - high
+     - 2 kV HBM target and a clamp of at least 45 npn13G2 of Nx=10, on two
+       pitches if one does not hold it. The strings are references, not
+       clamps.
+     - Comes with rs4_trig: the datasheet's sizing line from the generator's
+       parameters, and signoff drc and lvs of the array. Case 1 below adds a
+       gated row at 1.33 A.
+   * - 14
+     - Equations (10) to (14) as printed feed each stage's base with the
+       previous collector current where the emitter current flows. With stage
+       betas of 1.47, 67.9 and 479 the printed form gives 4.14 uA against
+       7.07 uA from ngspice (1.71 times), outside a window of 1.5, and such a
+       window would hide a factor-of-2 error.
+     - medium
+     - Corrected recursion IE(n) = (1 + beta(n)) IE(n-1), with beta taken at
+       each stage's own current, and a tolerance of 1.2.
+     - Comes with duneclamp.model: the model-against-sweep test at rs4,
+       10 kOhm, 125 C, 1.2 V, typ.
+   * - 15
+     - The CI budget was derived from DRC time (32 s a cell on two cores),
+       which is not the bottleneck, and left out benches that can stall.
+       signoff lets a bench run 30 minutes by default.
+     - medium
+     - ``minutes = 3`` on every bench, fixed steps and count-bounded runs.
+       Each issue records ``make test`` on two cores.
+     - Partly in this issue: ``minutes = 3`` on the leak and trigger benches.
+       The two-core timing of ``make test`` goes in each issue's closing note.
+   * - 16
+     - conv4 is held to leak_ua but leaks 37.5 uA typ at 1.32 V and 125 C,
+       and it has no shunt, so three design attempts can never apply to it.
+     - low
+     - conv4 is binding at 25 C only and stretch at 75 and 125 C.
+     - Comes with conv4: its leak rows.
+   * - 17
+     - A direction row (forward current at +2 V at least 100 times the
+       current at -2 V) would fail every correct cell, because a negative vdd
+       forward-biases the collector-substrate junctions through R and through
+       the clamp's collector.
+     - medium
+     - No direction row. Reverse conduction is reported as the path for a
+       negative zap.
+     - Comes with benches/reverse.sp (reported only). Case 2 below shows that
+       this path alone does not carry a negative zap.
+
+The cut collector strap of stage 2 belongs to none of the findings. It shows
+that lvs on rs4 sees a missing connection inside the string.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan raised five cases. We ran the shortest ngspice
+deck that shows each one on a schematic rs4_trig, and all five hold for the
+plan. Case 5 is a question of layout and needs no simulation.
+
+Study netlist
+~~~~~~~~~~~~~
+
+The netlist is ``benches/review/rs4_trig_study.inc``:
+
+- the rs4 string of ``cells/rs4.spice`` with Q4's emitter on the clamp base
+  instead of vss
+- a shunt of either an ideal 10 kOhm (as in the first review) or the drawn
+  four rhigh of l 101.47 um (about 1.2 MOhm at typ)
+- the clamp array as one npn13G2 of Nx=10 with m=45 (collector vdd, emitter
+  vss, bn vss), and Ro of 10, 30 or 100 kOhm from base to vss
+- for case 1, an ideal 3 Ohm between vdd and the clamp collectors, with the
+  string still on vdd
+
+The forced-current decks sweep 1 uA to 1.33 A in 201 log-spaced points. The
+current is 1 uA x 1.33e6^frac for a linear DC sweep of frac from 0 to 1, so
+every point starts from the one before it through the snapback. Every sweep
+reached 1.33 A. The drawn-shunt runs print singular-matrix warnings at some
+points, which ngspice's gmin stepping clears, and the largest step between
+two points of any curve is 43 mV.
+
+Note that the kit model keeps its self-heating on. The thermal time constant
+of an Nx=10 device in the model card is about 5.5 ns (1430 K/W, 3.8 pJ/K), so
+within an HBM pulse (about 150 ns) the model's heating settles close to its DC
+value. At 1.33 A each
+device carries 29.6 mA, at the model's 30 mA limit for Nx=10, and VCE above
+2.0 V is outside its stated range, so the high-current figures are model
+figures only.
+
+Cases and rules
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 36
+
+   * - Case
+     - Status and run
+     - What the run shows
+     - Rule for the part that brings it
+   * - 1
+     - Holds for the plan. snapback_typ.sp, snapback_bcs.sp.
+     - No row of the plan looks at 1.33 A. The clamp alone stands at 2.24 V
+       (typ, 25 C) and 2.05 V (bcs, 125 C) at 1.33 A, and no run reads less
+       than 2.02 V there, so it is above the 2.0 V BVDSS minimum before any
+       metal is added. With 3 Ohm in the collector the rail reads 4.43 V and
+       4.27 V. That is lower than the 5.7 V estimate, because the string,
+       still on the rail, drives the clamp into saturation (VCE 0.31 V to
+       0.45 V).
+     - rs4_trig and mr4_trig: a gated row for the vdd-to-vss voltage with
+       1.33 A forced, max 2.0 V, at every corner and at -40, 25 and 125 C, on
+       the extracted netlist with ``parasitics = "rc"`` so that the collector
+       and strap metal is in it.
+   * - 2
+     - Holds for the plan. negative_rail.sp.
+     - With vdd at -1.7 V the clamp's emitter-base junction is reversed by
+       0.90 V to 0.97 V at 25 C and 1.03 V to 1.13 V at 125 C, and the string
+       junctions by up to 1.57 V. The substrate path carries 35 mA to 41 mA.
+       With 1.33 A pulled out of vdd, the rail falls to -5.02 V (25 C) and
+       -5.64 V (125 C), the clamp's emitter-base junction is reversed by
+       4.07 V and 4.78 V, and the substrate path carries only 169 mA and
+       204 mA. The rest flows through the clamp in inverse mode, with its
+       emitter-base junction reversed far past BVEBO, where silicon breaks
+       down and the model does not. With the kit's diodevss_2kv from vss to
+       vdd the rail stays at -0.86 V and -0.73 V.
+     - rs4_trig and mr4_trig: a diode from vss to vdd of at least the kit's
+       diodevss_2kv (SG13_dev esd PCell, 35 um2, 58.08 um junction
+       perimeter). The drawn perimeter is gated, and the reverse bench forces
+       -1.33 A and gates the clamp's emitter-base reverse voltage at max
+       1.0 V (BVEBO min).
+   * - 3
+     - Holds for the plan. snapback_typ.sp, snapback_bcs.sp.
+     - Without metal the lowest voltage after the peak lies between 12.7 mA
+       and 228 mA in every run, always past the 10 mA end of the plan's
+       sweep. A sweep that ends at 10 mA reads v_hold up to 0.27 V high at
+       25 C and up to 0.17 V high at bcs and 125 C. At bcs and 125 C with
+       Ro = 100 kOhm the lowest voltage is 1.486 V, below the 1.5 V limit.
+     - rs4_trig and mr4_trig: the trigger bench sweeps 1 uA to 1.33 A with a
+       fixed point count. v_hold is the lowest voltage after the peak, min
+       1.5 V at 125 C at every corner, and the run fails when that lowest
+       point is the sweep's last.
+   * - 4
+     - Holds for the plan. snapback_typ.sp, snapback_bcs.sp.
+     - The plan's 2.7 V ceiling is the typical BVDSS. v_t1 at typ and 25 C is
+       2.25 V to 2.82 V with the 10 kOhm shunt and 2.98 V to 3.20 V with the
+       drawn shunt, every one above 2.0 V. At -40 C (bcs, the fast corner)
+       v_t1 rises to 2.27 V to 3.25 V, so 25 C is not the worst case. At bcs
+       and 125 C it falls to 1.54 V, near the 1.5 V floor.
+     - rs4_trig and mr4_trig: v_t1 between 1.5 V and 2.0 V (the BVDSS
+       minimum), at every corner and at -40, 25 and 125 C.
+   * - 5
+     - Holds for the plan. Found by reading the plan, no run.
+     - Only mr4, mr4_trig and rbank connect a device to bias, and no library
+       cell joins bias to vdd. The kit's cells have no bias pin, so every run
+       of our cells between kit cells has a track of its own. From the core
+       the track lies behind the vdd and vss rails (Metal3 to TopMetal1,
+       y 140 to 178), and the LEF puts OBS over every other metal, so the plan
+       gives no way to tie it from the core. An mr4_trig between kit pads
+       therefore has a floating bias. The planned segment holds rs4_trig,
+       which does not use bias, so it cannot show the fault.
+     - Spacer cells: a space2 variant that joins bias to vdd inside the cell.
+       Segment: every run of bias track that holds mr4 or mr4_trig must hold
+       at least one such cell, and ``make segment`` stops otherwise. The
+       segment proves it with an mr4_trig run, where lvs finds bias on vdd.
+
+We note two consequences for rs4_trig. No combination of shunt and Ro in these
+runs meets v_t1 at or below 2.0 V at every corner, so the string, its shunt or
+Ro must change before the v_t1 row can pass. And the Ro that brings v_t1 down
+(100 kOhm) also brings v_hold below 1.5 V at bcs and 125 C.
+
+Forced-current sweep
+~~~~~~~~~~~~~~~~~~~~
+
+Figures of ``v(vdd)`` from ``snapback_typ.sp`` (typ, 25 C) and
+``snapback_bcs.sp`` (bcs, 125 C). v_t1 is the peak before snapback, and the
+lowest voltage is taken after that peak. The last column is the rail at
+1.33 A with 3 Ohm of collector metal. Currents are in mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shunt
+     - Ro
+     - v_t1 (at)
+     - V at 10 mA
+     - V at 100 mA
+     - V at 1.33 A
+     - Lowest (at)
+     - Rail at 1.33 A, 3 Ohm
+   * - typ 25 C
+     - 10 kOhm
+     - 10 kOhm
+     - 2.823 (0.13)
+     - 2.064
+     - 1.798
+     - 2.241
+     - 1.796 (121)
+     - 4.429
+   * - typ 25 C
+     - 10 kOhm
+     - 30 kOhm
+     - 2.415 (0.13)
+     - 1.844
+     - 1.740
+     - 2.239
+     - 1.733 (64.2)
+     - 4.427
+   * - typ 25 C
+     - 10 kOhm
+     - 100 kOhm
+     - 2.248 (0.10)
+     - 1.709
+     - 1.716
+     - 2.238
+     - 1.685 (29.5)
+     - 4.426
+   * - typ 25 C
+     - drawn
+     - 10 kOhm
+     - 3.203 (0.23)
+     - 2.064
+     - 1.798
+     - 2.241
+     - 1.796 (121)
+     - 4.432
+   * - typ 25 C
+     - drawn
+     - 30 kOhm
+     - 3.102 (0.074)
+     - 1.844
+     - 1.740
+     - 2.239
+     - 1.733 (64.2)
+     - 4.429
+   * - typ 25 C
+     - drawn
+     - 100 kOhm
+     - 2.981 (0.022)
+     - 1.709
+     - 1.716
+     - 2.238
+     - 1.685 (29.5)
+     - 4.429
+   * - bcs 125 C
+     - 10 kOhm
+     - 10 kOhm
+     - 2.114 (0.24)
+     - 1.751
+     - 1.609
+     - 2.057
+     - 1.609 (85.1)
+     - 4.275
+   * - bcs 125 C
+     - 10 kOhm
+     - 30 kOhm
+     - 1.746 (0.43)
+     - 1.587
+     - 1.564
+     - 2.055
+     - 1.544 (42.0)
+     - 4.274
+   * - bcs 125 C
+     - 10 kOhm
+     - 100 kOhm
+     - 1.538 (0.66)
+     - 1.487
+     - 1.545
+     - 2.054
+     - 1.486 (12.7)
+     - 4.274
+   * - bcs 125 C
+     - drawn
+     - 10 kOhm
+     - 2.520 (0.20)
+     - 1.775
+     - 1.610
+     - 2.058
+     - 1.610 (91.3)
+     - 4.276
+   * - bcs 125 C
+     - drawn
+     - 30 kOhm
+     - 2.329 (0.079)
+     - 1.600
+     - 1.565
+     - 2.056
+     - 1.546 (42.0)
+     - 4.276
+   * - bcs 125 C
+     - drawn
+     - 100 kOhm
+     - 2.114 (0.032)
+     - 1.495
+     - 1.546
+     - 2.055
+     - 1.491 (15.7)
+     - 4.275
+
+v_t1 at -40 C comes from the same decks. The typ row is not a corner of the
+plan and shows the temperature alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shunt
+     - Ro 10 kOhm
+     - Ro 30 kOhm
+     - Ro 100 kOhm
+   * - typ -40 C
+     - 10 kOhm
+     - 3.027
+     - 2.557
+     - 2.380
+   * - typ -40 C
+     - drawn
+     - 3.356
+     - 3.289
+     - 3.219
+   * - bcs -40 C
+     - 10 kOhm
+     - 2.918
+     - 2.451
+     - 2.274
+   * - bcs -40 C
+     - drawn
+     - 3.253
+     - 3.186
+     - 3.116
+
+At -40 C the lowest voltage after the peak lies between 52 mA and 228 mA, and
+the voltage at 1.33 A is 2.19 V to 2.20 V (typ) and 2.02 V to 2.03 V (bcs).
+
+Vdd below vss
+~~~~~~~~~~~~~
+
+Figures from ``negative_rail.sp`` (typ) with the 10 kOhm shunt. The reverse
+voltage of the clamp's emitter-base junction is the emitter minus the base.
+The substrate current is the sum into every bn and rhigh body, and the
+emitter current flows from vss into the clamp's emitters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp
+     - Ro
+     - Clamp E-B reverse at -0.7 / -1.0 / -1.7 V
+     - String E-B reverse, largest, at -1.7 V
+     - Rail current at -1.7 V
+     - Substrate at -1.7 V
+     - Clamp emitter at -1.7 V
+   * - 25 C
+     - 10 kOhm
+     - 0.024 / 0.244 / 0.899 V
+     - 1.570 V
+     - 101 mA
+     - 35.3 mA
+     - 65.9 mA
+   * - 25 C
+     - 30 kOhm
+     - 0.043 / 0.276 / 0.933 V
+     - 1.570 V
+     - 59.8 mA
+     - 35.3 mA
+     - 24.4 mA
+   * - 25 C
+     - 100 kOhm
+     - 0.071 / 0.313 / 0.970 V
+     - 1.570 V
+     - 42.1 mA
+     - 35.3 mA
+     - 6.76 mA
+   * - 125 C
+     - 10 kOhm
+     - 0.127 / 0.378 / 1.033 V
+     - 1.518 V
+     - 72.1 mA
+     - 41.3 mA
+     - 30.6 mA
+   * - 125 C
+     - 30 kOhm
+     - 0.164 / 0.421 / 1.077 V
+     - 1.518 V
+     - 51.5 mA
+     - 41.3 mA
+     - 10.1 mA
+   * - 125 C
+     - 100 kOhm
+     - 0.210 / 0.469 / 1.126 V
+     - 1.518 V
+     - 44.0 mA
+     - 41.4 mA
+     - 2.67 mA
+
+With the drawn shunt the clamp's reverse voltage moves by under 1 mV, the
+rail and substrate currents by under 0.5 % and the clamp emitter current by
+under 2.5 %. The largest string reverse voltage at -1.7 V is then 1.09 V
+(25 C) and 1.37 V (125 C).
+
+The same deck pulls up to 1.33 A out of vdd (10 kOhm shunt, Ro = 10 kOhm),
+without and with the kit's diodevss_2kv from vss to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp
+     - diodevss_2kv
+     - Current out of vdd
+     - vdd
+     - Clamp E-B reverse
+     - Substrate
+     - Clamp emitter
+   * - 25 C
+     - no
+     - 0.1 A / 1.33 A
+     - -1.688 / -5.021 V
+     - 0.888 / 4.071 V
+     - 34.9 / 169 mA
+     - 65.1 / 1160 mA
+   * - 125 C
+     - no
+     - 0.1 A / 1.33 A
+     - -2.082 / -5.644 V
+     - 1.399 / 4.779 V
+     - 54.2 / 204 mA
+     - 45.7 / 1125 mA
+   * - 25 C
+     - yes
+     - 0.1 A / 1.33 A
+     - -0.748 / -0.856 V
+     - 0.048 / 0.123 V
+     - 4.3 / 7.5 mA
+     - 2.1 / 7.1 mA
+   * - 125 C
+     - yes
+     - 0.1 A / 1.33 A
+     - -0.596 / -0.731 V
+     - 0.058 / 0.150 V
+     - 5.6 / 9.7 mA
+     - 0.9 / 2.9 mA
+
+Commands
+~~~~~~~~
+
+Each deck runs in its own folder under /tmp with the kit's ``.spiceinit``
+beside it, which is never committed. Every figure above comes from these
+commands, started in the project root:
+
+.. code-block:: sh
+
+   repo=$PWD
+   init=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+   export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+
+   # cases 1, 3 and 4
+   mkdir -p /tmp/review-runs/snapback && cd /tmp/review-runs/snapback
+   cp $repo/benches/review/rs4_trig_study.inc $repo/benches/review/snapback_*.sp $init .
+   ngspice -b snapback_typ.sp > typ.log
+   ngspice -b snapback_bcs.sp > bcs.log
+   $repo/.venv/bin/python $repo/benches/review/readout.py snapback typ-*.txt bcs-*.txt
+
+   # case 2
+   mkdir -p /tmp/review-runs/negative && cd /tmp/review-runs/negative
+   cp $repo/benches/review/rs4_trig_study.inc $repo/benches/review/negative_rail.sp $init .
+   ngspice -b negative_rail.sp > negative.log
+   $repo/.venv/bin/python $repo/benches/review/readout.py rail rail-*.txt
+   $repo/.venv/bin/python $repo/benches/review/readout.py zap zap-*.txt
+
+Each deck takes a few seconds on one thread.

@@ -1,0 +1,486 @@
+import argparse
+import json
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from decimal import Decimal
+from pathlib import Path
+
+
+# KIT AND PROJECT FIGURES
+
+KIT = "ihp-sg13g2"
+KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"   # under PDK_ROOT
+MACRO = "sg13g2_IOPadIn"
+
+LAYER_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+RAIL_NETS = ("iovdd", "iovss", "vdd", "vss")
+IO_NETS = ("iovdd", "iovss")        # rails below the bias track
+CORE_NETS = ("vdd", "vss")          # rails above it
+RAIL_USES = ("POWER", "GROUND")
+PAD_PIN = "pad"
+P2C_PIN = "p2c"
+
+BIAS_NET = "bias"
+BIAS_LAYERS = ("Metal3", "Metal4")
+BIAS_Y = (Decimal("135"), Decimal("139"))
+BIAS_SPACING = {"Metal3": Decimal("0.21"), "Metal4": Decimal("0.21")}   # M3.b, M4.b
+
+KEEPOUT_SIDE = Decimal("2.5")
+KEEPOUT_BELOW = "Metal3"
+DEVICE_BAND = (Decimal("7"), Decimal("134"))
+
+NUMBER = re.compile(r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?")
+TOKEN = re.compile(r'"[^"]*"|#.*|[^\s"#]+')
+
+
+class TemplateError(Exception):
+    pass
+
+
+# LEF READER
+
+@dataclass(frozen=True)
+class Token:
+    text: str
+    line: int
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    box: tuple[Decimal, Decimal, Decimal, Decimal]
+    line: int
+
+
+@dataclass
+class Pin:
+    name: str
+    line: int
+    use: str | None = None
+    rects: list[Rect] = field(default_factory=list)
+
+
+@dataclass
+class Macro:
+    name: str
+    line: int
+    size: tuple[Decimal, Decimal] | None = None
+    pins: dict[str, Pin] = field(default_factory=dict)
+    obstructions: list[Rect] = field(default_factory=list)
+
+
+def tokenize(text: str) -> list[Token]:
+    tokens = []
+    for number, line in enumerate(text.splitlines(), 1):
+        for match in TOKEN.finditer(line):
+            word = match.group()
+            if word.startswith("#"):
+                break
+            if word != ";" and word.endswith(";") and not word.startswith('"'):
+                tokens.append(Token(word[:-1], number))
+                word = ";"
+            tokens.append(Token(word, number))
+    return tokens
+
+
+class LefReader:
+    def __init__(self, path: Path, tokens: list[Token]):
+        self.path = path
+        self.tokens = tokens
+        self.position = 0
+
+    def error(self, line: int, message: str) -> TemplateError:
+        return TemplateError(f"{self.path}:{line}: {message}")
+
+    def take(self, inside: str) -> Token:
+        if self.position >= len(self.tokens):
+            line = self.tokens[-1].line if self.tokens else 0
+            raise self.error(line, f"file ends inside {inside}")
+        token = self.tokens[self.position]
+        self.position += 1
+        return token
+
+    def statement(self, start: Token) -> list[Token]:
+        words = []
+        while self.position < len(self.tokens):
+            token = self.tokens[self.position]
+            self.position += 1
+            if token.text == ";":
+                return words
+            words.append(token)
+        raise self.error(start.line, f"{start.text} statement has no closing ';'")
+
+    def number(self, token: Token, what: str) -> Decimal:
+        if not NUMBER.fullmatch(token.text):
+            raise self.error(token.line, f"{what} has a non-number {token.text!r}")
+        return Decimal(token.text)
+
+    def macro(self, name: str) -> Macro:
+        starts = [index for index, token in enumerate(self.tokens[:-1])
+                  if token.text == "MACRO" and self.tokens[index + 1].text == name]
+        if not starts:
+            raise TemplateError(f"{self.path}: no MACRO {name}")
+        if len(starts) > 1:
+            again = self.tokens[starts[1]].line
+            first = self.tokens[starts[0]].line
+            raise self.error(again, f"MACRO {name} defined again (first at line {first})")
+
+        macro = Macro(name, self.tokens[starts[0]].line)
+        self.position = starts[0] + 2
+        inside = f"MACRO {name}"
+        while True:
+            token = self.take(inside)
+            keyword = token.text
+            if keyword == "END":
+                closing = self.take(inside)
+                if closing.text != name:
+                    raise self.error(closing.line, f"END {closing.text} inside {inside}")
+                return macro
+            if keyword == "PIN":
+                pin = self.pin()
+                if pin.name in macro.pins:
+                    raise self.error(pin.line, f"PIN {pin.name} defined again in {inside}")
+                macro.pins[pin.name] = pin
+            elif keyword == "OBS":
+                macro.obstructions.extend(self.geometry(f"OBS of {inside}"))
+            elif keyword == "SIZE":
+                macro.size = self.size(token)
+            elif keyword == "ORIGIN":
+                self.origin(token)
+            else:
+                self.statement(token)
+
+    def size(self, start: Token) -> tuple[Decimal, Decimal]:
+        words = self.statement(start)
+        if len(words) != 3 or words[1].text != "BY":
+            text = " ".join(word.text for word in words)
+            raise self.error(start.line, f"SIZE must read 'SIZE width BY height', got 'SIZE {text}'")
+        width = self.number(words[0], "SIZE")
+        height = self.number(words[2], "SIZE")
+        if width <= 0 or height <= 0:
+            raise self.error(start.line, f"SIZE {width} BY {height} is not a positive size")
+        return width, height
+
+    # Pin and rail figures are taken as drawn, so a shifted origin is refused
+    # rather than silently moving every box.
+    def origin(self, start: Token) -> None:
+        words = self.statement(start)
+        if len(words) != 2:
+            raise self.error(start.line, "ORIGIN needs two numbers")
+        x, y = (self.number(word, "ORIGIN") for word in words)
+        if x != 0 or y != 0:
+            raise self.error(start.line, f"ORIGIN {x} {y} is not handled, only ORIGIN 0 0")
+
+    def pin(self) -> Pin:
+        header = self.take("PIN")
+        pin = Pin(header.text, header.line)
+        inside = f"PIN {pin.name}"
+        while True:
+            token = self.take(inside)
+            keyword = token.text
+            if keyword == "END":
+                closing = self.take(inside)
+                if closing.text != pin.name:
+                    raise self.error(closing.line, f"END {closing.text} inside {inside}")
+                return pin
+            if keyword == "PORT":
+                pin.rects.extend(self.geometry(f"PORT of {inside}"))
+            elif keyword == "USE":
+                words = self.statement(token)
+                if len(words) != 1:
+                    raise self.error(token.line, f"USE in {inside} needs one word")
+                pin.use = words[0].text
+            else:
+                self.statement(token)
+
+    def geometry(self, inside: str) -> list[Rect]:
+        layer = None
+        rects = []
+        while True:
+            token = self.take(inside)
+            keyword = token.text
+            if keyword == "END":
+                return rects
+            if keyword == "LAYER":
+                words = self.statement(token)
+                if not words:
+                    raise self.error(token.line, f"LAYER without a name in {inside}")
+                layer = words[0].text
+            elif keyword == "RECT":
+                if layer is None:
+                    raise self.error(token.line, f"RECT before any LAYER in {inside}")
+                rects.append(self.rect(token, layer))
+            elif keyword in ("POLYGON", "PATH", "VIA"):
+                raise self.error(token.line, f"{keyword} in {inside} is not read, only RECT")
+            else:
+                self.statement(token)
+
+    def rect(self, start: Token, layer: str) -> Rect:
+        words = self.statement(start)
+        if words and words[0].text == "MASK":
+            words = words[2:]
+        if len(words) != 4:
+            text = " ".join(word.text for word in words)
+            raise self.error(start.line, f"RECT needs 4 numbers, got {len(words)} ('{text}')")
+        x0, y0, x1, y1 = (self.number(word, "RECT") for word in words)
+        if x0 >= x1:
+            raise self.error(start.line, f"RECT x0 {x0} is not below x1 {x1}")
+        if y0 >= y1:
+            raise self.error(start.line, f"RECT y0 {y0} is not below y1 {y1}")
+        return Rect(layer, (x0, y0, x1, y1), start.line)
+
+
+def read_macro(path: Path, name: str) -> Macro:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: no such LEF file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{path}: cannot read LEF ({error})") from None
+    return LefReader(path, tokenize(text)).macro(name)
+
+
+# KIT SELECTION
+
+def check_kit(kit: str | None) -> None:
+    if kit is not None and kit != KIT:
+        raise TemplateError(f"kit {kit} (from PDK) refused, the template is drawn for {KIT} only")
+
+
+def kit_lef(pdk_root: Path | None) -> Path:
+    if pdk_root is None:
+        raise TemplateError("no PDK root, set PDK_ROOT or give --pdk-root or --lef")
+    if not (Path(pdk_root) / KIT).is_dir():
+        raise TemplateError(f"{pdk_root}: PDK root holds no {KIT} kit directory, "
+                            f"and no other kit is accepted")
+    return Path(pdk_root) / KIT_LEF
+
+
+def check_lef_kit(lef: Path) -> None:
+    parts = Path(lef).absolute().parts
+    if "libs.ref" in parts[1:]:
+        kit = parts[parts.index("libs.ref") - 1]
+        if kit != KIT:
+            raise TemplateError(f"{lef}: LEF of kit {kit} refused, the template is drawn for {KIT} only")
+
+
+def lef_label(lef: Path, pdk_root: Path | None) -> str:
+    if pdk_root is not None:
+        try:
+            inside = Path(lef).resolve().relative_to(Path(pdk_root).resolve())
+        except ValueError:
+            pass
+        else:
+            return "$PDK_ROOT/" + inside.as_posix()
+    return str(lef)
+
+
+# TEMPLATE
+
+def layer_index(rect: Rect, path: Path, owner: str) -> int:
+    if rect.layer not in LAYER_STACK:
+        raise TemplateError(f"{path}:{rect.line}: {owner} on unknown layer {rect.layer}")
+    return LAYER_STACK.index(rect.layer)
+
+
+def collect_rails(macro: Macro, path: Path) -> list[tuple[str, Rect]]:
+    width = macro.size[0]
+    rails = []
+    for net in RAIL_NETS:
+        pin = macro.pins.get(net)
+        if pin is None:
+            raise TemplateError(f"{path}:{macro.line}: MACRO {macro.name} has no rail pin {net}")
+        if pin.use not in RAIL_USES:
+            raise TemplateError(f"{path}:{pin.line}: rail pin {net} has USE {pin.use or 'unset'}, "
+                                f"not POWER or GROUND")
+        if not pin.rects:
+            raise TemplateError(f"{path}:{pin.line}: rail pin {net} has no RECT")
+        for rect in pin.rects:
+            layer_index(rect, path, f"rail {net}")
+            x0, _, x1, _ = rect.box
+            if x0 != 0 or x1 != width:
+                raise TemplateError(f"{path}:{rect.line}: {net} {rect.layer} rail spans x {x0} to {x1}, "
+                                    f"not the full width 0 to {width}")
+            rails.append((net, rect))
+    rails.sort(key=lambda rail: (LAYER_STACK.index(rail[1].layer), rail[1].box[1],
+                                 rail[1].box[3], rail[1].box[0], rail[0]))
+    return rails
+
+
+def pin_rects(macro: Macro, path: Path, name: str) -> dict[str, Rect]:
+    pin = macro.pins.get(name)
+    if pin is None:
+        raise TemplateError(f"{path}:{macro.line}: MACRO {macro.name} has no pin {name}")
+    if not pin.rects:
+        raise TemplateError(f"{path}:{pin.line}: pin {name} has no RECT")
+    by_layer = {}
+    for rect in sorted(pin.rects, key=lambda rect: layer_index(rect, path, f"pin {name}")):
+        if rect.layer in by_layer:
+            raise TemplateError(f"{path}:{rect.line}: pin {name} has a second RECT on {rect.layer}")
+        by_layer[rect.layer] = rect
+    return by_layer
+
+
+def pad_box(macro: Macro, path: Path) -> dict[str, Rect]:
+    rects = pin_rects(macro, path, PAD_PIN)
+    first = next(iter(rects.values()))
+    for rect in rects.values():
+        if rect.box != first.box:
+            raise TemplateError(f"{path}:{rect.line}: pad box on {rect.layer} differs from "
+                                f"the one on {first.layer} at line {first.line}")
+    if first.box[1] != 0:
+        raise TemplateError(f"{path}:{first.line}: pad pin starts at y {first.box[1]}, "
+                            f"not on the bottom edge")
+    return rects
+
+
+def p2c_boxes(macro: Macro, path: Path) -> dict[str, Rect]:
+    rects = pin_rects(macro, path, P2C_PIN)
+    height = macro.size[1]
+    if not any(rect.box[3] == height for rect in rects.values()):
+        pin = macro.pins[P2C_PIN]
+        raise TemplateError(f"{path}:{pin.line}: pin {P2C_PIN} does not reach the top edge "
+                            f"at y {height}")
+    return rects
+
+
+def check_bands(rails: list[tuple[str, Rect]], path: Path, width: Decimal, height: Decimal,
+                bias_y=BIAS_Y, device_band=DEVICE_BAND, spacing=BIAS_SPACING) -> None:
+    bottom, top = bias_y
+    if not 0 <= bottom < top <= height:
+        raise TemplateError(f"{path}: bias track y {bottom} to {top} does not lie inside "
+                            f"the cell height 0 to {height}")
+    if not 0 <= device_band[0] < device_band[1] <= bottom:
+        raise TemplateError(f"{path}: device band y {device_band[0]} to {device_band[1]} "
+                            f"must end at or below the bias track bottom y {bottom}")
+
+    for layer in BIAS_LAYERS:
+        below = above = False
+        for net, rect in rails:
+            if rect.layer != layer:
+                continue
+            _, y0, _, y1 = rect.box
+            where = f"{path}:{rect.line}: {net} {layer} rail y {y0} to {y1}"
+            if y1 <= bottom:
+                gap = bottom - y1
+                below = below or net in IO_NETS
+            elif y0 >= top:
+                gap = y0 - top
+                above = above or net in CORE_NETS
+            else:
+                raise TemplateError(f"{where} overlaps the bias track y {bottom} to {top}")
+            if gap < spacing[layer]:
+                raise TemplateError(f"{where} is {gap} um from the bias track y {bottom} to {top}, "
+                                    f"{layer} needs {spacing[layer]} um")
+        if not below:
+            raise TemplateError(f"{path}: no iovdd or iovss rail on {layer} below the bias track")
+        if not above:
+            raise TemplateError(f"{path}: no vdd or vss rail on {layer} above the bias track")
+
+
+def micron(value: Decimal) -> float:
+    return float(value)
+
+
+def box(values) -> list[float]:
+    return [micron(value) for value in values]
+
+
+def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None) -> dict:
+    lef = Path(lef)
+    macro = read_macro(lef, macro_name)
+    if macro.size is None:
+        raise TemplateError(f"{lef}:{macro.line}: MACRO {macro_name} has no SIZE")
+    width, height = macro.size
+
+    rails = collect_rails(macro, lef)
+    pad = pad_box(macro, lef)
+    p2c = p2c_boxes(macro, lef)
+    check_bands(rails, lef, width, height)
+
+    label = str(lef) if label is None else label
+    return {
+        "generator": f"duneclamp.template from {label} MACRO {macro_name}; generated, do not edit",
+        "kit": KIT,
+        "width": micron(width),
+        "height": micron(height),
+        "rails": [{"net": net, "layer": rect.layer, "box": box(rect.box)} for net, rect in rails],
+        "pad": {"net": PAD_PIN, "layers": list(pad), "box": box(next(iter(pad.values())).box)},
+        "p2c": {"net": PAD_PIN, "layers": list(p2c),
+                "boxes": {layer: box(rect.box) for layer, rect in p2c.items()}},
+        "bias": {"net": BIAS_NET, "layers": list(BIAS_LAYERS),
+                 "box": [0.0, micron(BIAS_Y[0]), micron(width), micron(BIAS_Y[1])]},
+        "keepout": {"side_um": micron(KEEPOUT_SIDE), "below": KEEPOUT_BELOW},
+        "device_band": box(DEVICE_BAND),
+    }
+
+
+# OUTPUT
+
+# Lists of objects go one item a line and everything else stays on one line,
+# so a diff of the file shows the rail that moved.
+def render(template: dict) -> str:
+    lines = []
+    for key, value in template.items():
+        name = json.dumps(key)
+        if isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+            items = ",\n".join(f"    {json.dumps(item)}" for item in value)
+            lines.append(f"  {name}: [\n{items}\n  ]")
+        else:
+            lines.append(f"  {name}: {json.dumps(value)}")
+    return "{\n" + ",\n".join(lines) + "\n}\n"
+
+
+def write_atomic(path: Path, text: str) -> None:
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with open(temporary, "x") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except OSError as error:
+        temporary.unlink(missing_ok=True)
+        raise TemplateError(f"{path}: cannot write ({error.strerror or error})") from None
+
+
+# An explicit PDK root is checked even beside --lef, because it also names the
+# kit. A root taken from PDK_ROOT only labels a LEF given by path.
+def generate(output: Path, lef: Path | None = None, pdk_root: Path | None = None,
+             macro_name: str = MACRO, kit: str | None = None, root_given: bool = False) -> dict:
+    check_kit(kit)
+    if lef is None or root_given:
+        default = kit_lef(pdk_root)
+        lef = default if lef is None else Path(lef)
+    check_lef_kit(lef)
+    template = build_template(lef, macro_name, lef_label(lef, pdk_root))
+    write_atomic(output, render(template))
+    return template
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m duneclamp.template",
+                                     description="Write the cell template from the kit's sg13g2_io LEF.")
+    parser.add_argument("-o", "--output", required=True, type=Path, help="template JSON to write")
+    parser.add_argument("--lef", type=Path, help=f"LEF to read (default $PDK_ROOT/{KIT_LEF})")
+    parser.add_argument("--pdk-root", type=Path, help="PDK root (default from PDK_ROOT)")
+    parser.add_argument("--macro", default=MACRO, help=f"macro to read (default {MACRO})")
+    options = parser.parse_args(argv)
+
+    pdk_root = options.pdk_root
+    if pdk_root is None and os.environ.get("PDK_ROOT"):
+        pdk_root = Path(os.environ["PDK_ROOT"])
+    try:
+        generate(options.output, options.lef, pdk_root, options.macro,
+                 kit=os.environ.get("PDK") or None, root_given=options.pdk_root is not None)
+    except TemplateError as error:
+        print(f"duneclamp.template: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

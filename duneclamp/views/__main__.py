@@ -1,0 +1,5 @@
+import sys
+
+from duneclamp.views import main
+
+sys.exit(main())

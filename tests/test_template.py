@@ -1,0 +1,230 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from duneclamp.template import (
+    BIAS_Y,
+    DEVICE_BAND,
+    TemplateError,
+    build_template,
+    check_bands,
+    collect_rails,
+    generate,
+    read_macro,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "template"
+KEYS = ["generator", "kit", "width", "height", "rails", "pad", "p2c", "bias", "keepout", "device_band"]
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit LEF cannot be read"
+    return Path(root)
+
+
+def kit_lef() -> Path:
+    return pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+
+
+def run_cli(*arguments, pdk="ihp-sg13g2"):
+    environment = dict(os.environ)
+    environment.pop("PDK", None)
+    if pdk is not None:
+        environment["PDK"] = pdk
+    return subprocess.run([sys.executable, "-m", "duneclamp.template", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def rail(template, net, layer):
+    return [entry["box"] for entry in template["rails"] if entry["net"] == net and entry["layer"] == layer]
+
+
+# CUT-DOWN LEF
+
+def test_good_case():
+    template = build_template(CASES / "good.lef")
+    assert list(template) == KEYS
+    assert template["width"] == 80.0 and template["height"] == 180.0
+    assert rail(template, "iovss", "Metal3") == [[0.0, 7.0, 80.0, 32.5], [0.0, 126.0, 80.0, 134.0]]
+    assert rail(template, "vss", "Metal4") == [[0.0, 162.2, 80.0, 178.0]]
+    assert template["pad"] == {"net": "pad", "layers": ["Metal2", "Metal3"], "box": [5.0, 0.0, 75.0, 3.0]}
+    assert template["p2c"]["boxes"]["Metal3"] == [39.725, 179.71, 40.225, 180.0]
+    assert template["bias"]["box"] == [0.0, 135.0, 80.0, 139.0]
+
+
+def test_rails_sorted_by_layer_then_y():
+    order = [(entry["layer"], entry["box"][1]) for entry in build_template(CASES / "good.lef")["rails"]]
+    assert order == [("Metal3", 7.0), ("Metal3", 66.0), ("Metal3", 126.0), ("Metal3", 140.0),
+                     ("Metal3", 160.0), ("Metal4", 7.0), ("Metal4", 66.0), ("Metal4", 126.0),
+                     ("Metal4", 140.0), ("Metal4", 162.2)]
+
+
+# Bias spacing is 0.21 um on Metal3 and Metal4, so the limits are 134.79 and 139.21.
+@pytest.mark.parametrize("case", ["iovss_134p79", "vss_139p21"])
+def test_bias_spacing_at_limit(case):
+    build_template(CASES / f"{case}.lef")
+
+
+@pytest.mark.parametrize("case, line, fragment", [
+    ("no_macro", None, "no MACRO sg13g2_IOPadIn"),
+    ("macro_twice", 119, "defined again (first at line 28)"),
+    ("rail_rect_three_numbers", 56, "RECT needs 4 numbers, got 3"),
+    ("rail_rect_not_number", 56, "non-number '8O.000'"),
+    ("rail_rect_no_semicolon", 56, "RECT needs 4 numbers, got 8"),
+    ("rect_x_reversed", 52, "x0 80.000 is not below x1 0.000"),
+    ("rect_y_reversed", 52, "y0 32.500 is not below y1 7.000"),
+    ("no_size", 28, "has no SIZE"),
+    ("size_garbled", 32, "SIZE width BY height"),
+    ("origin_shifted", 30, "ORIGIN 0.000 -2.000 is not handled"),
+    ("no_vdd", 28, "has no rail pin vdd"),
+    ("rail_use_signal", 99, "USE SIGNAL"),
+    ("rail_short", 104, "not the full width"),
+    ("rail_polygon", 104, "POLYGON"),
+    ("rail_unknown_layer", 104, "unknown layer Metal9"),
+    ("iovss_134p80", 56, "is 0.200 um from the bias track"),
+    ("iovss_135", 56, "is 0.000 um from the bias track"),
+    ("iovss_m4_134p80_first", 60, "Metal4 needs 0.21 um"),
+    ("iovss_m4_134p80_last", 64, "Metal4 needs 0.21 um"),
+    ("vss_139p20", 104, "is 0.200 um from the bias track"),
+    ("vdd_crosses_bias", 96, "overlaps the bias track"),
+    ("no_io_rail_metal4", None, "no iovdd or iovss rail on Metal4"),
+    ("pad_boxes_differ", 84, "pad box on Metal3 differs"),
+    ("p2c_short", 67, "does not reach the top edge"),
+    ("no_p2c", 28, "has no pin p2c"),
+])
+def test_bad_case(case, line, fragment):
+    path = CASES / f"{case}.lef"
+    with pytest.raises(TemplateError) as caught:
+        build_template(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{line}: " if line else f"{path}: ")
+    assert fragment in message
+
+
+def test_missing_lef():
+    path = CASES / "absent.lef"
+    with pytest.raises(TemplateError, match="no such LEF file"):
+        build_template(path)
+
+
+# BANDS
+
+def good_rails():
+    path = CASES / "good.lef"
+    return collect_rails(read_macro(path, "sg13g2_IOPadIn"), path)
+
+
+def test_device_band_at_bias_bottom():
+    check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180), device_band=(DEVICE_BAND[0], BIAS_Y[0]))
+
+
+def test_device_band_past_bias_bottom():
+    with pytest.raises(TemplateError, match="device band"):
+        check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180),
+                    device_band=(DEVICE_BAND[0], BIAS_Y[0] + Decimal("0.01")))
+
+
+def test_bias_at_cell_top():
+    check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1])
+
+
+def test_bias_past_cell_top():
+    with pytest.raises(TemplateError, match="inside the cell height"):
+        check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1] - Decimal("0.01"))
+
+
+# KIT LEF
+
+def test_kit_lef_figures():
+    template = build_template(kit_lef())
+    assert template["width"] == 80.0 and template["height"] == 180.0
+    assert rail(template, "vdd", "Metal3") == [[0.0, 160.0, 80.0, 178.0]]
+    assert template["pad"]["box"] == [5.0, 0.0, 75.0, 3.0]
+    assert template["pad"]["layers"] == ["Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+    assert all(entry["box"][0] == 0.0 and entry["box"][2] == 80.0 for entry in template["rails"])
+
+
+def test_cli_twice_identical(tmp_path):
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    for output in (first, second):
+        result = run_cli("-o", str(output))
+        assert result.returncode == 0, result.stderr
+    assert first.read_bytes() == second.read_bytes()
+    template = json.loads(first.read_text())
+    assert list(template) == KEYS
+    assert template["generator"] == ("duneclamp.template from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/"
+                                     "sg13g2_io.lef MACRO sg13g2_IOPadIn; generated, do not edit")
+
+
+def test_committed_template_is_fresh(tmp_path):
+    output = tmp_path / "template.json"
+    result = run_cli("-o", str(output))
+    assert result.returncode == 0, result.stderr
+    assert (ROOT / "cells" / "template.json").read_bytes() == output.read_bytes()
+
+
+# CLI ERRORS
+
+def assert_refused(result, folder, *fragments):
+    assert result.returncode == 1
+    message = result.stderr.strip()
+    assert len(message.splitlines()) == 1, message
+    for fragment in fragments:
+        assert fragment in message
+    assert list(folder.iterdir()) == []
+
+
+def test_cli_missing_lef(tmp_path):
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    absent = tmp_path / "absent.lef"
+    assert_refused(run_cli("--lef", str(absent), "-o", str(output)), output.parent,
+                   str(absent), "no such LEF file")
+
+
+def test_cli_nokit_root(tmp_path):
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    assert_refused(run_cli("--pdk-root", "/some/nokit", "-o", str(output)), output.parent,
+                   "/some/nokit", "ihp-sg13g2")
+
+
+def test_cli_nokit_pdk(tmp_path):
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    assert_refused(run_cli("-o", str(output), pdk="nokit"), output.parent, "kit nokit")
+
+
+def test_cli_nokit_lef(tmp_path):
+    lef = tmp_path / "nokit" / "libs.ref" / "sg13g2_io" / "lef" / "sg13g2_io.lef"
+    lef.parent.mkdir(parents=True)
+    shutil.copy(CASES / "good.lef", lef)
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    assert_refused(run_cli("--lef", str(lef), "-o", str(output)), output.parent, "kit nokit")
+
+
+def test_cli_garbled_keeps_old_file(tmp_path):
+    output = tmp_path / "template.json"
+    assert run_cli("--lef", str(CASES / "good.lef"), "-o", str(output)).returncode == 0
+    before = output.read_bytes()
+    bad = CASES / "rail_rect_three_numbers.lef"
+    result = run_cli("--lef", str(bad), "-o", str(output))
+    assert result.returncode == 1
+    assert f"{bad}:56:" in result.stderr
+    assert output.read_bytes() == before
+    assert list(tmp_path.iterdir()) == [output]
+
+
+def test_generate_refuses_nokit(tmp_path):
+    with pytest.raises(TemplateError, match="kit nokit"):
+        generate(tmp_path / "template.json", CASES / "good.lef", kit="nokit")
+    assert list(tmp_path.iterdir()) == []
