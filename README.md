@@ -1,0 +1,76 @@
+# dune-clamp
+
+dune-clamp is a small library of ESD cells for IHP SG13G2, drawn at the 80 um by 180 um pitch of the kit's sg13g2_io ring. It protects the 1.2 V core rail and the differential reference-clock input of a radar chip. The circuits follow the resistor-shunted (RS) and modified resistor-shunted (MR) diode strings of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process" (sections III and IV). Each diode is the base-emitter junction of an npn13G2, so the parasitic transistor that the paper fights is drawn and simulated as a real device with the kit's VBIC model.
+
+Every cell is built from two sources that are written apart: a Hdl21 schematic (cells/NAME.py, written out as cells/NAME.spice) and a stick file (cells/NAME.stick, turned into GDS with klayout.db and the kit's SG13_dev PCells). LVS compares the two, and `signoff` judges the cells after extraction.
+
+## Cells
+
+| cell | circuit | ports | state |
+|---|---|---|---|
+| rs4 | four npn13G2 B-E junctions in series from vdd to vss, every collector on one node, shunt of four rhigh (w 0.5 um, l 101.47 um each) from that node to vdd | vdd vss iovdd iovss bias | drawn, signed off |
+| mr4, rs4_trig, mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
+
+Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge. The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
+
+The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner). The rs4 leakage at each corner is printed by the `leak` bench of the signoff run, and the sizing study is in doc/design_review.rst.
+
+## Setting up and building
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make cells   # template, Hdl21 netlists, GDS and views of every cell
+make test    # pytest, make cells, the committed files against the rebuilt ones, signoff run
+```
+
+Both make their own Python environments: .venv (klayout, psutil, pytest from PyPI) and .venv-hdl21 (ihp-hdl21 7.0.0 from PyPI, which pins its own hdl21 and pydantic). If .venv-hdl21 cannot be made, `make cells` says so and the fallback writer `python -m duneclamp.spice` writes the same netlists. The test that compares the two writers fails when Hdl21 cannot be imported.
+
+Single steps:
+
+```
+python -m duneclamp.template -o cells/template.json     # rails and bands from the kit's LEF
+python -m duneclamp.stick cells/rs4.stick -o build/gds/rs4.gds
+python -m duneclamp.views cells/rs4.stick --gds build/gds/rs4.gds -o build
+make commit-views                                       # copy build/lef and build/verilog over lef/ and verilog/
+```
+
+The stick format is described in doc/stick.md.
+
+## Tools
+
+The build needs Python 3.11, GNU make, patch, git, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2.
+
+The project also needs `signoff`, the sign-off command installed on the build machine. `signoff run signoff/dune_clamp.toml` runs DRC, LVS, extraction, the LEF and originality checks, the benches of the specification at every corner, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+## Sign-off configuration
+
+| file | holds |
+|---|---|
+| signoff/dune_clamp.toml | the cells, the committed views and the planted faults |
+| signoff/dune_clamp.limits.toml | kind, kit, the three corners, the benches and the specification rows |
+| signoff/pending | every open item: signoff rows that fail, and the cells and parts of the plan not built yet |
+
+| corner | process | vdd | temp | hbt | res |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 | 25 | typ | typ |
+| slow | ss | 1.08 | 125 | wcs | wcs |
+| fast | ff | 1.32 | -40 | bcs | bcs |
+
+| row | cells | limit |
+|---|---|---|
+| leak_ua | rs4 | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
+| v_1ma | rs4 | stretch (printed, gates nothing) |
+
+## Repository
+
+```
+duneclamp/   template.py stick.py spice.py cellparams.py kit.py views/
+cells/       NAME.py NAME.stick NAME.spice template.json
+benches/     leak.sp trigger.sp review/ (study decks of the design review)
+signoff/     dune_clamp.toml dune_clamp.limits.toml pending
+lef/ verilog/ doc/
+tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
+```
+
+GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/ and verilog/ are generated, name their generator on the first line, and are compared with a fresh build by `make test`.
