@@ -158,6 +158,10 @@ def _need(options, key, path, line):
     return options.pop(key)
 
 
+def _need_number(options, key, path, line):
+    return _number(_need(options, key, path, line), path, line, key)
+
+
 def parse(path):
     path = str(path)
     try:
@@ -198,8 +202,8 @@ def parse(path):
             if len(args) < 2:
                 raise StickError(path, number, "device takes NAME PCELL x= y= [PARAM=VALUE ...]")
             options = _options(args[2:], path, number, None)
-            x = _number(_need(options, "x", path, number), path, number, "x")
-            y = _number(_need(options, "y", path, number), path, number, "y")
+            x = _need_number(options, "x", path, number)
+            y = _need_number(options, "y", path, number)
             if any(device.name == args[0] for device in stick.devices):
                 raise StickError(path, number, f"device {args[0]} defined twice")
             stick.devices.append(Device(args[0], args[1], x, y, options, number))
@@ -207,8 +211,8 @@ def parse(path):
             if len(args) < 2:
                 raise StickError(path, number, "track takes NET LAYER y= w= x=FROM:TO")
             options = _options(args[2:], path, number, {"y", "w", "x"})
-            y = _number(_need(options, "y", path, number), path, number, "y")
-            width = _number(_need(options, "w", path, number), path, number, "w")
+            y = _need_number(options, "y", path, number)
+            width = _need_number(options, "w", path, number)
             x0, x1 = _span(_need(options, "x", path, number), path, number, "x")
             stick.tracks.append(Track(args[0], args[1], y, width, x0, x1, number))
         elif keyword == "strap":
@@ -226,9 +230,9 @@ def parse(path):
             if len(args) < 2:
                 raise StickError(path, number, "riser takes NET LAYER x= w= from=")
             options = _options(args[2:], path, number, {"x", "w", "from"})
-            x = _number(_need(options, "x", path, number), path, number, "x")
-            width = _number(_need(options, "w", path, number), path, number, "w")
-            start = _number(_need(options, "from", path, number), path, number, "from")
+            x = _need_number(options, "x", path, number)
+            width = _need_number(options, "w", path, number)
+            start = _need_number(options, "from", path, number)
             stick.risers.append(Riser(args[0], args[1], x, width, start, number))
         elif keyword == "ring":
             if len(args) < 1:
@@ -236,7 +240,7 @@ def parse(path):
             options = _options(args[1:], path, number, {"x", "y", "w"})
             x0, x1 = _span(_need(options, "x", path, number), path, number, "x")
             y0, y1 = _span(_need(options, "y", path, number), path, number, "y")
-            width = _number(_need(options, "w", path, number), path, number, "w")
+            width = _need_number(options, "w", path, number)
             stick.rings.append(Ring(args[0], x0, y0, x1, y1, width, number))
         else:
             raise StickError(path, number, f"unknown statement '{keyword}'")

@@ -12,6 +12,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"   # under PDK_ROOT
+KIT_TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"   # under PDK_ROOT
 MACRO = "sg13g2_IOPadIn"
 
 LAYER_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -25,7 +26,14 @@ P2C_PIN = "p2c"
 BIAS_NET = "bias"
 BIAS_LAYERS = ("Metal3", "Metal4")
 BIAS_Y = (Decimal("135"), Decimal("139"))
-BIAS_SPACING = {"Metal3": Decimal("0.21"), "Metal4": Decimal("0.21")}   # M3.b, M4.b
+
+# Mn space rules of the kit's techParams: space, then the width and the
+# parallel run that a pair of lines must both exceed for the rule to apply
+SPACING_KEYS = {
+    "b": ("Mn_b", None, None),
+    "e": ("Mn_e", "Mn_e_w", "Mn_e_cr"),
+    "f": ("Mn_f", "Mn_f_w", "Mn_f_cr"),
+}
 
 KEEPOUT_SIDE = Decimal("2.5")
 KEEPOUT_BELOW = "Metal3"
@@ -45,6 +53,14 @@ class TemplateError(Exception):
 class Token:
     text: str
     line: int
+
+
+@dataclass(frozen=True)
+class SpaceRule:
+    letter: str
+    space: Decimal
+    wider_than: Decimal | None = None
+    run_over: Decimal | None = None
 
 
 @dataclass(frozen=True)
@@ -278,6 +294,47 @@ def lef_label(lef: Path, pdk_root: Path | None) -> str:
     return str(lef)
 
 
+# KIT SPACE RULES
+
+# The LEF alone does not name the kit, so the rules come from PDK_ROOT when no
+# root is given.
+def kit_tech(pdk_root: Path | None) -> Path:
+    if pdk_root is None and os.environ.get("PDK_ROOT"):
+        pdk_root = Path(os.environ["PDK_ROOT"])
+    if pdk_root is None:
+        raise TemplateError("no PDK root for the metal space rules, set PDK_ROOT or give --pdk-root")
+    return Path(pdk_root) / KIT_TECH
+
+
+def read_spacing(path: Path) -> list[SpaceRule]:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: no such kit tech file, the metal space rules cannot be read") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{path}: cannot read kit tech file ({error})") from None
+    try:
+        tech = json.loads(text, parse_float=Decimal)
+    except ValueError as error:
+        raise TemplateError(f"{path}: kit tech file is not JSON ({error})") from None
+    params = tech.get("techParams") if isinstance(tech, dict) else None
+    if not isinstance(params, dict):
+        raise TemplateError(f"{path}: kit tech file has no techParams")
+
+    def value(key):
+        if key is None:
+            return None
+        if key not in params:
+            raise TemplateError(f"{path}: techParams has no {key}")
+        number = params[key]
+        if isinstance(number, bool) or not isinstance(number, (int, Decimal)) or not number > 0:
+            raise TemplateError(f"{path}: techParams {key} is {number!r}, not a positive number")
+        return Decimal(number)
+
+    return [SpaceRule(letter, *(value(key) for key in keys)) for letter, keys in SPACING_KEYS.items()]
+
+
 # TEMPLATE
 
 def layer_index(rect: Rect, path: Path, owner: str) -> int:
@@ -347,8 +404,17 @@ def p2c_boxes(macro: Macro, path: Path) -> dict[str, Rect]:
     return rects
 
 
+def needed_space(rules: list[SpaceRule], layer: str, first, second) -> tuple[Decimal, str, Decimal, Decimal]:
+    width = max(min(box[2] - box[0], box[3] - box[1]) for box in (first, second))
+    run = min(first[2], second[2]) - max(first[0], second[0])
+    applies = [rule for rule in rules
+               if rule.wider_than is None or (width > rule.wider_than and run > rule.run_over)]
+    rule = max(applies, key=lambda rule: rule.space)
+    return rule.space, f"M{layer[-1]}.{rule.letter}", width, run
+
+
 def check_bands(rails: list[tuple[str, Rect]], path: Path, width: Decimal, height: Decimal,
-                bias_y=BIAS_Y, device_band=DEVICE_BAND, spacing=BIAS_SPACING) -> None:
+                rules: list[SpaceRule], bias_y=BIAS_Y, device_band=DEVICE_BAND) -> None:
     bottom, top = bias_y
     if not 0 <= bottom < top <= height:
         raise TemplateError(f"{path}: bias track y {bottom} to {top} does not lie inside "
@@ -356,6 +422,7 @@ def check_bands(rails: list[tuple[str, Rect]], path: Path, width: Decimal, heigh
     if not 0 <= device_band[0] < device_band[1] <= bottom:
         raise TemplateError(f"{path}: device band y {device_band[0]} to {device_band[1]} "
                             f"must end at or below the bias track bottom y {bottom}")
+    track = (Decimal(0), bottom, width, top)
 
     for layer in BIAS_LAYERS:
         below = above = False
@@ -372,9 +439,10 @@ def check_bands(rails: list[tuple[str, Rect]], path: Path, width: Decimal, heigh
                 above = above or net in CORE_NETS
             else:
                 raise TemplateError(f"{where} overlaps the bias track y {bottom} to {top}")
-            if gap < spacing[layer]:
+            space, rule, wide, run = needed_space(rules, layer, rect.box, track)
+            if gap < space:
                 raise TemplateError(f"{where} is {gap} um from the bias track y {bottom} to {top}, "
-                                    f"{layer} needs {spacing[layer]} um")
+                                    f"{layer} needs {space} um ({rule}, width {wide} um, run {run} um)")
         if not below:
             raise TemplateError(f"{path}: no iovdd or iovss rail on {layer} below the bias track")
         if not above:
@@ -389,7 +457,8 @@ def box(values) -> list[float]:
     return [micron(value) for value in values]
 
 
-def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None) -> dict:
+def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None,
+                   pdk_root: Path | None = None) -> dict:
     lef = Path(lef)
     macro = read_macro(lef, macro_name)
     if macro.size is None:
@@ -399,7 +468,8 @@ def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None)
     rails = collect_rails(macro, lef)
     pad = pad_box(macro, lef)
     p2c = p2c_boxes(macro, lef)
-    check_bands(rails, lef, width, height)
+    rules = read_spacing(kit_tech(pdk_root))
+    check_bands(rails, lef, width, height, rules)
 
     label = str(lef) if label is None else label
     return {
@@ -456,7 +526,7 @@ def generate(output: Path, lef: Path | None = None, pdk_root: Path | None = None
         default = kit_lef(pdk_root)
         lef = default if lef is None else Path(lef)
     check_lef_kit(lef)
-    template = build_template(lef, macro_name, lef_label(lef, pdk_root))
+    template = build_template(lef, macro_name, lef_label(lef, pdk_root), pdk_root)
     write_atomic(output, render(template))
     return template
 

@@ -11,12 +11,16 @@ import pytest
 from duneclamp.template import (
     BIAS_Y,
     DEVICE_BAND,
+    Rect,
+    SpaceRule,
     TemplateError,
     build_template,
     check_bands,
     collect_rails,
     generate,
+    kit_tech,
     read_macro,
+    read_spacing,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,11 +38,13 @@ def kit_lef() -> Path:
     return pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
 
 
-def run_cli(*arguments, pdk="ihp-sg13g2"):
+def run_cli(*arguments, pdk="ihp-sg13g2", root=True):
     environment = dict(os.environ)
     environment.pop("PDK", None)
     if pdk is not None:
         environment["PDK"] = pdk
+    if not root:
+        environment.pop("PDK_ROOT", None)
     return subprocess.run([sys.executable, "-m", "duneclamp.template", *arguments],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
 
@@ -67,8 +73,9 @@ def test_rails_sorted_by_layer_then_y():
                      ("Metal4", 140.0), ("Metal4", 162.2)]
 
 
-# Bias spacing is 0.21 um on Metal3 and Metal4, so the limits are 134.79 and 139.21.
-@pytest.mark.parametrize("case", ["iovss_134p79", "vss_139p21"])
+# The iovss rail below the track is 8 um tall (Mn.e, 0.24 um) and the vss and vdd
+# rails above it are over 10 um tall (Mn.f, 0.6 um).
+@pytest.mark.parametrize("case", ["iovss_134p76", "iovss_m4_134p76", "vss_139p60", "vdd_m4_139p60"])
 def test_bias_spacing_at_limit(case):
     build_template(CASES / f"{case}.lef")
 
@@ -91,9 +98,15 @@ def test_bias_spacing_at_limit(case):
     ("rail_unknown_layer", 104, "unknown layer Metal9"),
     ("iovss_134p80", 56, "is 0.200 um from the bias track"),
     ("iovss_135", 56, "is 0.000 um from the bias track"),
-    ("iovss_m4_134p80_first", 60, "Metal4 needs 0.21 um"),
-    ("iovss_m4_134p80_last", 64, "Metal4 needs 0.21 um"),
+    ("iovss_m4_134p80_first", 60, "Metal4 needs 0.24 um"),
+    ("iovss_m4_134p80_last", 64, "Metal4 needs 0.24 um"),
+    ("iovss_134p77", 56, "is 0.230 um from the bias track y 135 to 139, Metal3 needs 0.24 um (M3.e"),
+    ("iovss_134p79", 56, "is 0.210 um from the bias track y 135 to 139, Metal3 needs 0.24 um (M3.e"),
+    ("iovss_m4_134p77", 64, "is 0.230 um from the bias track y 135 to 139, Metal4 needs 0.24 um (M4.e"),
     ("vss_139p20", 104, "is 0.200 um from the bias track"),
+    ("vss_139p21", 104, "is 0.210 um from the bias track y 135 to 139, Metal3 needs 0.6 um (M3.f"),
+    ("vss_139p59", 104, "is 0.590 um from the bias track y 135 to 139, Metal3 needs 0.6 um (M3.f"),
+    ("vdd_m4_139p59", 96, "is 0.590 um from the bias track y 135 to 139, Metal4 needs 0.6 um (M4.f"),
     ("vdd_crosses_bias", 96, "overlaps the bias track"),
     ("no_io_rail_metal4", None, "no iovdd or iovss rail on Metal4"),
     ("pad_boxes_differ", 84, "pad box on Metal3 differs"),
@@ -117,28 +130,118 @@ def test_missing_lef():
 
 # BANDS
 
-def good_rails():
-    path = CASES / "good.lef"
+@pytest.fixture(scope="module")
+def rules():
+    return read_spacing(kit_tech(pdk_root()))
+
+
+def good_rails(case="good"):
+    path = CASES / f"{case}.lef"
     return collect_rails(read_macro(path, "sg13g2_IOPadIn"), path)
 
 
-def test_device_band_at_bias_bottom():
-    check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180), device_band=(DEVICE_BAND[0], BIAS_Y[0]))
+def test_device_band_at_bias_bottom(rules):
+    check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180), rules,
+                device_band=(DEVICE_BAND[0], BIAS_Y[0]))
 
 
-def test_device_band_past_bias_bottom():
+def test_device_band_past_bias_bottom(rules):
     with pytest.raises(TemplateError, match="device band"):
-        check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180),
+        check_bands(good_rails(), Path("x"), Decimal(80), Decimal(180), rules,
                     device_band=(DEVICE_BAND[0], BIAS_Y[0] + Decimal("0.01")))
 
 
-def test_bias_at_cell_top():
-    check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1])
+def test_bias_at_cell_top(rules):
+    check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1], rules)
 
 
-def test_bias_past_cell_top():
+def test_bias_past_cell_top(rules):
     with pytest.raises(TemplateError, match="inside the cell height"):
-        check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1] - Decimal("0.01"))
+        check_bands(good_rails(), Path("x"), Decimal(80), BIAS_Y[1] - Decimal("0.01"), rules)
+
+
+# WIDE-METAL SPACE
+
+def bands(rules, below, bias_y):
+    """An iovss rail at `below` and a 1 um vss line 20 um over the track, on both bias layers."""
+    bias_y = tuple(Decimal(value) for value in bias_y)
+    top = bias_y[1]
+    rails = []
+    for layer in ("Metal3", "Metal4"):
+        rails.append(("iovss", Rect(layer, tuple(Decimal(value) for value in below), 1)))
+        rails.append(("vss", Rect(layer, (Decimal(0), top + 20, Decimal(80), top + 21), 2)))
+    check_bands(rails, Path("x"), Decimal(80), Decimal(180), rules, bias_y=bias_y)
+
+
+# Each pair sits just inside and just past one width or run limit. The gap is
+# 0.22 um against Mn.e and 0.5 um against Mn.f.
+@pytest.mark.parametrize("below, bias_y, refused", [
+    (("0", "134", "1", "134.78"), ("135", "139"), None),
+    (("0", "134", "1.01", "134.78"), ("135", "139"), "Metal3 needs 0.24 um (M3.e"),
+    (("0", "134.39", "80", "134.78"), ("135", "135.3"), None),
+    (("0", "134.385", "80", "134.78"), ("135", "135.3"), "Metal3 needs 0.24 um (M3.e"),
+    (("0", "134.48", "80", "134.78"), ("135", "135.39"), None),
+    (("0", "134.48", "80", "134.78"), ("135", "135.395"), "Metal3 needs 0.24 um (M3.e"),
+    (("0", "124.5", "80", "134.5"), ("135", "139"), None),
+    (("0", "124.49", "80", "134.5"), ("135", "139"), "Metal3 needs 0.6 um (M3.f"),
+    (("0", "116.5", "10", "134.5"), ("135", "139"), None),
+    (("0", "116.5", "10.01", "134.5"), ("135", "139"), "Metal3 needs 0.6 um (M3.f"),
+    (("0", "126", "80", "134.5"), ("135", "145"), None),
+    (("0", "126", "80", "134.5"), ("135", "145.01"), "Metal3 needs 0.6 um (M3.f"),
+], ids=["e_run_1", "e_run_1p01", "e_rail_0p39", "e_rail_0p395", "e_track_0p39", "e_track_0p395",
+        "f_rail_10", "f_rail_10p01", "f_run_10", "f_run_10p01", "f_track_10", "f_track_10p01"])
+def test_wide_metal_space(rules, below, bias_y, refused):
+    if refused is None:
+        bands(rules, below, bias_y)
+    else:
+        with pytest.raises(TemplateError) as caught:
+            bands(rules, below, bias_y)
+        assert refused in str(caught.value)
+        assert str(caught.value).startswith("x:1: iovss Metal3 rail")
+
+
+# KIT SPACE RULES
+
+def test_kit_space_rules(rules):
+    assert rules == [
+        SpaceRule("b", Decimal("0.21")),
+        SpaceRule("e", Decimal("0.24"), Decimal("0.39"), Decimal("1.0")),
+        SpaceRule("f", Decimal("0.6"), Decimal("10.0"), Decimal("10.0")),
+    ]
+
+
+def test_space_rules_come_from_the_file():
+    rails = good_rails("iovss_134p76")
+    check_bands(rails, Path("x"), Decimal(80), Decimal(180), read_spacing(kit_tech(pdk_root())))
+    with pytest.raises(TemplateError, match=r"Metal3 needs 0.3 um \(M3.e"):
+        check_bands(rails, Path("x"), Decimal(80), Decimal(180), read_spacing(CASES / "tech_mn_e_0p30.json"))
+
+
+@pytest.mark.parametrize("case, fragment", [
+    ("tech_absent", "no such kit tech file"),
+    ("tech_garbled", "kit tech file is not JSON"),
+    ("tech_no_params", "kit tech file has no techParams"),
+    ("tech_no_mn_f_cr", "techParams has no Mn_f_cr"),
+    ("tech_mn_e_text", "techParams Mn_e is '0.24um', not a positive number"),
+    ("tech_mn_b_zero", "techParams Mn_b is 0, not a positive number"),
+])
+def test_bad_tech_file(case, fragment):
+    path = CASES / f"{case}.json"
+    with pytest.raises(TemplateError) as caught:
+        read_spacing(path)
+    assert str(caught.value).startswith(f"{path}: ")
+    assert fragment in str(caught.value)
+
+
+def test_no_pdk_root_for_rules(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(TemplateError, match="no PDK root for the metal space rules"):
+        build_template(CASES / "good.lef")
+
+
+def test_pdk_root_without_tech_file(tmp_path):
+    with pytest.raises(TemplateError, match="no such kit tech file"):
+        build_template(CASES / "good.lef", pdk_root=tmp_path)
 
 
 # KIT LEF
@@ -222,6 +325,22 @@ def test_cli_garbled_keeps_old_file(tmp_path):
     assert f"{bad}:56:" in result.stderr
     assert output.read_bytes() == before
     assert list(tmp_path.iterdir()) == [output]
+
+
+def test_cli_no_pdk_root_for_rules(tmp_path):
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    assert_refused(run_cli("--lef", str(CASES / "good.lef"), "-o", str(output), root=False), output.parent,
+                   "no PDK root for the metal space rules")
+
+
+def test_cli_kit_without_tech_file(tmp_path):
+    root = tmp_path / "root"
+    (root / "ihp-sg13g2").mkdir(parents=True)
+    output = tmp_path / "out" / "template.json"
+    output.parent.mkdir()
+    assert_refused(run_cli("--lef", str(CASES / "good.lef"), "--pdk-root", str(root), "-o", str(output)),
+                   output.parent, str(root / "ihp-sg13g2/libs.tech"), "no such kit tech file")
 
 
 def test_generate_refuses_nokit(tmp_path):

@@ -1,0 +1,119 @@
+# Cut-down sg13g2_io LEF with the rail, pad and p2c figures of sg13g2_IOPadIn
+# on Metal2 to Metal4 only.
+
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE sg13g2_ioSite
+    CLASS PAD ;
+    SYMMETRY R90 ;
+    SIZE 1.00 BY 180.00 ;
+END sg13g2_ioSite
+
+MACRO sg13g2_Filler200
+    CLASS PAD SPACER ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 2.000 BY 180.000 ;
+  PIN vdd
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 160.000 2.000 178.000 ;
+    END
+  END vdd
+END sg13g2_Filler200
+
+MACRO sg13g2_IOPadIn
+    CLASS PAD INPUT ;
+    ORIGIN 0.000 0.000 ;
+    FOREIGN sg13g2_IOPadIn 0.000 0.000 ;
+    SIZE 80.000 BY 180.000 ;
+    SYMMETRY X Y R90 ;
+    SITE sg13g2_ioSite ;
+  PIN iovdd
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 66.000 80.000 91.500 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 66.000 80.000 91.500 ;
+    END
+  END iovdd
+  PIN iovss
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 7.000 80.000 32.500 ;
+    END
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 126.000 80.000 134.770 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 7.000 80.000 32.500 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 126.000 80.000 134.000 ;
+    END
+  END iovss
+  PIN p2c
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 39.830 157.810 40.120 180.000 ;
+      LAYER Metal3 ;
+        RECT 39.725 179.710 40.225 180.000 ;
+    END
+  END p2c
+  PIN pad
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 5.000 0.000 75.000 3.000 ;
+      LAYER Metal3 ;
+        RECT 5.000 0.000 75.000 3.000 ;
+    END
+  END pad
+  PIN vdd
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 160.000 80.000 178.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 140.000 80.000 155.800 ;
+    END
+  END vdd
+  PIN vss
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 140.000 80.000 158.000 ;
+    END
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 162.200 80.000 178.000 ;
+    END
+  END vss
+  OBS
+    LAYER Metal1 ;
+      RECT 0.000 0.000 80.000 180.000 ;
+    LAYER Via1 ;
+      RECT 0.000 0.000 80.000 180.000 ;
+  END
+END sg13g2_IOPadIn
+
+END LIBRARY

@@ -1,0 +1,288 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from duneclamp import kit
+
+ROOT = Path(__file__).resolve().parents[1]
+RS4 = "cells/rs4.stick"
+GOOD = "tests/cases/stick/good.stick"
+GARBLED = "tests/cases/stick/garbled.stick"
+PORTS = ["vdd", "vss", "iovdd", "iovss", "bias"]
+USES = {"vdd": "POWER", "vss": "GROUND", "iovdd": "POWER", "iovss": "GROUND", "bias": "SIGNAL"}
+
+
+def run(module, *arguments):
+    environment = dict(os.environ)
+    environment["PDK"] = "ihp-sg13g2"
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+
+
+def make_gds(stick, gds):
+    result = run("duneclamp.stick", stick, "-o", gds)
+    assert result.returncode == 0, result.stderr
+    return gds
+
+
+def make_views(stick, gds, output):
+    result = run("duneclamp.views", stick, "--gds", gds, "-o", output)
+    assert result.returncode == 0, result.stderr
+    return output
+
+
+# LEF READER
+
+def read_lef(path):
+    """The one macro of a LEF written by duneclamp.views, refusing any line it does not know."""
+    macro = {"name": None, "class": None, "size": None, "pins": {}, "obs": {}}
+    pin = layer = None
+    in_obs = in_port = False
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        where = f"{path}:{number}: {line.strip()!r}"
+        if not words or words[0].startswith("#"):
+            continue
+        if words[-1] == ";":
+            words = words[:-1]
+        keyword, values = words[0], words[1:]
+
+        if keyword in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "ORIGIN", "FOREIGN", "DIRECTION"):
+            continue
+        if keyword == "MACRO":
+            assert macro["name"] is None and len(values) == 1, where
+            macro["name"] = values[0]
+        elif keyword == "CLASS":
+            macro["class"] = " ".join(values)
+        elif keyword == "SIZE":
+            assert len(values) == 3 and values[1] == "BY", where
+            macro["size"] = (values[0], values[2])
+        elif keyword == "PIN":
+            assert pin is None and len(values) == 1 and values[0] not in macro["pins"], where
+            pin = values[0]
+            macro["pins"][pin] = {"use": None, "rects": {}}
+        elif keyword == "USE":
+            assert pin is not None, where
+            macro["pins"][pin]["use"] = values[0]
+        elif keyword == "PORT":
+            assert pin is not None and not in_port, where
+            in_port, layer = True, None
+        elif keyword == "OBS":
+            assert pin is None, where
+            in_obs, layer = True, None
+        elif keyword == "LAYER":
+            assert (in_port or in_obs) and values[0] in kit.METALS, where
+            layer = values[0]
+        elif keyword == "RECT":
+            assert layer is not None and len(values) == 4, where
+            assert all(re.fullmatch(r"-?\d+\.\d{3}", value) for value in values), where
+            owner = macro["pins"][pin]["rects"] if in_port else macro["obs"]
+            owner.setdefault(layer, []).append(tuple(values))
+        elif keyword == "END" and not values:
+            assert in_port or in_obs, where
+            in_port = in_obs = False
+        elif keyword == "END" and values == [pin]:
+            assert not in_port, where
+            pin = None
+        elif keyword == "END" and values in ([macro["name"]], ["LIBRARY"]):
+            assert pin is None and not in_port and not in_obs, where
+        else:
+            pytest.fail(f"unknown LEF line {where}")
+    return macro
+
+
+def box(rect, dbu):
+    return db.Box(*(round(float(value) / dbu) for value in rect))
+
+
+def region(rects, dbu):
+    result = db.Region()
+    for rect in rects:
+        result.insert(box(rect, dbu))
+    return result
+
+
+def pin_region(macro, layer, dbu):
+    return region([rect for pin in macro["pins"].values() for rect in pin["rects"].get(layer, [])], dbu)
+
+
+def read_metal(gds, cell):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    assert top is not None, f"{gds} has no cell {cell}"
+    layers = kit.layer_map()
+    metal = {}
+    for name in kit.METALS:
+        index = layout.find_layer(*layers[name]["drawing"])
+        metal[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    return metal, layout.dbu
+
+
+# GDS AND VIEWS
+
+@pytest.fixture(scope="module")
+def rs4_gds(tmp_path_factory):
+    return make_gds(RS4, tmp_path_factory.mktemp("rs4") / "rs4.gds")
+
+
+@pytest.fixture(scope="module")
+def good_gds(tmp_path_factory):
+    return make_gds(GOOD, tmp_path_factory.mktemp("good") / "one.gds")
+
+
+@pytest.fixture(scope="module")
+def rs4_views(rs4_gds):
+    return make_views(RS4, rs4_gds, rs4_gds.parent / "views")
+
+
+@pytest.fixture(scope="module")
+def good_views(good_gds):
+    return make_views(GOOD, good_gds, good_gds.parent / "views")
+
+
+# RS4 ABSTRACT
+
+def test_rs4_macro(rs4_views):
+    macro = read_lef(rs4_views / "lef" / "rs4.lef")
+    assert macro["name"] == "rs4"
+    assert macro["class"] == "BLOCK"
+    assert macro["size"] == ("80.000", "180.000")
+    assert list(macro["pins"]) == PORTS
+    assert {name: pin["use"] for name, pin in macro["pins"].items()} == USES
+
+
+# The bias track on Metal3 is (0, 135, 80, 139) in cells/template.json.
+def test_rs4_bias_pin_is_the_template_box(rs4_views):
+    template = json.loads((ROOT / "cells" / "template.json").read_text())
+    assert template["bias"]["box"] == [0.0, 135.0, 80.0, 139.0]
+    macro = read_lef(rs4_views / "lef" / "rs4.lef")
+    assert macro["pins"]["bias"]["rects"]["Metal3"] == [("0.000", "135.000", "80.000", "139.000")]
+
+
+@pytest.mark.parametrize("stick, cell", [("rs4", "rs4"), ("good", "one")])
+def test_pins_and_obs_cover_the_metal(stick, cell, request):
+    gds = request.getfixturevalue(f"{stick}_gds")
+    views = request.getfixturevalue(f"{stick}_views")
+    macro = read_lef(views / "lef" / f"{cell}.lef")
+    metal, dbu = read_metal(gds, cell)
+    assert all(not metal[layer].is_empty() for layer in kit.METALS)
+
+    for name, pin in macro["pins"].items():
+        for layer, rects in pin["rects"].items():
+            for rect in rects:
+                undrawn = db.Region(box(rect, dbu)) - metal[layer]
+                assert undrawn.is_empty(), f"{name} pin {layer} {rect} not on drawn metal: {undrawn}"
+
+    for layer in kit.METALS:
+        pins = pin_region(macro, layer, dbu)
+        obs = region(macro["obs"].get(layer, []), dbu)
+        bare = metal[layer] - (pins + obs)
+        assert bare.is_empty(), f"{layer} metal outside every PIN and OBS: {bare}"
+        assert (obs & pins).area() == 0, f"{layer} OBS overlaps a PIN: {obs & pins}"
+
+
+# REPEATABILITY
+
+def test_committed_views_are_fresh(rs4_views):
+    assert (rs4_views / "lef" / "rs4.lef").read_bytes() == (ROOT / "lef" / "rs4.lef").read_bytes()
+    assert (rs4_views / "verilog" / "rs4.v").read_bytes() == (ROOT / "verilog" / "rs4.v").read_bytes()
+
+
+def test_two_builds_identical(rs4_views, tmp_path):
+    gds = make_gds(RS4, tmp_path / "rs4.gds")
+    again = make_views(RS4, gds, tmp_path / "views")
+    for name in ("lef/rs4.lef", "verilog/rs4.v"):
+        assert (again / name).read_bytes() == (rs4_views / name).read_bytes()
+
+
+# PORT ORDER
+
+def test_reordered_ports(rs4_views, tmp_path):
+    order = ["bias", "iovss", "vdd", "iovdd", "vss"]
+    text = (ROOT / RS4).read_text()
+    assert text.count("ports vdd vss iovdd iovss bias\n") == 1
+    stick = tmp_path / "rs4.stick"
+    stick.write_text(text.replace("ports vdd vss iovdd iovss bias\n", f"ports {' '.join(order)}\n"))
+    views = make_views(stick, make_gds(stick, tmp_path / "rs4.gds"), tmp_path / "views")
+
+    macro = read_lef(views / "lef" / "rs4.lef")
+    plain = read_lef(rs4_views / "lef" / "rs4.lef")
+    assert list(macro["pins"]) == order
+    assert macro["pins"] == plain["pins"]
+    assert macro["obs"] == plain["obs"]
+
+    verilog = (views / "verilog" / "rs4.v").read_text()
+    header = re.search(r"^module (\w+) \(([^)]*)\);$", verilog, re.MULTILINE)
+    assert header and header.group(1) == "rs4"
+    assert [port.strip() for port in header.group(2).split(",")] == order
+    assert re.findall(r"^  inout wire (\w+);$", verilog, re.MULTILINE) == order
+
+
+# REFUSED INPUTS
+
+def assert_refused(result, output, *fragments):
+    assert result.returncode != 0
+    message = result.stderr.strip()
+    assert len(message.splitlines()) == 1, message
+    assert message.startswith("error: "), message
+    for fragment in fragments:
+        assert fragment in message, message
+    assert not output.exists() or not [path for path in output.rglob("*") if path.is_file()]
+
+
+def edited_gds(source, target, layer, purpose, keep):
+    """Copy of the rs4 GDS without the top-cell shapes on one layer that `keep` refuses."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell("rs4")
+    index = layout.find_layer(*kit.layer_map()[layer][purpose])
+    doomed = [shape for shape in top.shapes(index).each() if not keep(shape)]
+    assert len(doomed) == 1
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    layout.write(str(target))
+    return target
+
+
+def test_missing_gds(tmp_path):
+    gds = tmp_path / "absent.gds"
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output, f"{gds}: no such GDS")
+
+
+def test_gds_without_the_cell(good_gds, tmp_path):
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", good_gds, "-o", output), output,
+                   f"{good_gds}: no cell rs4")
+
+
+def test_gds_without_a_port_label(rs4_gds, tmp_path):
+    gds = edited_gds(rs4_gds, tmp_path / "no_bias_label.gds", "Metal3", "label",
+                     lambda shape: not (shape.is_text() and shape.text_string == "bias"))
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output,
+                   f"{gds}: ports without a label in rs4: bias")
+
+
+def test_gds_without_a_pin_shape(rs4_gds, tmp_path):
+    track = db.Box(0, 135000, 80000, 139000)
+    gds = edited_gds(rs4_gds, tmp_path / "no_bias_metal3.gds", "Metal3", "drawing",
+                     lambda shape: not (shape.is_box() and shape.box == track))
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output,
+                   f"{gds}: bias pin on Metal3", "is not drawn")
+
+
+def test_garbled_stick(good_gds, tmp_path):
+    lines = (ROOT / GARBLED).read_text().splitlines()
+    line = next(number for number, text in enumerate(lines, 1) if text.startswith("device R1"))
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", GARBLED, "--gds", good_gds, "-o", output), output,
+                   f"{GARBLED}:{line}: expected KEY=VALUE")
