@@ -620,7 +620,7 @@ without and with the kit's diodevss_2kv from vss to vdd.
 Commands
 ~~~~~~~~
 
-Each deck runs in its own folder under /tmp with the kit's ``.spiceinit``
+Each deck runs in its own folder under build/review-runs with the kit's ``.spiceinit``
 beside it, which is never committed. Every figure above comes from these
 commands, started in the project root:
 
@@ -631,17 +631,524 @@ commands, started in the project root:
    export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 
    # cases 1, 3 and 4
-   mkdir -p /tmp/review-runs/snapback && cd /tmp/review-runs/snapback
+   mkdir -p $repo/build/review-runs/snapback && cd $repo/build/review-runs/snapback
    cp $repo/benches/review/rs4_trig_study.inc $repo/benches/review/snapback_*.sp $init .
    ngspice -b snapback_typ.sp > typ.log
    ngspice -b snapback_bcs.sp > bcs.log
    $repo/.venv/bin/python $repo/benches/review/readout.py snapback typ-*.txt bcs-*.txt
 
    # case 2
-   mkdir -p /tmp/review-runs/negative && cd /tmp/review-runs/negative
+   mkdir -p $repo/build/review-runs/negative && cd $repo/build/review-runs/negative
    cp $repo/benches/review/rs4_trig_study.inc $repo/benches/review/negative_rail.sp $init .
    ngspice -b negative_rail.sp > negative.log
    $repo/.venv/bin/python $repo/benches/review/readout.py rail rail-*.txt
    $repo/.venv/bin/python $repo/benches/review/readout.py zap zap-*.txt
 
 Each deck takes a few seconds on one thread.
+
+Review of the second-review change
+----------------------------------
+
+The second review proposes five items for the time when rs4_trig, mr4_trig
+and the spacers are built. Item 1 gates the vdd-to-vss voltage at 1.33 A at
+2.0 V on a netlist extracted with ``parasitics = "rc"``. Item 2 adds a
+vss-to-vdd diode of at least the kit's diodevss_2kv and a reverse bench at
+-1.33 A. Item 3 sweeps the trigger to 1.33 A and takes v_hold after the peak.
+Item 4 narrows v_t1 to 1.5 V to 2.0 V at every corner at -40, 25 and 125 C.
+Item 5 adds a spacer that ties bias to vdd. For each item we looked for a case
+in which it fails, cannot be met, contradicts another row or passes a bad
+cell. Four new decks run a schematic rs4_trig in ngspice with the kit's VBIC
+model, one thread each. A pex run of signoff on a copy of the project shows
+what ``"rc"`` gives an npn13G2, and KLayout reads of the kit's PCells and of
+the sg13g2_io GDS give device outlines and the metal in the bias band. Each
+figure below names the deck or read that made it, and the commands are at the
+end.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the change
+     - Test or run that covers it
+   * - 1
+     - Item 4 cannot be met by rs4_trig. In ``change_window.sp`` no shunt
+       (1 kOhm to 10 MOhm) and no Ro (1 kOhm to 1 MOhm) brings v_t1 to
+       2.0 V at wcs and -40 C. The lowest there is 2.375 V, and 2.363 V with
+       a three-stage string. The 20 pairs that meet leak_ua (shunt of 1 MOhm
+       and up) read 3.18 V to 3.76 V at wcs and -40 C and 1.71 V to 2.94 V at
+       bcs and 125 C, so v_t1 moves by 0.82 V to 1.47 V over corners and
+       temperatures against a window of 0.5 V. The 12 of them that also keep
+       v_hold at 1.5 V (Ro up to 30 kOhm) read at least 3.40 V.
+     - high
+     - Gate item 4 only on a trigger that can meet it. The change must name a
+       trigger whose threshold moves by less than 0.5 V over the three
+       corners from -40 to 125 C while leak_ua holds, which a string of
+       base-emitter junctions does not do. Until then the v_t1 rows of
+       rs4_trig and mr4_trig are written with their limits and stand on the
+       pending list with this run as the reason.
+     - ``change_window.sp`` rerun on each proposed trigger, which must show
+       one design inside every bound (v_t1 at the nine corner and
+       temperature points, v_hold at 125 C, leak_ua at 25, 75 and 125 C)
+       before the row gates. Then the v_t1 row of the trigger bench at every
+       corner at -40, 25 and 125 C.
+   * - 2
+     - Item 1 cannot be met by the array that the plan allows. With no strap
+       metal, ``change_array_size.sp`` reads 2.241 V (tt, 25 C), 2.405 V
+       (slow, 125 C) and 2.033 V (fast, -40 C) at 1.33 A with 45 devices.
+       The slow corner needs 135 devices to reach 1.986 V and 180 to leave
+       77 mV (58 mOhm) for the straps. By the PCell outline of 23.35 um by
+       7.11 um, a device band of 75 um by 127 um holds at most 51 devices, so
+       two pitches hold 102 before any strap is drawn. At 45 devices the row
+       also reads the model outside its range, at 29.6 mA a device (3 mA an
+       emitter) and VCE of 2.03 V to 2.42 V.
+     - high
+     - Size the array from this row. The change must state the device
+       count, the number of pitches and the strap resistance that meet
+       2.0 V at the slow corner, which by these runs and the outline means
+       more than 135 devices on more than two pitches. The plan's one or two
+       pitches must change with it, which is for the lead to decide. The
+       datasheet prints the current a device and VCE at 1.33 A beside the
+       model's range.
+     - ``change_array_size.sp`` for the count, the 1.33 A row at every corner
+       on the netlist of finding 3, and signoff drc of the cell at that size.
+   * - 3
+     - The ``"rc"`` netlist of item 1 has no resistance in any wire to an
+       npn13G2. A pex run of signoff on a copy of rs4 with
+       ``parasitics = "rc"`` gave 40 resistors on the rails and the rhigh
+       terminals and none between an npn13G2 and its port, with the note
+       "Magic extracts no resistance in the wires to an npn13G2". Every clamp
+       strap ends on an npn13G2, so the row reads the bare array, and a clamp
+       with 3 Ohm of collector metal (4.43 V in case 1 of the second review)
+       passes as if it had none. The diode of item 2 is a second obstacle,
+       because the signoff manual (section "Drawn layouts") asks for the
+       project's own netlist where an IHP ESD device is drawn and warns that
+       Magic's resistance extraction can fail on diodes and on cells without
+       MOS.
+     - high
+     - Read the 1.33 A row on the project's own extracted netlist
+       (``extracted = "path"``). The generator writes the collector and
+       emitter strap of every clamp device into it as resistors, from the
+       stick file's Metal1 and Metal2 boxes at the kit's sheet resistance.
+       The row names that netlist instead of ``parasitics = "rc"``.
+     - A [[fault]] that narrows the clamp's collector strap, which must fail
+       the 1.33 A row, and a unit test that compares the generator's strap
+       resistance with a count of squares on a test stick file.
+   * - 4
+     - The reverse figure of item 2 rests on the diode's guard ring, not on
+       the junction whose perimeter is gated. With the pad and guard pins of
+       diodevss_2kv both on vdd, ``change_reverse_diode.sp`` puts 1.2 mA
+       (25 C) and 1.6 mA (125 C) of the 1.33 A through the pad junction.
+       Nearly all the rest flows through the guard ring's substrate diode,
+       whose model series resistance is 4.759 Ohm over an area factor of 225,
+       or 21 mOhm. The clamp's emitter-base reverse voltage is 0.123 V and
+       0.150 V whether the pad pin is connected or cut, so a cell whose gated
+       junction is open passes. With the guard ring on a node of its own the
+       rail falls to -3.80 V and the reverse voltage reaches 2.87 V (25 C)
+       and 2.96 V (125 C).
+     - high
+     - Draw the guard ring on iovdd, as the kit's pad cells do with the
+       guard of sg13g2_DCNDiode, and run the reverse bench with iovdd open, so that the figure rests on the
+       pad junctions. Count the gated perimeter from the extracted diodes
+       whose pad pin is on vdd. By this run about 16 diodevss_2kv (929 um of
+       perimeter and 7,740 um2, 81 % of one pitch's device band) hold the
+       reverse voltage at 0.74 V at 125 C, where 8 give 1.20 V.
+     - The reverse row at every corner at 25 and 125 C on the extracted
+       netlist, and a [[fault]] that cuts the diode's pad pin, which must
+       fail it.
+   * - 5
+     - Item 5 can pass a floating bias. rbank also connects a device to bias,
+       and the rule names only mr4 and mr4_trig. The kit's Filler200,
+       Filler1000, IOPadIn, IOPadVdd and IOPadVss have no Metal3 or Metal4
+       between y 134.2 and 139.8 um, so every kit cell cuts the track. If
+       runs are found by net name, or the segment lists bias under
+       ``joined`` (ports in labelled pieces that the level above joins), an
+       mr4_trig whose only tie spacer lies beyond a kit cell reads bias on
+       vdd in lvs. The change's one segment, with mr4_trig beside its spacer,
+       passes either way and cannot show the cut.
+     - medium
+     - The rule covers every cell that connects a device to bias (mr4,
+       mr4_trig and rbank). make segment finds runs from the placed Metal3
+       and Metal4 bias boxes that touch across cell edges. The segment never
+       lists bias under ``joined``, and its schematic gives each run a bias
+       net of its own, tied to vdd in its spacer.
+     - Two planted segment faults, a kit sg13g2_Filler1000 between mr4_trig
+       and its only spacer, and an rbank run with no spacer. Each must stop
+       make segment and fail the segment's lvs.
+
+Three questions needed no finding of their own. The 1.5 V floor of v_t1 lies
+0.18 V above the 1.32 V supply, but leak_ua binds first, since every pair that
+meets it reads at least 1.71 V at bcs and 125 C. The 2.0 V ceilings of items 1
+and 4 equal the BVDSS minimum, so they leave nothing for the rail between the
+clamp and the core, nor for a rail that overshoots v_t1 on a fast HBM edge,
+which no DC sweep shows. Self-heating does not spoil the 1.33 A DC figure in
+this model. It moves the rail by 8 mV to 25 mV at 45 devices, and a device 1 K
+warmer than the other 44 carries 1.1 % above the mean at 1.33 A. The model's
+range is what limits the figure (finding 2). The -1.33 A bench converges,
+since every reverse sweep reached -1.33 A and one operating point at -1.33 A,
+without the sweep, settled at -0.856 V.
+
+Trigger window
+~~~~~~~~~~~~~~
+
+``change_window.sp`` replaces the drawn shunt by an ideal resistor and walks
+shunt and Ro over the hbt corners typ, wcs and bcs with a four-stage and a
+three-stage string. At -40, 25 and 125 C it forces 1 uA to 1.33 A as in the
+study decks, and at 25, 75 and 125 C it sweeps the rail from 0 V to 1.32 V
+for leak_ua. The table gives the four-stage figures with the shunt of
+1 MOhm, and two pairs with a 1 kOhm shunt that bring v_t1 lowest. The lowest
+point after the peak is taken at bcs, where it is lowest of the three
+corners, and leak_ua is its largest, at bcs and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt
+     - Ro
+     - v_t1, wcs -40 C
+     - v_t1, bcs 125 C
+     - Lowest after the peak, bcs 125 C
+     - leak_ua, bcs 125 C
+   * - 1 MOhm
+     - 1 kOhm
+     - 3.763 V
+     - 2.939 V
+     - 1.823 V
+     - 0.557 uA
+   * - 1 MOhm
+     - 3 kOhm
+     - 3.572 V
+     - 2.730 V
+     - 1.705 V
+     - 0.555 uA
+   * - 1 MOhm
+     - 10 kOhm
+     - 3.468 V
+     - 2.520 V
+     - 1.610 V
+     - 0.552 uA
+   * - 1 MOhm
+     - 30 kOhm
+     - 3.399 V
+     - 2.330 V
+     - 1.546 V
+     - 0.541 uA
+   * - 1 MOhm
+     - 100 kOhm
+     - 3.328 V
+     - 2.118 V
+     - 1.491 V
+     - 0.511 uA
+   * - 1 MOhm
+     - 300 kOhm
+     - 3.254 V
+     - 1.903 V
+     - 1.448 V
+     - 0.451 uA
+   * - 1 MOhm
+     - 1 MOhm
+     - 2.895 V
+     - 1.479 V
+     - 1.397 V
+     - 1.19 uA
+   * - 1 kOhm
+     - 100 kOhm
+     - 2.457 V
+     - 1.519 V
+     - 1.486 V
+     - 7.12 uA
+   * - 1 kOhm
+     - 1 MOhm
+     - 2.375 V
+     - no snapback
+     - no snapback
+     - 506 uA
+
+Shunts of 3 and 10 MOhm read within 0.04 V of the 1 MOhm rows except at
+Ro = 1 MOhm, and their leak_ua is 0.12 uA to 0.28 uA. With Ro of 300 kOhm
+and a shunt of 30 kOhm or less, or Ro of 1 MOhm and a shunt of 300 kOhm or
+less, the clamp turns on at 125 C without a peak, so v_t1 and v_hold are not
+defined there. Two three-stage sweeps
+stopped, one at its first point (typ, 25 C, 30 kOhm, 1 kOhm) and one at
+14 mA (wcs, 125 C, 100 kOhm, 30 kOhm). Every four-stage sweep reached
+1.33 A.
+
+Array size at 1.33 A
+~~~~~~~~~~~~~~~~~~~~
+
+``change_array_size.sp`` holds the shunt at 1 MOhm and Ro at 10 kOhm, leaves
+out all strap metal and reads the rail at 1.33 A for 45 to 180 devices, each
+corner at its own temperature. The rise is the model's temperature rise of a
+clamp device at the slow corner, with self-heating on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Current a device
+     - tt, 25 C
+     - slow, 125 C
+     - fast, -40 C
+     - Rise, slow
+   * - 45
+     - 29.6 mA
+     - 2.241 V
+     - 2.405 V
+     - 2.033 V
+     - 101.6 K
+   * - 60
+     - 22.2 mA
+     - 2.118 V
+     - 2.261 V
+     - 1.930 V
+     - 71.6 K
+   * - 90
+     - 14.8 mA
+     - 1.984 V
+     - 2.102 V
+     - 1.819 V
+     - 44.4 K
+   * - 135
+     - 9.9 mA
+     - 1.887 V
+     - 1.986 V
+     - 1.739 V
+     - 28.0 K
+   * - 180
+     - 7.4 mA
+     - 1.836 V
+     - 1.923 V
+     - 1.697 V
+     - 20.3 K
+
+With self-heating off the 45-device figures rise by 8 mV to 25 mV. At 45
+devices every corner and temperature reads 2.03 V to 2.42 V, and the rise is
+86 K to 102 K. A Metal2 strap 80 um wide and 70 um long is 77 mOhm at the
+88 mOhm per square of the kit's Magic extraction rules, more on its own than
+the 58 mOhm that 180 devices leave at the slow corner.
+
+Current sharing
+~~~~~~~~~~~~~~~
+
+``change_sharing.sp`` (typ) splits the array into one device, 1 K warmer than
+the rest, and the other 44, with and without self-heating. At 1.33 A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Self-heating
+     - Temp
+     - Rail
+     - Warm device
+     - Warm device over the mean
+     - Rise
+   * - on
+     - 25 C
+     - 2.241 V
+     - 29.89 mA
+     - 1.011
+     - 95.7 K
+   * - on
+     - 125 C
+     - 2.226 V
+     - 29.87 mA
+     - 1.011
+     - 95.0 K
+   * - off
+     - 25 C
+     - 2.263 V
+     - 29.72 mA
+     - 1.006
+     - 0
+   * - off
+     - 125 C
+     - 2.240 V
+     - 29.72 mA
+     - 1.006
+     - 0
+
+With 0.5 Ohm of emitter metal a device the warm device carries 0.9 % above
+the mean with self-heating on.
+
+Vdd pulled below vss
+~~~~~~~~~~~~~~~~~~~~
+
+``change_reverse_diode.sp`` (typ, shunt 1 MOhm, Ro 10 kOhm) pulls 1 uA to
+1.33 A out of vdd with one diodevss_2kv whose pad pin reaches vdd through a
+sense source. The guard ring is on vdd, or on a node of its own (ring apart),
+or the pad pin is cut. The emitter-base reverse voltage is the clamp's
+emitter minus its base. Figures at 1.33 A:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hookup
+     - Temp
+     - vdd
+     - Clamp E-B reverse
+     - Pad junction
+     - Clamp emitter
+     - Substrate
+   * - both pins on vdd
+     - 25 C
+     - -0.856 V
+     - 0.123 V
+     - 1.2 mA
+     - 7.1 mA
+     - 7.5 mA
+   * - both pins on vdd
+     - 125 C
+     - -0.731 V
+     - 0.150 V
+     - 1.6 mA
+     - 2.9 mA
+     - 9.6 mA
+   * - pad pin cut
+     - 25 C
+     - -0.856 V
+     - 0.123 V
+     - 0
+     - 7.1 mA
+     - 7.5 mA
+   * - pad pin cut
+     - 125 C
+     - -0.731 V
+     - 0.150 V
+     - 0
+     - 2.9 mA
+     - 9.6 mA
+   * - ring apart
+     - 25 C
+     - -3.800 V
+     - 2.870 V
+     - 471 mA
+     - 746 mA
+     - 113 mA
+   * - ring apart
+     - 125 C
+     - -3.811 V
+     - 2.957 V
+     - 481 mA
+     - 726 mA
+     - 123 mA
+   * - ring apart, 2 diodes
+     - 125 C
+     - -3.194 V
+     - 2.372 V
+     - 753 mA
+     - 481 mA
+     - 96.0 mA
+   * - ring apart, 4 diodes
+     - 125 C
+     - -2.575 V
+     - 1.826 V
+     - 1088 mA
+     - 171 mA
+     - 71.3 mA
+   * - ring apart, 8 diodes
+     - 125 C
+     - -1.873 V
+     - 1.199 V
+     - 1246 mA
+     - 36.9 mA
+     - 47.0 mA
+   * - ring apart, 16 diodes
+     - 125 C
+     - -1.394 V
+     - 0.743 V
+     - 1278 mA
+     - 20.5 mA
+     - 31.0 mA
+
+The pad junction's series resistance in the model is 200 Ohm over an area
+factor of 35, or 5.7 Ohm.
+
+Reads of signoff and the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pex figures of finding 3 come from signoff 1.6c on a copy of the project
+with ``parasitics = "rc"`` added to rs4 (594.2 fF and 40 resistors of
+wiring). The outlines of findings 2 and 4 are KLayout's bounding boxes of the
+SG13_dev PCells npn13G2 (Nx=10) and esd (diodevss_2kv). The bias band of
+finding 5 was read from the kit's sg13g2_io GDS, where the filler and pad
+cells named there carry no Metal3 or Metal4 between y 134.2 and 139.8 um.
+
+Commands of this review
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each deck runs in its own folder with the kit's ``.spiceinit`` beside it.
+The last line of each file that a deck writes is the point at 1.33 A. The
+decks take under 4 s each on one thread, and ``change_window.sp`` takes 74 s.
+
+.. code-block:: sh
+
+   repo=$PWD
+   init=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+   export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+   py=$repo/.venv/bin/python
+   readout=$repo/benches/review/readout.py
+
+   # finding 1
+   mkdir -p $repo/build/review-runs/window && cd $repo/build/review-runs/window
+   cp $repo/benches/review/change_window.sp $init .
+   ngspice -b change_window.sp > window.log
+   $py $readout snapback sweep-s?-wcs-t-40-*.txt | sort -t'|' -k3 -g | head -3
+   $py $readout snapback sweep-s4-wcs-t-40-rs1meg-*.txt sweep-s4-bcs-t125-rs1meg-*.txt
+   $py $readout snapback sweep-s4-*-rs1k-ro100k.txt sweep-s4-*-rs1k-ro1meg.txt
+   grep '^leak_ua s4' window.log |
+     awk '{k = $5 " " $6; if ($7 > m[k]) m[k] = $7} END {for (k in m) print k, m[k]}'
+
+   # finding 2
+   mkdir -p $repo/build/review-runs/array_size && cd $repo/build/review-runs/array_size
+   cp $repo/benches/review/change_array_size.sp $init .
+   ngspice -b change_array_size.sp > array_size.log
+   for f in size-*.txt; do echo $f $(tail -1 $f); done
+
+   # current sharing
+   mkdir -p $repo/build/review-runs/sharing && cd $repo/build/review-runs/sharing
+   cp $repo/benches/review/change_sharing.sp $init .
+   ngspice -b change_sharing.sp > sharing.log
+   for f in share-*.txt; do echo $f $(tail -1 $f); done
+
+   # finding 4
+   mkdir -p $repo/build/review-runs/reverse_diode && cd $repo/build/review-runs/reverse_diode
+   cp $repo/benches/review/change_reverse_diode.sp $init .
+   ngspice -b change_reverse_diode.sp > reverse_diode.log
+   for f in diode-*.txt; do echo $f $(tail -1 $f); done
+   grep 'v(vdd) =\|reverse =' reverse_diode.log
+
+   # finding 3, on a copy of the project with build/gds/rs4.gds in it
+   proj=$(mktemp -d)
+   rsync -a --exclude .venv --exclude .venv-hdl21 --exclude build/signoff \
+     --exclude .git $repo/ $proj/
+   cd $proj
+   sed -i 's/^joined = \["iovdd", "iovss"\].*/&\nparasitics = "rc"/' signoff/dune_clamp.toml
+   signoff run signoff/dune_clamp.toml --only pex -v
+   grep -v '^C' build/signoff/dune_clamp/netlists/rs4.spice
+
+   # findings 2, 4 and 5, outlines and the bias band
+   cd $repo
+   PYTHONPATH=. .venv/bin/python - <<'EOF'
+   import os
+   import klayout.db as db
+   from duneclamp import kit
+
+   kit.pcell_library()
+   layout = db.Layout()
+   for name, params in (("npn13G2", {"Nx": 10}), ("esd", {"model": "diodevss_2kv"})):
+       print(name, layout.create_cell(name, "SG13_dev", params).dbbox())
+
+   io = db.Layout()
+   io.read(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/gds/sg13g2_io.gds"))
+   band = db.Region(db.Box(0, 134200, 1000000, 139800))
+   for name in ("sg13g2_Filler200", "sg13g2_Filler1000", "sg13g2_IOPadIn",
+                "sg13g2_IOPadVdd", "sg13g2_IOPadVss"):
+       for metal, number in (("Metal3", 30), ("Metal4", 50)):
+           shapes = db.Region(io.cell(name).begin_shapes_rec(io.layer(number, 0))) & band
+           print(name, metal, shapes.count())
+   EOF
