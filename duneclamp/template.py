@@ -150,9 +150,7 @@ class LefReader:
             token = self.take(inside)
             keyword = token.text
             if keyword == "END":
-                closing = self.take(inside)
-                if closing.text != name:
-                    raise self.error(closing.line, f"END {closing.text} inside {inside}")
+                self.close(name, inside)
                 return macro
             if keyword == "PIN":
                 pin = self.pin()
@@ -167,6 +165,11 @@ class LefReader:
                 self.origin(token)
             else:
                 self.statement(token)
+
+    def close(self, name: str, inside: str) -> None:
+        closing = self.take(inside)
+        if closing.text != name:
+            raise self.error(closing.line, f"END {closing.text} inside {inside}")
 
     def size(self, start: Token) -> tuple[Decimal, Decimal]:
         words = self.statement(start)
@@ -197,9 +200,7 @@ class LefReader:
             token = self.take(inside)
             keyword = token.text
             if keyword == "END":
-                closing = self.take(inside)
-                if closing.text != pin.name:
-                    raise self.error(closing.line, f"END {closing.text} inside {inside}")
+                self.close(pin.name, inside)
                 return pin
             if keyword == "PORT":
                 pin.rects.extend(self.geometry(f"PORT of {inside}"))
@@ -248,14 +249,18 @@ class LefReader:
         return Rect(layer, (x0, y0, x1, y1), start.line)
 
 
+def read_text(path: Path, missing: str, unreadable: str) -> str:
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: {missing}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TemplateError(f"{path}: {unreadable} ({error})") from None
+
+
 def read_macro(path: Path, name: str) -> Macro:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such LEF file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TemplateError(f"{path}: cannot read LEF ({error})") from None
+    text = read_text(path, "no such LEF file", "cannot read LEF")
     return LefReader(path, tokenize(text)).macro(name)
 
 
@@ -308,12 +313,8 @@ def kit_tech(pdk_root: Path | None) -> Path:
 
 def read_spacing(path: Path) -> list[SpaceRule]:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such kit tech file, the metal space rules cannot be read") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TemplateError(f"{path}: cannot read kit tech file ({error})") from None
+    text = read_text(path, "no such kit tech file, the metal space rules cannot be read",
+                     "cannot read kit tech file")
     try:
         tech = json.loads(text, parse_float=Decimal)
     except ValueError as error:
