@@ -4,7 +4,8 @@ export PDK = ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-PYTHON3 ?= python3
+# python3.11 where it is installed, else python3, which must then be 3.11
+PYTHON3 ?= $(shell command -v python3.11 2>/dev/null || command -v python3 2>/dev/null || echo python3)
 VENV := .venv
 HDL21 := .venv-hdl21
 PY := $(VENV)/bin/python
@@ -12,21 +13,27 @@ CELLS := rs4
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
-VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v)
+VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 
-.PHONY: all cells netlists gds views commit-views test pytest signoff clean
+.PHONY: all cells netlists gds views commit-views test pytest signoff clean python
 
 all: cells
 
+# PYTHON
+python:
+	@$(PYTHON3) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null \
+	  || { echo "make: $(PYTHON3) is not Python 3.11; install python3.11 or set PYTHON3" >&2; exit 1; }
+	@echo $(PYTHON3)
+
 # VENVS
-$(VENV)/.done: pyproject.toml
+$(VENV)/.done: pyproject.toml | python
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q "klayout>=0.30" psutil "pytest>=7"
 	touch $@
 
 # ihp-hdl21 lives apart because it pins its own hdl21 and pydantic
-$(HDL21)/.done:
+$(HDL21)/.done: | python
 	$(PYTHON3) -m venv $(HDL21) && $(HDL21)/bin/pip install -q ihp-hdl21==7.0.0 \
 	  || { echo "make: the Hdl21 venv could not be made; netlists come from duneclamp.spice"; rm -rf $(HDL21); }
 	if [ -x $(HDL21)/bin/python ]; then touch $@; fi
@@ -34,7 +41,7 @@ $(HDL21)/.done:
 # CELLS
 cells: cells/template.json netlists gds views
 
-cells/template.json: duneclamp/template.py | $(VENV)/.done
+cells/template.json: duneclamp/template.py duneclamp/kit.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
 
 netlists: $(NETLISTS)
@@ -48,18 +55,18 @@ cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/kit.py | $(VENV)/.done
+build/gds/%.gds: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/kit.py duneclamp/files.py | $(VENV)/.done
 	$(PY) -m duneclamp.stick $< -o $@
 
 views: $(VIEWS)
 
-build/lef/%.lef build/verilog/%.v: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
+build/lef/%.lef build/verilog/%.v build/layout/%.txt: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
 	$(PY) -m duneclamp.views $< --gds build/gds/$*.gds -o build
 
 # copy the rebuilt views over the committed ones
 commit-views: views
 	for cell in $(CELLS); do \
-	  cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; \
+	  cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; cp build/layout/$$cell.txt layout/; \
 	done
 
 # TESTS
@@ -70,7 +77,7 @@ signoff: cells
 	signoff run signoff/dune_clamp.toml
 
 test: cells pytest
-	git diff --stat --exit-code -- cells lef verilog
+	git diff --stat --exit-code -- cells lef verilog layout
 	signoff run signoff/dune_clamp.toml
 
 clean:

@@ -1,17 +1,43 @@
-"""IHP SG13G2 kit access: paths, layer map and the SG13_dev PCell library."""
-
+import json
 import os
 import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from decimal import Decimal
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
+# Enclosure keys of the tech file's techParams: every side, then two opposite
+# sides, for the metal below and the metal above each via
+VIA_KEYS = {
+    "Via1": ("V1", ("V1_c", "V1_c1"), ("Mn_c", "Mn_c1")),
+    "Via2": ("Vn", ("Vn_c", "Vn_c1"), ("Mn_c", "Mn_c1")),
+    "Via3": ("Vn", ("Vn_c", "Vn_c1"), ("Mn_c", "Mn_c1")),
+    "Via4": ("Vn", ("Vn_c", "Vn_c1"), ("Mn_c", "Mn_c1")),
+    "TopVia1": ("TV1", ("TV1_c", None), ("TV1_d", None)),
+    "TopVia2": ("TV2", ("TV2_c", None), ("TV2_d", None)),
+}
+
+
 class KitError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class ViaRule:
+    size: float
+    space: float
+    array_space: float   # once an array has more rows and columns than array_count
+    array_count: int | None
+    side: float          # enclosure by both metals on every side
+    end: float           # enclosure by both metals on two opposite sides
 
 
 def kit_root(pdk_root=None):
@@ -85,3 +111,97 @@ def pcell_library(pdk_root=None):
         raise KitError("SG13_dev PCell library did not register")
     _LIBRARY = library
     return library
+
+
+# TECH FILE
+
+def tech_file(pdk_root=None):
+    return kit_root(pdk_root) / TECH_JSON
+
+
+def tech_params(path, purpose="the kit's rules"):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"{path}: no such kit tech file, {purpose} cannot be read") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot read kit tech file ({error})") from None
+    try:
+        tech = json.loads(text, parse_float=Decimal)
+    except ValueError as error:
+        raise KitError(f"{path}: kit tech file is not JSON ({error})") from None
+    params = tech.get("techParams") if isinstance(tech, dict) else None
+    if not isinstance(params, dict):
+        raise KitError(f"{path}: kit tech file has no techParams")
+    return params
+
+
+def tech_value(params, key, path):
+    if key not in params:
+        raise KitError(f"{path}: techParams has no {key}")
+    number = params[key]
+    if isinstance(number, bool) or not isinstance(number, (int, Decimal)) or not number > 0:
+        raise KitError(f"{path}: techParams {key} is {number!r}, not a positive number")
+    return Decimal(number)
+
+
+def via_rules(path=None):
+    """Size, space and enclosure of every via, from the kit's tech file."""
+    path = tech_file() if path is None else Path(path)
+    params = tech_params(path, "the via rules")
+
+    def value(key):
+        return None if key is None else float(tech_value(params, key, path))
+
+    rules = {}
+    for via, (prefix, below, above) in VIA_KEYS.items():
+        space = value(f"{prefix}_b")
+        if f"{prefix}_b1" in params:
+            array_space = value(f"{prefix}_b1")
+            array_count = int(tech_value(params, f"{prefix}_b1_nr", path))
+        else:
+            array_space, array_count = space, None
+        side = max(value(below[0]), value(above[0]))
+        end = max(value(key) for key in (below[1], above[1]) if key is not None) if below[1] else side
+        rules[via] = ViaRule(value(f"{prefix}_a"), space, array_space, array_count, side, max(side, end))
+    return rules
+
+
+def metal_widths(path=None):
+    """Minimum width of every metal, from the kit's tech file."""
+    path = tech_file() if path is None else Path(path)
+    params = tech_params(path, "the metal width rules")
+    keys = {"Metal1": "M1_a", "Metal2": "Mn_a", "Metal3": "Mn_a", "Metal4": "Mn_a", "Metal5": "Mn_a",
+            "TopMetal1": "TM1_a", "TopMetal2": "TM2_a"}
+    return {metal: float(tech_value(params, key, path)) for metal, key in keys.items()}
+
+
+# LAYER NAMES
+
+def layer_names(pdk_root=None):
+    """(layer, datatype) to the kit's name and purpose, from its layer properties."""
+    path = kit_root(pdk_root) / LAYER_PROPERTIES
+    try:
+        root = ElementTree.parse(path).getroot()
+    except FileNotFoundError:
+        raise KitError(f"{path}: kit layer properties missing") from None
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"{path}: cannot read kit layer properties ({error})") from None
+    names = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].strip().split("/")
+        names.setdefault((int(layer), int(datatype)), name)
+    if not names:
+        raise KitError(f"{path}: no layers in the kit layer properties")
+    return names
+
+
+def layer_number(name, pdk_root=None):
+    for key, known in layer_names(pdk_root).items():
+        if known == name:
+            return key
+    raise KitError(f"kit layer {name} not in the layer properties")

@@ -7,15 +7,17 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from duneclamp import files, kit
+from duneclamp.kit import KIT
+
 
 # KIT AND PROJECT FIGURES
 
-KIT = "ihp-sg13g2"
-KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"   # under PDK_ROOT
-KIT_TECH = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"   # under PDK_ROOT
+KIT_LEF = f"{KIT}/libs.ref/sg13g2_io/lef/sg13g2_io.lef"   # under PDK_ROOT
+KIT_TECH = f"{KIT}/{kit.TECH_JSON}"                        # under PDK_ROOT
 MACRO = "sg13g2_IOPadIn"
 
-LAYER_STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+LAYER_STACK = tuple(kit.METALS)
 RAIL_NETS = ("iovdd", "iovss", "vdd", "vss")
 IO_NETS = ("iovdd", "iovss")        # rails below the bias track
 CORE_NETS = ("vdd", "vss")          # rails above it
@@ -313,27 +315,12 @@ def kit_tech(pdk_root: Path | None) -> Path:
 
 def read_spacing(path: Path) -> list[SpaceRule]:
     path = Path(path)
-    text = read_text(path, "no such kit tech file, the metal space rules cannot be read",
-                     "cannot read kit tech file")
     try:
-        tech = json.loads(text, parse_float=Decimal)
-    except ValueError as error:
-        raise TemplateError(f"{path}: kit tech file is not JSON ({error})") from None
-    params = tech.get("techParams") if isinstance(tech, dict) else None
-    if not isinstance(params, dict):
-        raise TemplateError(f"{path}: kit tech file has no techParams")
-
-    def value(key):
-        if key is None:
-            return None
-        if key not in params:
-            raise TemplateError(f"{path}: techParams has no {key}")
-        number = params[key]
-        if isinstance(number, bool) or not isinstance(number, (int, Decimal)) or not number > 0:
-            raise TemplateError(f"{path}: techParams {key} is {number!r}, not a positive number")
-        return Decimal(number)
-
-    return [SpaceRule(letter, *(value(key) for key in keys)) for letter, keys in SPACING_KEYS.items()]
+        params = kit.tech_params(path, "the metal space rules")
+        return [SpaceRule(letter, *(None if key is None else kit.tech_value(params, key, path) for key in keys))
+                for letter, keys in SPACING_KEYS.items()]
+    except kit.KitError as error:
+        raise TemplateError(str(error)) from None
 
 
 # TEMPLATE
@@ -506,16 +493,10 @@ def render(template: dict) -> str:
 
 
 def write_atomic(path: Path, text: str) -> None:
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        with open(temporary, "x") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except OSError as error:
-        temporary.unlink(missing_ok=True)
-        raise TemplateError(f"{path}: cannot write ({error.strerror or error})") from None
+        files.write_text(path, text)
+    except files.WriteError as error:
+        raise TemplateError(str(error)) from None
 
 
 # An explicit PDK root is checked even beside --lef, because it also names the
