@@ -24,10 +24,11 @@ is highest (``benches/review/rs4_shunt_length.sp``, run with
 about 10 % above the 1.2 MOhm that the generator sizes it for, because the
 model card applies the width offset a second time.
 
-What this issue builds
-----------------------
+What the library builds so far
+------------------------------
 
-The tables below name these checks where they apply:
+rs4 is the only cell drawn so far. The tables below name these of its checks
+where they apply:
 
 - the rs4 signoff run in CI (drc, lvs, pex, lef, original)
 - the [[fault]] entry "collector strap of stage 2 cut", which must fail lvs
@@ -64,7 +65,7 @@ carried over from it.
      - high
      - v_1ma became a stretch figure for the strings. The rail clamps are
        judged by v_t1 and v_hold instead.
-     - Trigger bench, v_1ma stretch row for rs4 (this issue). The mr4 and
+     - Trigger bench, v_1ma stretch row for rs4 (built). The mr4 and
        conv4 rows come with those cells.
    * - 2
      - rs4_trig reaches 1 mA only through the clamp's own avalanche and then
@@ -87,7 +88,7 @@ carried over from it.
        signoff's port-order item, because the LEF takes its pin order from
        the stick file and not from the schematic.
      - [[fault]] "anode and cathode swapped in the subcircuit line", which
-       must fail lvs through the port-order item (this issue).
+       must fail lvs through the port-order item (built with rs4).
    * - 4
      - A v_1ma ceiling of 3.0 V lies above the core NMOS BVDSS (2.0 V min,
        2.7 V typ), so passing it says little about protecting the core.
@@ -105,8 +106,8 @@ carried over from it.
      - Headroom is stated at bcs and 125 C, the datasheet prints the
        avalanche share, and the analytic model is compared only where
        avalanche adds under 5 %.
-     - The leak bench judges rs4 at 125 C and 1.32 V at every corner (this
-       issue). The avalanche-off run at one point comes with
+     - The leak bench judges rs4 at 125 C and 1.32 V at every corner
+       (built). The avalanche-off run at one point comes with
        duneclamp.model and its tests, and the avalanche share with the
        datasheet.
    * - 6
@@ -128,7 +129,7 @@ carried over from it.
        bench ramps, with a fixed 1 us step and a 1 ms hold. Every bench has
        ``minutes = 3``.
      - The leak bench reads rs4 at the DC operating point with
-       ``minutes = 3`` (this issue). kit.sp comes with the kit comparison.
+       ``minutes = 3`` (built). kit.sp comes with the kit comparison.
    * - 8
      - A leg with its pad and core pins on one metal net fails LVS ("the ports
        pad and core are shorted"). An ideal resistor between them is refused,
@@ -154,8 +155,8 @@ carried over from it.
      - medium
      - Keep-out of 2.5 um below Metal3. The segment is flanked by kit
        sg13g2_Filler1000 cells.
-     - Comes with the segment: DRC of the merged segment. The rs4 drc in this
-       issue sees the cell alone and cannot show it.
+     - Comes with the segment: DRC of the merged segment. The drc of rs4
+       sees the cell alone and cannot show it.
    * - 11
      - A 1 um spacer fails DRC, because its TopMetal1 and TopMetal2 rails are
        narrower than 1.64 um and 2.0 um.
@@ -174,7 +175,7 @@ carried over from it.
        than its neighbours), sweeps may reach 10 MOhm, and R is chosen from
        the sweep.
      - rs4's shunt of about 1.2 MOhm was chosen from runs at bcs, 125 C and
-       1.32 V, and the leak bench gates it (this issue). The finder tests
+       1.32 V, and the leak bench gates it (built). The finder tests
        (flat with noise, edge at either end, unequal sweeps in both orders)
        come with duneclamp.finder, and the rs4 sweep to 10 MOhm in the
        datasheet comes with duneclamp.sweep.
@@ -205,9 +206,9 @@ carried over from it.
        signoff lets a bench run 30 minutes by default.
      - medium
      - ``minutes = 3`` on every bench, fixed steps and count-bounded runs.
-       Each issue records ``make test`` on two cores.
-     - Partly in this issue: ``minutes = 3`` on the leak and trigger benches.
-       The two-core timing of ``make test`` goes in each issue's closing note.
+       ``make test`` is timed on two cores after every change to the library.
+     - Partly built: ``minutes = 3`` on the leak and trigger benches. The
+       two-core time of ``make test`` is taken with ``taskset -c 0,1``.
    * - 16
      - conv4 is held to leak_ua but leaks 37.5 uA typ at 1.32 V and 125 C,
        and it has no shunt, so three design attempts can never apply to it.

@@ -24,6 +24,10 @@ RESISTOR_KINDS = {
 }
 
 
+# The range of the kit's npn13G2 PCell (its Nx spec)
+NPN13G2_NX = (1, 10)
+
+
 class CellParamError(ValueError):
     pass
 
@@ -68,8 +72,9 @@ class Rs4Params:
     Nx: int = 1
 
     def __post_init__(self):
-        if isinstance(self.Nx, bool) or not isinstance(self.Nx, int) or self.Nx < 1:
-            raise CellParamError(f"Nx must be a whole number of at least 1, got {self.Nx!r}")
+        low, high = NPN13G2_NX
+        if isinstance(self.Nx, bool) or not isinstance(self.Nx, int) or not low <= self.Nx <= high:
+            raise CellParamError(f"Nx must be a whole number from {low} to {high}, got {self.Nx!r}")
         segment_length(self.R, self.kind, self.segments, self.width)
 
     @property

@@ -3,14 +3,14 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from duneclamp import kit
+import klayout.db as db
+
+from duneclamp import files, kit
 
 ROUTING = ("Metal1", "Metal2")
 DBU = 0.001
@@ -25,16 +25,8 @@ TERMINALS = {
     "ptap1": {"TIE": ("Metal1", "only")},
 }
 
-# RULES USED BY THE GENERATOR (um)
-WIDTH = {"Metal1": 0.16, "Metal2": 0.2}
-VIA = {  # size, space in arrays, enclosure on every side, enclosure on two opposite sides
-    "Via1": (0.19, 0.29, 0.01, 0.05),
-    "Via2": (0.19, 0.29, 0.01, 0.05),
-    "Via3": (0.19, 0.29, 0.01, 0.05),
-    "Via4": (0.19, 0.29, 0.01, 0.05),
-    "TopVia1": (0.42, 0.42, 0.42, 0.42),
-    "TopVia2": (0.9, 1.06, 0.5, 0.5),
-}
+# LAYOUT CHOICES (um)
+GRID = 0.005
 TAB_GAP = 0.7  # rail tab to the other net's rail, above the 0.6 wide-metal space
 TAB_WIDTH = 4.0
 RAIL_PLUGS = (10.0, 30.0, 50.0, 70.0)  # x centres of the via blocks that stack a rail
@@ -162,15 +154,23 @@ def _need_number(options, key, path, line):
     return _number(_need(options, key, path, line), path, line, key)
 
 
-def parse(path):
-    path = str(path)
+def read_lines(path):
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
         raise StickError(path, 0, f"cannot read: {error.strerror}")
+    try:
+        return data.decode("utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise StickError(path, line, f"not UTF-8 text (byte 0x{data[error.start]:02x})") from None
+
+
+def parse(path):
+    path = str(path)
     stick = Stick(path=path)
 
-    for number, raw in enumerate(text.splitlines(), 1):
+    for number, raw in enumerate(read_lines(path), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
@@ -252,27 +252,34 @@ def parse(path):
 
 
 # GEOMETRY HELPERS
-def _box(x0, y0, x1, y1):
-    import klayout.db as db
 
-    return db.Box(round(x0 / DBU), round(y0 / DBU), round(x1 / DBU), round(y1 / DBU))
+def grid_box(box):
+    """A DBox on the database grid, rounded as Python rounds."""
+    return db.Box(round(box.left / DBU), round(box.bottom / DBU), round(box.right / DBU), round(box.top / DBU))
 
 
-def _via_array(x0, y0, x1, y1, via):
-    """Via squares that fit in the box with their space, centred."""
-    size, space, _, _ = VIA[via]
-    pitch = size + space
-    columns = int((x1 - x0 + space) // pitch + 1e-9)
-    rows = int((y1 - y0 + space) // pitch + 1e-9)
+def describe(box):
+    return f"x {box.left:g}:{box.right:g} y {box.bottom:g}:{box.top:g}"
+
+
+# Vn.b1 asks for the wider space once an array has more rows and more columns
+# than the kit's count, so the array is laid out again at that space.
+def via_cuts(x0, y0, x1, y1, rule):
+    """Via squares that fit in the box with their space, centred on the 5 nm grid."""
+    for space in (rule.space, rule.array_space):
+        pitch = rule.size + space
+        columns = math.floor((x1 - x0 + space) / pitch + 1e-9)
+        rows = math.floor((y1 - y0 + space) / pitch + 1e-9)
+        if rule.array_count is None or min(columns, rows) <= rule.array_count:
+            break
     if columns < 1 or rows < 1:
         return []
     left = x0 + ((x1 - x0) - (columns * pitch - space)) / 2
     bottom = y0 + ((y1 - y0) - (rows * pitch - space)) / 2
-    # snap to the 5 nm grid
-    left = round(left / 0.005) * 0.005
-    bottom = round(bottom / 0.005) * 0.005
+    left = round(left / GRID) * GRID
+    bottom = round(bottom / GRID) * GRID
     return [
-        (left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+        db.DBox(left + i * pitch, bottom + j * pitch, left + i * pitch + rule.size, bottom + j * pitch + rule.size)
         for i in range(columns)
         for j in range(rows)
     ]
@@ -280,19 +287,25 @@ def _via_array(x0, y0, x1, y1, via):
 
 class Builder:
     def __init__(self, stick, template):
-        import klayout.db as db
-
-        self.db = db
         self.stick = stick
+        self.path = stick.path
         self.template = template
         self.layers = kit.layer_map()
         self.library = kit.pcell_library()
+        self.via_rules = kit.via_rules()
+        self.widths = kit.metal_widths()
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(stick.cell)
         self.index = {}
-        self.wires = []  # (layer, box, net, line) for the short check
-        self.terminals = {}
+        self.wires = []       # (layer, box, net, line) for the short check
+        self.terminals = {}   # device name to (device, {terminal: (metal, box)})
+        self.tracks = {}      # net to [(track, box)]
+        self.rail_boxes = {}  # net to {layer: [box]}
+        self.known = set(stick.ports) | set(stick.nets)
+        keep = template["keepout"]["side_um"]
+        band = template["device_band"]
+        self.band = db.DBox(keep, band[0], template["width"] - keep, band[1])
 
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
@@ -301,98 +314,116 @@ class Builder:
             self.index[key] = self.layout.layer(layer, datatype)
         return self.index[key]
 
-    def rect(self, layer, x0, y0, x1, y1, net=None, line=0):
-        self.top.shapes(self.layer(layer)).insert(_box(x0, y0, x1, y1))
+    def rect(self, layer, box, net=None, line=0):
+        self.top.shapes(self.layer(layer)).insert(grid_box(box))
         if net is not None:
-            self.wires.append((layer, (x0, y0, x1, y1), net, line))
+            self.wires.append((layer, box, net, line))
 
     def vias(self, lower, upper, box, net=None, line=0):
         """Via stack from metal `lower` to metal `upper` inside box."""
         metals = kit.METALS
         a, b = sorted((metals.index(lower), metals.index(upper)))
-        x0, y0, x1, y1 = box
         for level in range(a, b):
             via = kit.VIAS[level]
-            _, _, side, end = VIA[via]
-            cuts = _via_array(x0 + end, y0 + side, x1 - end, y1 - side, via)
+            rule = self.via_rules[via]
+            side, end = rule.side, rule.end
+            cuts = via_cuts(box.left + end, box.bottom + side, box.right - end, box.top - side, rule)
             if not cuts:
-                cuts = _via_array(x0 + side, y0 + end, x1 - side, y1 - end, via)
+                cuts = via_cuts(box.left + side, box.bottom + end, box.right - side, box.top - end, rule)
             if not cuts:
-                raise StickError(self.stick.path, line, f"no room for {via} in {box}")
+                raise StickError(self.path, line, f"no room for {via} in {describe(box)}")
             for cut in cuts:
-                self.rect(via, *cut)
+                self.rect(via, cut)
             if 0 < level - a + 1 < b - a:
-                self.rect(metals[level + 1], *box, net=net, line=line)
+                self.rect(metals[level + 1], box, net=net, line=line)
 
-    # DEVICES
-    def place(self, device):
-        path = self.stick.path
-        if device.pcell not in self.library.layout().pcell_names():
-            raise StickError(path, device.line, f"unknown PCell '{device.pcell}' (not in SG13_dev)")
+    # CHECKS OF STICK STATEMENTS
+    def check_layer(self, layer, line):
+        if layer not in kit.METALS:
+            raise StickError(self.path, line, f"unknown layer '{layer}'")
+        if layer not in ROUTING:
+            raise StickError(self.path, line, f"layer {layer}: tracks and straps are on Metal1 or Metal2 only")
+
+    def check_net(self, net, line):
+        if net not in self.known:
+            raise StickError(self.path, line, f"unknown net '{net}' (not a port or a declared net)")
+
+    def check_inside(self, box, line, what):
+        band = self.band
+        if box.left < band.left or box.right > band.right or box.bottom < band.bottom or box.top > band.top:
+            raise StickError(
+                self.path, line,
+                f"{what} at {describe(box)} is outside the template's device band ({describe(band)})",
+            )
+
+    def check_params(self, device):
+        declaration = self.library.layout().pcell_declaration(device.pcell)
+        specs = {spec.name: spec for spec in declaration.get_parameters()}
         params = {}
         for key, value in device.params.items():
-            params[key] = int(value) if re.fullmatch(r"\d+", value) else value
-        cell = self.layout.create_cell(device.pcell, "SG13_dev", params)
-        if cell is None:
-            raise StickError(path, device.line, f"PCell '{device.pcell}' refused {device.params}")
-        trans = self.db.Trans(self.db.Point(round(device.x / DBU), round(device.y / DBU)))
-        self.top.insert(self.db.CellInstArray(cell.cell_index(), trans))
+            spec = specs.get(key)
+            if spec is None:
+                raise StickError(self.path, device.line, f"{device.pcell} has no parameter '{key}'")
+            if spec.type == db.PCellParameterDeclaration.TypeInt:
+                if not re.fullmatch(r"[-+]?\d+", value):
+                    raise StickError(self.path, device.line, f"{device.pcell} {key}={value} is not a whole number")
+                number = int(value)
+            elif spec.type == db.PCellParameterDeclaration.TypeDouble:
+                number = _number(value, self.path, device.line, key)
+            else:
+                number = None
+            low, high = spec.min_value, spec.max_value
+            if number is not None and ((low is not None and number < low) or (high is not None and number > high)):
+                raise StickError(self.path, device.line,
+                                 f"{device.pcell} {key}={value} is outside the PCell's range {low} to {high}")
+            params[key] = number if number is not None else int(value) if re.fullmatch(r"\d+", value) else value
+        return params
 
-        pins = {}
-        for metal in ROUTING:
-            region = self.db.Region(cell.begin_shapes_rec(self.layer(metal, "pin")))
-            boxes = sorted((polygon.bbox() for polygon in region.merged().each()), key=lambda b: b.center().y)
-            pins[metal] = [b.moved(trans.disp) for b in boxes]
-        terminals = {}
-        for name, (metal, place) in TERMINALS.get(device.pcell, {}).items():
-            boxes = pins[metal]
-            if not boxes:
-                raise StickError(path, device.line, f"{device.pcell} drew no {metal} pin")
-            pick = {"top": -1, "bottom": 0, "only": 0}[place]
-            if place == "only" and len(boxes) != 1:
-                raise StickError(path, device.line, f"{device.pcell} drew {len(boxes)} {metal} pins")
-            box = boxes[pick]
-            terminals[name] = (metal, (box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
-        self.terminals[device.name] = (device, terminals)
-        return cell
+    # OUTLINE
+    def boundary(self):
+        layer, datatype = kit.layer_number("prBoundary.boundary")
+        box = db.DBox(0, 0, self.template["width"], self.template["height"])
+        self.top.shapes(self.layout.layer(layer, datatype)).insert(grid_box(box))
 
     # RAILS FROM THE TEMPLATE
     def rails(self):
-        boxes = {}
         for rail in self.template["rails"]:
-            self.rect(rail["layer"], *rail["box"], net=rail["net"])
-            boxes.setdefault(rail["net"], {}).setdefault(rail["layer"], []).append(rail["box"])
+            box = db.DBox(*rail["box"])
+            self.rect(rail["layer"], box, net=rail["net"])
+            self.rail_boxes.setdefault(rail["net"], {}).setdefault(rail["layer"], []).append(box)
         bias = self.template["bias"]
         for layer in bias["layers"]:
-            self.rect(layer, *bias["box"], net="bias")
-            boxes.setdefault("bias", {}).setdefault(layer, []).append(bias["box"])
-        self.rail_boxes = boxes
+            box = db.DBox(*bias["box"])
+            self.rect(layer, box, net="bias")
+            self.rail_boxes.setdefault("bias", {}).setdefault(layer, []).append(box)
 
-        # stack every rail: via blocks where one layer overlaps the next
+    def rail_plugs(self):
+        """Via blocks wherever a rail overlaps its own net on the next layer."""
         metals = kit.METALS
-        for net, by_layer in boxes.items():
+        for net, by_layer in self.rail_boxes.items():
             for lower, upper in zip(metals, metals[1:]):
-                for a in by_layer.get(lower, []):
-                    for b in by_layer.get(upper, []):
-                        y0, y1 = max(a[1], b[1]), min(a[3], b[3])
+                for low in by_layer.get(lower, []):
+                    for high in by_layer.get(upper, []):
+                        y0, y1 = max(low.bottom, high.bottom), min(low.top, high.top)
                         if y1 - y0 < 1.0:
                             continue
                         for x in RAIL_PLUGS:
-                            plug = (x - PLUG_WIDTH / 2, y0, x + PLUG_WIDTH / 2, y1)
-                            self.vias(lower, upper, plug, net=net)
+                            self.vias(lower, upper, db.DBox(x - PLUG_WIDTH / 2, y0, x + PLUG_WIDTH / 2, y1), net=net)
 
-        # vdd and vss swap rows between Metal3 and Metal4, so Metal4 tabs reach
-        # across the gap and land on the Metal3 rail of their own net
+    # vdd and vss swap rows between Metal3 and Metal4, so Metal4 tabs reach
+    # across the gap and land on the Metal3 rail of their own net
+    def rail_tabs(self):
+        boxes = self.rail_boxes
         for net, other in (("vdd", "vss"), ("vss", "vdd")):
             others = boxes.get(other, {}).get("Metal4", [])
             for low in boxes.get(net, {}).get("Metal3", []):
                 for high in boxes.get(net, {}).get("Metal4", []):
-                    if high[3] <= low[1]:
-                        top = min((b[1] for b in others if b[1] >= high[3]), default=low[3]) - TAB_GAP
-                        tab, cut = (high[3] - 0.5, top), (low[1], top)
-                    elif high[1] >= low[3]:
-                        bottom = max((b[3] for b in others if b[3] <= high[1]), default=low[1]) + TAB_GAP
-                        tab, cut = (bottom, high[1] + 0.5), (bottom, low[3])
+                    if high.top <= low.bottom:
+                        top = min((b.bottom for b in others if b.bottom >= high.top), default=low.top) - TAB_GAP
+                        tab, cut = (high.top - 0.5, top), (low.bottom, top)
+                    elif high.bottom >= low.top:
+                        bottom = max((b.top for b in others if b.top <= high.bottom), default=low.bottom) + TAB_GAP
+                        tab, cut = (bottom, high.bottom + 0.5), (bottom, low.top)
                     else:
                         continue
                     if cut[1] - cut[0] < 0.5:
@@ -400,145 +431,145 @@ class Builder:
                     for x in RAIL_PLUGS:
                         centre = x + (PLUG_WIDTH if net == "vdd" else -PLUG_WIDTH)
                         x0, x1 = centre - TAB_WIDTH / 2, centre + TAB_WIDTH / 2
-                        self.rect("Metal4", x0, tab[0], x1, tab[1], net=net)
-                        self.vias("Metal3", "Metal4", (x0, cut[0], x1, cut[1]), net=net)
+                        self.rect("Metal4", db.DBox(x0, tab[0], x1, tab[1]), net=net)
+                        self.vias("Metal3", "Metal4", db.DBox(x0, cut[0], x1, cut[1]), net=net)
+
+    # DEVICES
+    def place(self, device):
+        if device.pcell not in self.library.layout().pcell_names():
+            raise StickError(self.path, device.line, f"unknown PCell '{device.pcell}' (not in SG13_dev)")
+        params = self.check_params(device)
+        cell = self.layout.create_cell(device.pcell, "SG13_dev", params)
+        if cell is None:
+            raise StickError(self.path, device.line, f"PCell '{device.pcell}' refused {device.params}")
+        trans = db.Trans(db.Point(round(device.x / DBU), round(device.y / DBU)))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+
+        pins = {}
+        for metal in ROUTING:
+            region = db.Region(cell.begin_shapes_rec(self.layer(metal, "pin")))
+            boxes = sorted((polygon.bbox() for polygon in region.merged().each()), key=lambda b: b.center().y)
+            pins[metal] = [b.moved(trans.disp) for b in boxes]
+        terminals = {}
+        for name, (metal, place) in TERMINALS.get(device.pcell, {}).items():
+            boxes = pins[metal]
+            if not boxes:
+                raise StickError(self.path, device.line, f"{device.pcell} drew no {metal} pin")
+            if place == "only" and len(boxes) != 1:
+                raise StickError(self.path, device.line, f"{device.pcell} drew {len(boxes)} {metal} pins")
+            box = boxes[-1 if place == "top" else 0]
+            terminals[name] = (metal, db.DBox(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+        self.terminals[device.name] = (device, terminals)
 
     # ROUTES
-    def route(self):
-        stick, path = self.stick, self.stick.path
-        known = set(stick.ports) | set(stick.nets)
-        band = self.template["device_band"]
-        keep = self.template["keepout"]["side_um"]
-        width = self.template["width"]
-        metals = set(kit.METALS)
+    def draw_tracks(self):
+        for track in self.stick.tracks:
+            self.check_net(track.net, track.line)
+            self.check_layer(track.layer, track.line)
+            if track.width < self.widths[track.layer]:
+                raise StickError(self.path, track.line, f"track width {track.width} under the {track.layer} minimum")
+            box = db.DBox(track.x0, track.y - track.width / 2, track.x1, track.y + track.width / 2)
+            self.check_inside(box, track.line, "track")
+            self.rect(track.layer, box, net=track.net, line=track.line)
+            self.tracks.setdefault(track.net, []).append((track, box))
 
-        def check_layer(layer, line):
-            if layer not in metals:
-                raise StickError(path, line, f"unknown layer '{layer}'")
-            if layer not in ROUTING:
-                raise StickError(path, line, f"layer {layer}: tracks and straps are on Metal1 or Metal2 only")
-
-        def check_net(net, line):
-            if net not in known:
-                raise StickError(path, line, f"unknown net '{net}' (not a port or a declared net)")
-
-        def check_inside(x0, y0, x1, y1, line, what):
-            if x0 < keep or x1 > width - keep or y0 < band[0] or y1 > band[1]:
-                raise StickError(
-                    path, line,
-                    f"{what} at x {x0:g}:{x1:g} y {y0:g}:{y1:g} is outside the template's device band "
-                    f"(x {keep:g}:{width - keep:g}, y {band[0]:g}:{band[1]:g})",
-                )
-
-        tracks = {}
-        for track in stick.tracks:
-            check_net(track.net, track.line)
-            check_layer(track.layer, track.line)
-            if track.width < WIDTH[track.layer]:
-                raise StickError(path, track.line, f"track width {track.width} under the {track.layer} minimum")
-            box = (track.x0, track.y - track.width / 2, track.x1, track.y + track.width / 2)
-            check_inside(*box, track.line, "track")
-            self.rect(track.layer, *box, net=track.net, line=track.line)
-            tracks.setdefault(track.net, []).append((track, box))
-
-        for ring in stick.rings:
-            check_net(ring.net, ring.line)
-            check_inside(ring.x0, ring.y0, ring.x1, ring.y1, ring.line, "ring")
+    def draw_rings(self):
+        for ring in self.stick.rings:
+            self.check_net(ring.net, ring.line)
+            self.check_inside(db.DBox(ring.x0, ring.y0, ring.x1, ring.y1), ring.line, "ring")
             w = ring.width
             bars = [
-                (ring.x0, ring.y0, ring.x1, ring.y0 + w),
-                (ring.x0, ring.y1 - w, ring.x1, ring.y1),
-                (ring.x0, ring.y0 + w, ring.x0 + w, ring.y1 - w),
-                (ring.x1 - w, ring.y0 + w, ring.x1, ring.y1 - w),
+                db.DBox(ring.x0, ring.y0, ring.x1, ring.y0 + w),
+                db.DBox(ring.x0, ring.y1 - w, ring.x1, ring.y1),
+                db.DBox(ring.x0, ring.y0 + w, ring.x0 + w, ring.y1 - w),
+                db.DBox(ring.x1 - w, ring.y0 + w, ring.x1, ring.y1 - w),
             ]
-            for x0, y0, x1, y1 in bars:
-                cell = self.layout.create_cell("ptap1", "SG13_dev", {"w": f"{x1 - x0:g}u", "l": f"{y1 - y0:g}u"})
-                trans = self.db.Trans(self.db.Point(round(x0 / DBU), round(y0 / DBU)))
-                self.top.insert(self.db.CellInstArray(cell.cell_index(), trans))
+            for bar in bars:
+                cell = self.layout.create_cell("ptap1", "SG13_dev", {"w": f"{bar.width():g}u", "l": f"{bar.height():g}u"})
+                trans = db.Trans(db.Point(round(bar.left / DBU), round(bar.bottom / DBU)))
+                self.top.insert(db.CellInstArray(cell.cell_index(), trans))
                 # the PCell pulls its Metal1 back from the ends, so the bars
                 # are joined in metal here as well as in the substrate
-                self.rect("Metal1", x0, y0, x1, y1, net=ring.net, line=ring.line)
-            for x0, y0, x1, y1 in bars[:2]:
-                fake = Track(ring.net, "Metal1", (y0 + y1) / 2, w, x0, x1, ring.line)
-                tracks.setdefault(ring.net, []).append((fake, (x0, y0, x1, y1)))
+                self.rect("Metal1", bar, net=ring.net, line=ring.line)
+            for bar in bars[:2]:
+                track = Track(ring.net, "Metal1", (bar.bottom + bar.top) / 2, w, bar.left, bar.right, ring.line)
+                self.tracks.setdefault(ring.net, []).append((track, bar))
 
-        def find_track(net, y, line):
-            found = tracks.get(net, [])
-            if y is not None:
-                found = [t for t in found if abs(t[0].y - y) < 1e-6]
-            if not found:
-                raise StickError(path, line, f"net '{net}' has no track" + (f" at y {y:g}" if y is not None else ""))
-            if len(found) > 1:
-                raise StickError(path, line, f"net '{net}' has {len(found)} tracks: give to=Y")
-            return found[0]
+    def find_track(self, net, y, line):
+        found = self.tracks.get(net, [])
+        if y is not None:
+            found = [entry for entry in found if abs(entry[0].y - y) < 1e-6]
+        if not found:
+            raise StickError(self.path, line, f"net '{net}' has no track" + (f" at y {y:g}" if y is not None else ""))
+        if len(found) > 1:
+            raise StickError(self.path, line, f"net '{net}' has {len(found)} tracks: give to=Y")
+        return found[0]
 
-        def rail_box(net, line):
-            boxes = self.rail_boxes.get(net, {}).get("Metal3", [])
-            if not boxes:
-                raise StickError(path, line, f"net '{net}' has no Metal3 rail")
-            return boxes
+    def rail_above(self, net, y, line, what):
+        boxes = self.rail_boxes.get(net, {}).get("Metal3", [])
+        if not boxes:
+            raise StickError(self.path, line, f"net '{net}' has no Metal3 rail")
+        above = [box for box in boxes if box.bottom > y]
+        if not above:
+            raise StickError(self.path, line, f"no {net} Metal3 rail above {what}")
+        return min(above, key=lambda box: box.bottom)
 
-        for strap in stick.straps:
+    def draw_straps(self):
+        for strap in self.stick.straps:
             if strap.device not in self.terminals:
-                raise StickError(path, strap.line, f"unknown device '{strap.device}'")
+                raise StickError(self.path, strap.line, f"unknown device '{strap.device}'")
             device, terminals = self.terminals[strap.device]
             if strap.terminal not in terminals:
                 raise StickError(
-                    path, strap.line,
+                    self.path, strap.line,
                     f"{device.pcell} {strap.device} has no terminal {strap.terminal} "
                     f"(has {', '.join(sorted(terminals)) or 'none'})",
                 )
-            check_net(strap.net, strap.line)
-            check_layer(strap.layer, strap.line)
-            metal, (tx0, ty0, tx1, ty1) = terminals[strap.terminal]
-            x = (tx0 + tx1) / 2 + strap.dx
+            self.check_net(strap.net, strap.line)
+            self.check_layer(strap.layer, strap.line)
+            metal, pin = terminals[strap.terminal]
+            x = (pin.left + pin.right) / 2 + strap.dx
             half = strap.width / 2
-            if x - half < tx0 - 1e-6 or x + half > tx1 + 1e-6:
-                raise StickError(path, strap.line, f"strap at dx {strap.dx:g} leaves terminal {strap.terminal}")
+            if x - half < pin.left - 1e-6 or x + half > pin.right + 1e-6:
+                raise StickError(self.path, strap.line, f"strap at dx {strap.dx:g} leaves terminal {strap.terminal}")
 
-            spans = [ty0, ty1]
             if strap.to == "rail":
-                above = [b for b in rail_box(strap.net, strap.line) if b[1] > ty1]
-                if not above:
-                    raise StickError(path, strap.line, f"no {strap.net} Metal3 rail above {strap.device}")
-                target = min(above, key=lambda b: b[1])
-                landing = (target[1] + 0.5, target[3] - 0.5)
-                spans += landing
+                rail = self.rail_above(strap.net, pin.top, strap.line, strap.device)
+                landing = db.DBox(x - half, rail.bottom + 0.5, x + half, rail.top - 0.5)
+                end = landing
             else:
-                track, tbox = find_track(strap.net, strap.to, strap.line)
-                if tbox[0] > x - half + 1e-6 or tbox[2] < x + half - 1e-6:
-                    raise StickError(path, strap.line, f"strap at x {x:g} misses the {strap.net} track")
-                spans += [tbox[1], tbox[3]]
-            box = (x - half, min(spans), x + half, max(spans))
-            check_inside(box[0], box[1], box[2], min(box[3], band[1]) if strap.to == "rail" else box[3],
-                         strap.line, "strap")
-            self.rect(strap.layer, *box, net=strap.net, line=strap.line)
+                track, end = self.find_track(strap.net, strap.to, strap.line)
+                if end.left > x - half + 1e-6 or end.right < x + half - 1e-6:
+                    raise StickError(self.path, strap.line, f"strap at x {x:g} misses the {strap.net} track")
+            box = db.DBox(x - half, min(pin.bottom, end.bottom), x + half, max(pin.top, end.top))
+            inside = db.DBox(box.left, box.bottom, box.right, min(box.top, self.band.top)) if strap.to == "rail" else box
+            self.check_inside(inside, strap.line, "strap")
+            self.rect(strap.layer, box, net=strap.net, line=strap.line)
             if metal != strap.layer:
-                self.vias(metal, strap.layer, (x - half, ty0, x + half, ty1), net=strap.net, line=strap.line)
-            if strap.to == "rail":
-                self.vias(strap.layer, "Metal3", (box[0], landing[0], box[2], landing[1]),
+                self.vias(metal, strap.layer, db.DBox(x - half, pin.bottom, x + half, pin.top),
                           net=strap.net, line=strap.line)
+            if strap.to == "rail":
+                self.vias(strap.layer, "Metal3", landing, net=strap.net, line=strap.line)
             elif track.layer != strap.layer:
-                self.vias(strap.layer, track.layer, (x - half, tbox[1], x + half, tbox[3]),
+                self.vias(strap.layer, track.layer, db.DBox(x - half, end.bottom, x + half, end.top),
                           net=strap.net, line=strap.line)
 
-        for riser in stick.risers:
-            check_net(riser.net, riser.line)
-            check_layer(riser.layer, riser.line)
-            track, tbox = find_track(riser.net, riser.start, riser.line)
+    def draw_risers(self):
+        for riser in self.stick.risers:
+            self.check_net(riser.net, riser.line)
+            self.check_layer(riser.layer, riser.line)
+            track, start = self.find_track(riser.net, riser.start, riser.line)
             half = riser.width / 2
-            if tbox[0] > riser.x - half + 1e-6 or tbox[2] < riser.x + half - 1e-6:
-                raise StickError(path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} track")
-            boxes = [b for b in rail_box(riser.net, riser.line) if b[1] > track.y]
-            if not boxes:
-                raise StickError(path, riser.line, f"no {riser.net} Metal3 rail above y {track.y:g}")
-            target = min(boxes, key=lambda b: b[1])
-            box = (riser.x - half, tbox[1], riser.x + half, target[3] - 0.5)
-            check_inside(box[0], box[1], box[2], self.template["device_band"][1], riser.line, "riser")
-            self.rect(riser.layer, *box, net=riser.net, line=riser.line)
+            if start.left > riser.x - half + 1e-6 or start.right < riser.x + half - 1e-6:
+                raise StickError(self.path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} track")
+            rail = self.rail_above(riser.net, track.y, riser.line, f"y {track.y:g}")
+            box = db.DBox(riser.x - half, start.bottom, riser.x + half, rail.top - 0.5)
+            self.check_inside(db.DBox(box.left, box.bottom, box.right, self.band.top), riser.line, "riser")
+            self.rect(riser.layer, box, net=riser.net, line=riser.line)
             if track.layer != riser.layer:
-                self.vias(track.layer, riser.layer, (box[0], tbox[1], box[2], tbox[3]), net=riser.net, line=riser.line)
-            self.vias(riser.layer, "Metal3", (box[0], target[1] + 0.5, box[2], target[3] - 0.5),
+                self.vias(track.layer, riser.layer, db.DBox(box.left, start.bottom, box.right, start.top),
+                          net=riser.net, line=riser.line)
+            self.vias(riser.layer, "Metal3", db.DBox(box.left, rail.bottom + 0.5, box.right, rail.top - 0.5),
                       net=riser.net, line=riser.line)
 
     def check_shorts(self):
@@ -549,44 +580,39 @@ class Builder:
         for layer, items in by_layer.items():
             for i, (a, net_a, line_a) in enumerate(items):
                 for b, net_b, line_b in items[i + 1:]:
-                    if net_a == net_b:
-                        continue
-                    if a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]:
-                        line = max(line_a, line_b)
-                        raise StickError(self.stick.path, line,
-                                         f"{layer} short between {net_a} and {net_b}")
+                    if net_a != net_b and a.overlaps(b):
+                        raise StickError(self.path, max(line_a, line_b), f"{layer} short between {net_a} and {net_b}")
 
     def labels(self):
         """A label on every Metal3 piece of every port; the ring joins split rails."""
         for net in self.stick.ports:
             if net == self.template["bias"]["net"]:
-                boxes = [self.template["bias"]["box"]]
+                boxes = [db.DBox(*self.template["bias"]["box"])]
             else:
                 boxes = self.rail_boxes.get(net, {}).get("Metal3")
             if not boxes:
-                raise StickError(self.stick.path, self.stick.lines["ports"], f"port {net} has no Metal3 rail to label")
+                raise StickError(self.path, self.stick.lines["ports"], f"port {net} has no Metal3 rail to label")
             for box in boxes:
-                x = (box[0] + box[2]) / 2
-                y = (box[1] + box[3]) / 2
-                self.top.shapes(self.layer("Metal3", "pin")).insert(_box(*box))
-                text = self.db.Text(net, self.db.Trans(self.db.Point(round(x / DBU), round(y / DBU))))
-                self.top.shapes(self.layer("Metal3", "label")).insert(text)
+                centre = db.Point(round(box.center().x / DBU), round(box.center().y / DBU))
+                self.top.shapes(self.layer("Metal3", "pin")).insert(grid_box(box))
+                self.top.shapes(self.layer("Metal3", "label")).insert(db.Text(net, db.Trans(centre)))
 
     def build(self):
+        self.boundary()
         self.rails()
+        self.rail_plugs()
+        self.rail_tabs()
         for device in self.stick.devices:
             self.place(device)
-        self.route()
+        self.draw_tracks()
+        self.draw_rings()
+        self.draw_straps()
+        self.draw_risers()
         self.check_shorts()
         self.labels()
         if self.stick.mirror:
-            self._mirror()
+            self.top.transform(db.Trans(db.Trans.M90, round(self.template["width"] / DBU), 0))
         return self.layout
-
-    def _mirror(self):
-        width = round(self.template["width"] / DBU)
-        flip = self.db.Trans(self.db.Trans.M90, width, 0)
-        self.top.transform(flip)
 
 
 def load_template(stick):
@@ -616,24 +642,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         layout = build(args.stick)
+        with files.replacing(args.output) as temporary:
+            layout.write(temporary)
     except StickError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    except kit.KitError as error:
+    except (kit.KitError, files.WriteError) as error:
         print(f"error: {args.stick}:0: {error}", file=sys.stderr)
         return 1
-
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=output.parent)
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, output)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-    print(f"{args.stick}: wrote {output}")
+    print(f"{args.stick}: wrote {args.output}")
     return 0
 
 

@@ -177,10 +177,15 @@ def test_width_limit():
     assert Rs4Params(width=0.5).drawn_width == Decimal("0.5")
 
 
-def test_nx_limit():
-    with pytest.raises(CellParamError, match="Nx"):
-        Rs4Params(Nx=0)
-    assert Rs4Params(Nx=1).Nx == 1
+@pytest.mark.parametrize("nx", [0, 11, 1.0, True])
+def test_nx_refused(nx):
+    with pytest.raises(CellParamError, match="Nx must be a whole number from 1 to 10"):
+        Rs4Params(Nx=nx)
+
+
+@pytest.mark.parametrize("nx", [1, 10])
+def test_nx_at_the_ends(nx):
+    assert Rs4Params(Nx=nx).Nx == nx
 
 
 def test_fallback_unknown_cell_fails():

@@ -2,9 +2,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from duneclamp import stick
+from duneclamp import cellparams, kit, stick
+from duneclamp.kit import ViaRule
 
 CASES = Path("tests/cases/stick")
 
@@ -19,7 +21,7 @@ def run(name, tmp_path):
 
 
 def line_of(name, text):
-    lines = (CASES / f"{name}.stick").read_text().splitlines()
+    lines = (CASES / f"{name}.stick").read_bytes().decode("latin-1").splitlines()
     return next(number for number, line in enumerate(lines, 1) if line.startswith(text))
 
 
@@ -33,6 +35,11 @@ def line_of(name, text):
     ("track_outside", "track spare", "outside the template"),
     ("track_above", "track spare", "outside the template"),
     ("short", "strap Q1.E", "short between"),
+    ("not_utf8", "track col", "not UTF-8 text (byte 0xe9)"),
+    ("npn_nx_0", "device Q1", "npn13G2 Nx=0 is outside the PCell's range 1 to 10"),
+    ("npn_nx_11", "device Q1", "npn13G2 Nx=11 is outside the PCell's range 1 to 10"),
+    ("npn_nx_fraction", "device Q1", "npn13G2 Nx=1.5 is not a whole number"),
+    ("npn_unknown_param", "device Q1", "npn13G2 has no parameter 'Nz'"),
 ])
 def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     result, output = run(name, tmp_path)
@@ -44,7 +51,7 @@ def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("name", ["good", "edge_ok"])
+@pytest.mark.parametrize("name", ["good", "edge_ok", "npn_nx_10"])
 def test_good_stick_writes_gds(name, tmp_path):
     result, output = run(name, tmp_path)
     assert result.returncode == 0, result.stderr
@@ -98,3 +105,118 @@ def test_mirror_flips_about_the_centre_line(tmp_path):
     device = [i for i in plain.each_inst() if i.cell.name.startswith("npn13G2")][0]
     flipped = [i for i in mirrored.each_inst() if i.cell.name.startswith("npn13G2")][0]
     assert flipped.trans.disp.x == 80000 - device.trans.disp.x
+
+
+def test_gds_spans_the_template(tmp_path):
+    result, output = run("good", tmp_path)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    top = layout.cell("one")
+    assert top.dbbox() == db.DBox(0, 0, 80, 180)
+    boundary = layout.find_layer(*kit.layer_number("prBoundary.boundary"))
+    assert [shape.dbox for shape in top.shapes(boundary).each()] == [db.DBox(0, 0, 80, 180)]
+
+
+def test_mirrored_gds_keeps_its_boundary(tmp_path):
+    path = tmp_path / "mirrored.stick"
+    path.write_text((CASES / "good.stick").read_text() + "mirror x\n")
+    layout = stick.build(path)
+    assert layout.top_cell().dbbox() == db.DBox(0, 0, 80, 180)
+
+
+def test_unwritable_output_leaves_nothing(tmp_path):
+    output = tmp_path / "one.gds"
+    output.mkdir()
+    result = subprocess.run([sys.executable, "-m", "duneclamp.stick", str(CASES / "good.stick"), "-o", str(output)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"{output}: cannot write" in result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["one.gds"]
+    assert list(output.iterdir()) == []
+
+
+# PCELL RANGES
+
+def test_cellparams_range_is_the_pcells():
+    declaration = kit.pcell_library().layout().pcell_declaration("npn13G2")
+    nx = next(spec for spec in declaration.get_parameters() if spec.name == "Nx")
+    assert (nx.min_value, nx.max_value) == cellparams.NPN13G2_NX
+
+
+# VIA ARRAYS
+
+RULE = ViaRule(size=0.19, space=0.22, array_space=0.29, array_count=3, side=0.01, end=0.05)
+
+
+def grid(cuts):
+    xs = sorted({round(cut.left, 6) for cut in cuts})
+    ys = sorted({round(cut.bottom, 6) for cut in cuts})
+    return len(xs), len(ys), xs, ys
+
+
+# Three cuts at space 0.22 need 3 * 0.19 + 2 * 0.22 = 1.01 um and four need
+# 1.42 um, where four by four must open to 0.29 and so holds three by three.
+@pytest.mark.parametrize("width, height, columns, rows, space", [
+    (1.01, 2.0, 3, 5, 0.22),
+    (2.0, 1.01, 5, 3, 0.22),
+    (1.42, 1.42, 3, 3, 0.29),
+    (1.41, 1.42, 3, 4, 0.22),
+    (1.42, 1.41, 4, 3, 0.22),
+])
+def test_array_space(width, height, columns, rows, space):
+    found = grid(stick.via_cuts(0, 0, width, height, RULE))
+    assert found[:2] == (columns, rows)
+    for positions in found[2:]:
+        if len(positions) > 1:
+            assert positions[1] - positions[0] == pytest.approx(RULE.size + space)
+
+
+def test_box_just_under_one_cut():
+    assert stick.via_cuts(0, 0, 0.185, 1.0, RULE) == []
+    assert len(stick.via_cuts(0, 0, 0.19, 1.0, RULE)) > 0
+
+
+def test_kit_via_rules():
+    rules = kit.via_rules()
+    assert rules["Via1"] == RULE
+    assert rules["Via2"] == ViaRule(0.19, 0.22, 0.29, 3, 0.005, 0.05)
+    assert rules["TopVia1"] == ViaRule(0.42, 0.42, 0.42, None, 0.42, 0.42)
+    assert rules["TopVia2"] == ViaRule(0.9, 1.06, 1.06, None, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("edit, fragment", [
+    (lambda params: params.pop("V1_b1_nr"), "techParams has no V1_b1_nr"),
+    (lambda params: params.update(TV2_c="0.5um"), "techParams TV2_c is '0.5um', not a positive number"),
+    (lambda params: params.update(Vn_a=0), "techParams Vn_a is 0, not a positive number"),
+])
+def test_bad_via_rule(edit, fragment, tmp_path):
+    import json
+
+    tech = json.loads(kit.tech_file().read_text())
+    edit(tech["techParams"])
+    path = tmp_path / "tech.json"
+    path.write_text(json.dumps(tech))
+    with pytest.raises(kit.KitError, match=fragment):
+        kit.via_rules(path)
+
+
+@pytest.mark.parametrize("text, fragment", [(None, "no such kit tech file"), ("{not json", "is not JSON")])
+def test_missing_or_garbled_tech_file(text, fragment, tmp_path):
+    path = tmp_path / "tech.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(kit.KitError, match=fragment):
+        kit.via_rules(path)
+
+
+# SHORTS
+
+def test_touching_nets_are_no_short(tmp_path):
+    text = (CASES / "good.stick").read_text().replace("net col", "net col spare")
+    path = tmp_path / "touch.stick"
+    path.write_text(text + "track spare Metal2 y=91.4 w=0.4 x=7:11.55\n")
+    stick.build(path)
+    path.write_text(text + "track spare Metal2 y=91.39 w=0.4 x=7:11.55\n")
+    with pytest.raises(stick.StickError, match="Metal2 short between vdd and spare"):
+        stick.build(path)

@@ -32,14 +32,18 @@ Single steps:
 python -m duneclamp.template -o cells/template.json     # rails and bands from the kit's LEF
 python -m duneclamp.stick cells/rs4.stick -o build/gds/rs4.gds
 python -m duneclamp.views cells/rs4.stick --gds build/gds/rs4.gds -o build
-make commit-views                                       # copy build/lef and build/verilog over lef/ and verilog/
+make commit-views                                       # copy build/lef, build/verilog and build/layout over lef/, verilog/ and layout/
 ```
+
+`duneclamp.views` writes three views of each cell. The LEF is CLASS BLOCK with SYMMETRY X Y, pins on the template's rails, and OBS over the whole cell on every metal and via layer outside the pins, as the kit's pad cells block theirs. The Verilog is a wire-level module. layout/NAME.txt lists the merged area, polygon count and text count of every layer of the flattened cell, so that a change of the layout shows in review even though GDS is never committed.
 
 The stick format is described in doc/stick.md.
 
 ## Tools
 
 The build needs Python 3.11, GNU make, patch, git, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2.
+
+The Makefile takes `python3.11` from PATH where it is installed and otherwise `python3`, and stops before making a venv when the one it found is not 3.11 (`make python` prints the choice). A machine whose python3 is another version needs python3.11 installed beside it, or `make PYTHON3=/path/to/python3.11`.
 
 The project also needs `signoff`, the sign-off command installed on the build machine. `signoff run signoff/dune_clamp.toml` runs DRC, LVS, extraction, the LEF and originality checks, the benches of the specification at every corner, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
@@ -65,12 +69,12 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 ## Repository
 
 ```
-duneclamp/   template.py stick.py spice.py cellparams.py kit.py views/
+duneclamp/   template.py stick.py spice.py cellparams.py kit.py files.py views/
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
-lef/ verilog/ doc/
+lef/ verilog/ layout/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
 ```
 
-GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/ and verilog/ are generated, name their generator on the first line, and are compared with a fresh build by `make test`.
+GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/, verilog/ and layout/ are generated, name their generator on the first line, and are compared with a fresh build by `make test`.

@@ -2,7 +2,9 @@
 
 A stick file describes the layout of one cell as devices, horizontal tracks and vertical straps. `python -m duneclamp.stick cells/rs4.stick -o build/gds/rs4.gds` turns it into GDS with klayout.db and the kit's SG13_dev PCells. The stick file never reads the schematic, so LVS compares two descriptions that were written apart.
 
-The generator draws the template's rails and the bias track from cells/template.json, places the PCells, draws the tracks, straps and risers, and labels every port on Metal3 in the top cell. Rails of one net on different layers are stacked with via blocks, and vdd and vss get Metal4 tabs that reach their Metal3 rows. The iovdd and iovss rails stay split in two and three rows as in the kit's ring, so each row carries its own label.
+The generator draws the template's box on prBoundary (189/4), so the GDS spans the whole cell as the kit's pad cells do. It draws the template's rails and the bias track from cells/template.json, places the PCells, draws the tracks, straps and risers, and labels every port on Metal3 in the top cell. Rails of one net on different layers are stacked with via blocks, and vdd and vss get Metal4 tabs that reach their Metal3 rows. The iovdd and iovss rails stay split in two and three rows as in the kit's ring, so each row carries its own label.
+
+Via sizes, spaces and enclosures, and the minimum track widths, are read from the kit's sg13g2_tech.json (techParams V1_*, Vn_*, TV1_*, TV2_*, M1_a, Mn_a) at build time. A via array is laid out at the plain space (Vn.b) and opened to the array space (Vn.b1) when it would have more rows and more columns than the kit's count (three). Both metals of a via cover the same box, so the larger of their two enclosures is used.
 
 ## Statements
 
@@ -53,8 +55,10 @@ riser vss Metal2 x=45 w=1 from=132.5
 
 The generator stops with `FILE:LINE: reason` and writes no GDS for:
 
+- a file that is not UTF-8 text (the line of the first bad byte)
 - a garbled line or an unknown statement
 - an unknown PCell (not in SG13_dev) or layer
+- a PCell parameter that the PCell does not have, a whole-number parameter that is not one, or a value outside the PCell's own range (npn13G2 takes Nx from 1 to 10)
 - an unknown net (neither a port nor declared with `net`)
 - a strap to a terminal that the device lacks, or one that leaves the terminal at its dx
 - a track, strap or riser outside the device band (x 2.5 to 77.5 below Metal3, y 7 to 134 below the rails)
