@@ -240,12 +240,17 @@ def test_summary_against_the_template(rs4_views):
     assert rows["prBoundary.boundary"] == ("189/4", Decimal("14400.000000"), 1, 0)
 
 
-def test_summary_refuses_a_foreign_layer(rs4_gds, tmp_path):
+def added_gds(source, target, layer, box):
+    """Copy of the rs4 GDS with one more box in its top cell."""
     layout = db.Layout()
-    layout.read(str(rs4_gds))
-    layout.cell("rs4").shapes(layout.layer(999, 0)).insert(db.Box(10000, 10000, 11000, 11000))
-    gds = tmp_path / "foreign.gds"
-    layout.write(str(gds))
+    layout.read(str(source))
+    layout.cell("rs4").shapes(layout.layer(*layer)).insert(box)
+    layout.write(str(target))
+    return target
+
+
+def test_summary_refuses_a_foreign_layer(rs4_gds, tmp_path):
+    gds = added_gds(rs4_gds, tmp_path / "foreign.gds", (999, 0), db.Box(10000, 10000, 11000, 11000))
     output = tmp_path / "views"
     assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output,
                    f"{gds}: layer 999/0 is not a kit layer")
@@ -359,12 +364,8 @@ def test_garbled_stick(good_gds, tmp_path):
 
 
 def test_metal_outside_the_cell(rs4_gds, tmp_path):
-    layout = db.Layout()
-    layout.read(str(rs4_gds))
-    layers = kit.layer_map()
-    layout.cell("rs4").shapes(layout.layer(*layers["Metal2"]["drawing"])).insert(db.Box(79000, 50000, 80500, 51000))
-    gds = tmp_path / "wide.gds"
-    layout.write(str(gds))
+    gds = added_gds(rs4_gds, tmp_path / "wide.gds", kit.layer_map()["Metal2"]["drawing"],
+                    db.Box(79000, 50000, 80500, 51000))
     output = tmp_path / "views"
     assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output,
                    f"{gds}: Metal2 reaches outside the cell")
