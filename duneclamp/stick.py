@@ -306,11 +306,15 @@ class Builder:
         keep = template["keepout"]["side_um"]
         band = template["device_band"]
         self.band = db.DBox(keep, band[0], template["width"] - keep, band[1])
+        self.guard = db.DBox(*template["guard"]["metal1"])
 
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
         if key not in self.index:
-            layer, datatype = self.layers[name][purpose]
+            if name in self.layers:
+                layer, datatype = self.layers[name][purpose]
+            else:
+                layer, datatype = kit.layer_number(f"{name}.{purpose}")
             self.index[key] = self.layout.layer(layer, datatype)
         return self.index[key]
 
@@ -348,9 +352,12 @@ class Builder:
         if net not in self.known:
             raise StickError(self.path, line, f"unknown net '{net}' (not a port or a declared net)")
 
+    # The guard strip is the one place below the device band and inside the
+    # side keep-out where a wire may run, so a riser can start on it.
     def check_inside(self, box, line, what):
         band = self.band
-        if box.left < band.left or box.right > band.right or box.bottom < band.bottom or box.top > band.top:
+        allowed = db.Region(grid_box(band)) + db.Region(grid_box(self.guard))
+        if not (db.Region(grid_box(box)) - allowed).is_empty():
             raise StickError(
                 self.path, line,
                 f"{what} at {describe(box)} is outside the template's device band ({describe(band)})",
@@ -381,9 +388,28 @@ class Builder:
 
     # OUTLINE
     def boundary(self):
-        layer, datatype = kit.layer_number("prBoundary.boundary")
         box = db.DBox(0, 0, self.template["width"], self.template["height"])
-        self.top.shapes(self.layout.layer(layer, datatype)).insert(grid_box(box))
+        self.top.shapes(self.layer("prBoundary", "boundary")).insert(grid_box(box))
+
+    # GUARD STRIP
+    def guard_strip(self):
+        guard = self.template["guard"]
+        net = guard["net"]
+        activ = db.DBox(*guard["activ"])
+        cell = self.layout.create_cell("ntap1", "SG13_dev", {"w": f"{activ.width():g}u", "l": f"{activ.height():g}u"})
+        trans = db.Trans(db.Point(round(activ.left / DBU), round(activ.bottom / DBU)))
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.top.shapes(self.layer("NWell")).insert(grid_box(db.DBox(*guard["nwell"])))
+        self.rect("Metal1", self.guard, net=net)
+        track = Track(net, "Metal1", self.guard.center().y, self.guard.height(), self.guard.left, self.guard.right, 0)
+        self.tracks.setdefault(net, []).append((track, self.guard))
+
+    def check_guard_tied(self):
+        guard = self.template["guard"]
+        y = self.guard.center().y
+        if not any(riser.net == guard["net"] and abs(riser.start - y) < 1e-6 for riser in self.stick.risers):
+            raise StickError(self.path, 0, f"no riser ties the guard strip to its rail "
+                                           f"(give 'riser {guard['net']} Metal2 x=X w=W from={y:g}')")
 
     # RAILS FROM THE TEMPLATE
     def rails(self):
@@ -599,6 +625,7 @@ class Builder:
 
     def build(self):
         self.boundary()
+        self.guard_strip()
         self.rails()
         self.rail_plugs()
         self.rail_tabs()
@@ -609,6 +636,7 @@ class Builder:
         self.draw_straps()
         self.draw_risers()
         self.check_shorts()
+        self.check_guard_tied()
         self.labels()
         if self.stick.mirror:
             self.top.transform(db.Trans(db.Trans.M90, round(self.template["width"] / DBU), 0))
@@ -623,7 +651,7 @@ def load_template(stick):
         template = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise StickError(stick.path, stick.lines.get("template", 0), f"template {stick.template}: {error}")
-    for key in ("width", "height", "rails", "bias", "keepout", "device_band"):
+    for key in ("width", "height", "rails", "bias", "keepout", "device_band", "guard"):
         if key not in template:
             raise StickError(stick.path, stick.lines.get("template", 0), f"template {stick.template} has no '{key}'")
     return template

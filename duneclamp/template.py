@@ -1,4 +1,5 @@
 import argparse
+import functools
 import json
 import os
 import re
@@ -7,7 +8,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
-from duneclamp import files, kit
+from duneclamp import files, kit, kitbands
 from duneclamp.kit import KIT
 
 
@@ -40,6 +41,14 @@ SPACING_KEYS = {
 KEEPOUT_SIDE = Decimal("2.5")
 KEEPOUT_BELOW = "Metal3"
 DEVICE_BAND = (Decimal("7"), Decimal("134"))
+
+# The kit's lower guard band (n+ in NWell) is the guard of sg13g2_DCNDiode on
+# iovdd in the kit's netlist, and most pad cells reach iovdd only through the
+# band of their neighbours, so every cell of ours carries a strip of it.
+GUARD_NET = "iovdd"
+GUARD_LAYERS = ("Activ", "NWell")
+GUARD_HEIGHT = Decimal("1")
+GUARD_CELL = "sg13g2_IOPadIn"
 
 NUMBER = re.compile(r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?")
 TOKEN = re.compile(r'"[^"]*"|#.*|[^\s"#]+')
@@ -323,6 +332,65 @@ def read_spacing(path: Path) -> list[SpaceRule]:
         raise TemplateError(str(error)) from None
 
 
+# KIT GUARD BAND
+
+def kit_gds(pdk_root: Path | None) -> Path:
+    if pdk_root is None and os.environ.get("PDK_ROOT"):
+        pdk_root = Path(os.environ["PDK_ROOT"])
+    if pdk_root is None:
+        raise TemplateError("no PDK root for the kit's guard band, set PDK_ROOT or give --pdk-root")
+    return Path(pdk_root) / KIT / kitbands.KIT_GDS
+
+
+@functools.lru_cache(maxsize=4)
+def read_kit_bands(gds: Path, cell: str, pdk_root: Path | None) -> dict:
+    try:
+        return kitbands.bands(gds, cell, kitbands.kit_layers(pdk_root), layers=GUARD_LAYERS)
+    except kitbands.KitBandsError as error:
+        raise TemplateError(str(error)) from None
+
+
+def lower_band(bands: dict, where: str) -> dict[str, tuple[Decimal, Decimal]]:
+    """The lowest Activ and NWell spans at the side edges, equal on both sides."""
+    spans = {}
+    for layer in GUARD_LAYERS:
+        sides = bands["layers"][layer]
+        if not sides["left"] or not sides["right"]:
+            raise TemplateError(f"{where}: no {layer} band at both side edges")
+        lowest = {side: tuple(Decimal(str(value)) for value in min(sides[side], key=lambda span: span["y"])["y"])
+                  for side in ("left", "right")}
+        if lowest["left"] != lowest["right"]:
+            raise TemplateError(f"{where}: lowest {layer} band is y {lowest['left'][0]} to {lowest['left'][1]} "
+                                f"on the left and y {lowest['right'][0]} to {lowest['right'][1]} on the right")
+        spans[layer] = lowest["left"]
+    activ, nwell = spans["Activ"], spans["NWell"]
+    if not nwell[0] < activ[0] < activ[1] < nwell[1]:
+        raise TemplateError(f"{where}: NWell y {nwell[0]} to {nwell[1]} does not enclose "
+                            f"the Activ band y {activ[0]} to {activ[1]}")
+    return spans
+
+
+# The strip takes the kit band's bottom edge and its NWell enclosure, but no
+# NWell past our side edges, so that the GDS keeps the template's size.
+def guard_strip(spans: dict, width: Decimal, where: str, device_band=DEVICE_BAND) -> dict:
+    activ, nwell = spans["Activ"], spans["NWell"]
+    bottom = activ[0]
+    top = bottom + GUARD_HEIGHT
+    enclosure = bottom - nwell[0]
+    if top > device_band[0]:
+        raise TemplateError(f"{where}: guard strip y {bottom} to {top} runs into the device band "
+                            f"from y {device_band[0]}")
+    if 2 * enclosure >= width:
+        raise TemplateError(f"{where}: NWell enclosure {enclosure} um leaves no Activ in a {width} um cell")
+    return {
+        "net": GUARD_NET,
+        "kit_band": {layer: box(span) for layer, span in spans.items()},
+        "metal1": box((Decimal(0), bottom, width, top)),
+        "activ": box((enclosure, bottom, width - enclosure, top)),
+        "nwell": box((Decimal(0), bottom - enclosure, width, top + enclosure)),
+    }
+
+
 # TEMPLATE
 
 def layer_index(rect: Rect, path: Path, owner: str) -> int:
@@ -458,10 +526,14 @@ def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None,
     p2c = p2c_boxes(macro, lef)
     rules = read_spacing(kit_tech(pdk_root))
     check_bands(rails, lef, width, height, rules)
+    gds = kit_gds(pdk_root)
+    guard = guard_strip(lower_band(read_kit_bands(gds, GUARD_CELL, pdk_root), f"{gds} {GUARD_CELL}"),
+                        width, f"{gds} {GUARD_CELL}")
 
     label = str(lef) if label is None else label
     return {
-        "generator": f"duneclamp.template from {label} MACRO {macro_name}; generated, do not edit",
+        "generator": (f"duneclamp.template from {label} MACRO {macro_name} and the kit GDS's "
+                      f"{GUARD_CELL}; generated, do not edit"),
         "kit": KIT,
         "width": micron(width),
         "height": micron(height),
@@ -473,6 +545,7 @@ def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None,
                  "box": [0.0, micron(BIAS_Y[0]), micron(width), micron(BIAS_Y[1])]},
         "keepout": {"side_um": micron(KEEPOUT_SIDE), "below": KEEPOUT_BELOW},
         "device_band": box(DEVICE_BAND),
+        "guard": guard,
     }
 
 

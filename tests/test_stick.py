@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -40,6 +41,8 @@ def line_of(name, text):
     ("npn_nx_11", "device Q1", "npn13G2 Nx=11 is outside the PCell's range 1 to 10"),
     ("npn_nx_fraction", "device Q1", "npn13G2 Nx=1.5 is not a whole number"),
     ("npn_unknown_param", "device Q1", "npn13G2 has no parameter 'Nz'"),
+    ("guard_riser_keepout", "riser iovdd", "outside the template"),
+    ("guard_short", "track spare", "Metal1 short between iovdd and spare"),
 ])
 def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     result, output = run(name, tmp_path)
@@ -56,6 +59,25 @@ def test_good_stick_writes_gds(name, tmp_path):
     result, output = run(name, tmp_path)
     assert result.returncode == 0, result.stderr
     assert output.stat().st_size > 0
+
+
+def test_untied_guard_stops(tmp_path):
+    result, output = run("guard_untied", tmp_path)
+    assert result.returncode != 0
+    assert f"{CASES / 'guard_untied'}.stick:0: no riser ties the guard strip to its rail" in result.stderr
+    assert not output.exists()
+
+
+def test_guard_strip_is_drawn():
+    layout = stick.build(CASES / "good.stick")
+    top = layout.top_cell()
+    template = json.loads(Path("cells/template.json").read_text())
+    for layer, key in (("Metal1.drawing", "metal1"), ("NWell.drawing", "nwell"), ("Activ.drawing", "activ")):
+        index = layout.find_layer(*kit.layer_number(layer))
+        strip = db.Region(db.DBox(*template["guard"][key]).to_itype(layout.dbu))
+        assert (strip - db.Region(top.begin_shapes_rec(index))).is_empty(), layer
+    ntaps = [instance for instance in top.each_inst() if instance.cell.name.startswith("ntap1")]
+    assert len(ntaps) == 1
 
 
 def test_missing_stick_fails(tmp_path):
@@ -83,7 +105,7 @@ def test_rs4_layout_holds_its_devices_and_labels():
     for instance in top.each_inst():
         name = instance.cell.pcell_declaration().name() if instance.cell.is_pcell_variant() else instance.cell.name
         counts[name] = counts.get(name, 0) + 1
-    assert counts == {"npn13G2": 4, "rhigh": 4, "ptap1": 4}
+    assert counts == {"npn13G2": 4, "rhigh": 4, "ptap1": 4, "ntap1": 1}
 
     labels = []
     for index in layout.layer_indexes():

@@ -11,6 +11,8 @@ import pytest
 from duneclamp.template import (
     BIAS_Y,
     DEVICE_BAND,
+    guard_strip,
+    lower_band,
     Rect,
     SpaceRule,
     TemplateError,
@@ -25,7 +27,7 @@ from duneclamp.template import (
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "template"
-KEYS = ["generator", "kit", "width", "height", "rails", "pad", "p2c", "bias", "keepout", "device_band"]
+KEYS = ["generator", "kit", "width", "height", "rails", "pad", "p2c", "bias", "keepout", "device_band", "guard"]
 
 
 def pdk_root() -> Path:
@@ -264,7 +266,8 @@ def test_cli_twice_identical(tmp_path):
     template = json.loads(first.read_text())
     assert list(template) == KEYS
     assert template["generator"] == ("duneclamp.template from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/"
-                                     "sg13g2_io.lef MACRO sg13g2_IOPadIn; generated, do not edit")
+                                     "sg13g2_io.lef MACRO sg13g2_IOPadIn and the kit GDS's sg13g2_IOPadIn; "
+                                     "generated, do not edit")
 
 
 def test_committed_template_is_fresh(tmp_path):
@@ -347,3 +350,79 @@ def test_generate_refuses_nokit(tmp_path):
     with pytest.raises(TemplateError, match="kit nokit"):
         generate(tmp_path / "template.json", CASES / "good.lef", kit="nokit")
     assert list(tmp_path.iterdir()) == []
+
+
+# GUARD STRIP
+
+def band_sides(left, right):
+    return {"layers": {layer: {"left": [{"y": span} for span in left[layer]],
+                               "right": [{"y": span} for span in right[layer]]}
+                       for layer in ("Activ", "NWell")}}
+
+
+KIT_SIDE = {"Activ": [(65.0, 140.17), (6.0, 61.0)], "NWell": [(5.38, 61.62), (147.73, 149.27)]}
+
+
+def test_kit_guard():
+    guard = build_template(kit_lef())["guard"]
+    assert guard == {
+        "net": "iovdd",
+        "kit_band": {"Activ": [6.0, 61.0], "NWell": [5.38, 61.62]},
+        "metal1": [0.0, 6.0, 80.0, 7.0],
+        "activ": [0.62, 6.0, 79.38, 7.0],
+        "nwell": [0.0, 5.38, 80.0, 7.62],
+    }
+
+
+# The lowest span is picked whatever order the reader gives the spans in.
+def test_lowest_band_in_either_order():
+    flipped = {layer: list(reversed(spans)) for layer, spans in KIT_SIDE.items()}
+    for left, right in ((KIT_SIDE, flipped), (flipped, KIT_SIDE)):
+        spans = lower_band(band_sides(left, right), "x")
+        assert spans == {"Activ": (Decimal("6.0"), Decimal("61.0")), "NWell": (Decimal("5.38"), Decimal("61.62"))}
+
+
+@pytest.mark.parametrize("left_activ, right_activ", [((6.0, 61.0), (6.1, 61.0)), ((6.1, 61.0), (6.0, 61.0))])
+def test_sides_that_differ(left_activ, right_activ):
+    left = dict(KIT_SIDE, Activ=[left_activ])
+    right = dict(KIT_SIDE, Activ=[right_activ])
+    with pytest.raises(TemplateError, match="lowest Activ band is y"):
+        lower_band(band_sides(left, right), "x")
+
+
+def test_band_on_one_side_only():
+    with pytest.raises(TemplateError, match="no NWell band at both side edges"):
+        lower_band(band_sides(KIT_SIDE, dict(KIT_SIDE, NWell=[])), "x")
+
+
+def test_nwell_that_does_not_enclose():
+    side = dict(KIT_SIDE, NWell=[(6.0, 61.62)])
+    with pytest.raises(TemplateError, match="does not enclose"):
+        lower_band(band_sides(side, side), "x")
+
+
+# The strip is 1 um tall, so a kit band starting at y 6 ends it exactly at the
+# device band's bottom, y 7.
+@pytest.mark.parametrize("bottom, refused", [("6.0", False), ("6.01", True)])
+def test_strip_against_the_device_band(bottom, refused):
+    spans = {"Activ": (Decimal(bottom), Decimal("61")), "NWell": (Decimal("5.38"), Decimal("61.62"))}
+    if refused:
+        with pytest.raises(TemplateError, match="runs into the device band from y 7"):
+            guard_strip(spans, Decimal(80), "x")
+    else:
+        assert guard_strip(spans, Decimal(80), "x")["metal1"] == [0.0, 6.0, 80.0, 7.0]
+
+
+@pytest.mark.parametrize("copied, fragment", [
+    (["libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"], "sg13g2.lyp: kit layer properties missing"),
+    (["libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json", "libs.tech/klayout/tech/sg13g2.lyp"],
+     "sg13g2_io.gds: no such GDS file"),
+])
+def test_kit_without_gds(copied, fragment, tmp_path):
+    root = tmp_path / "root"
+    for name in copied:
+        target = root / "ihp-sg13g2" / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk_root() / "ihp-sg13g2" / name, target)
+    with pytest.raises(TemplateError, match=fragment):
+        build_template(CASES / "good.lef", pdk_root=root)
