@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 
-.PHONY: all cells netlists gds views commit-views test pytest signoff clean python
+.PHONY: all cells netlists gds views commit-views test pytest ring signoff clean python
 
 all: cells
 
@@ -41,7 +41,7 @@ $(HDL21)/.done: | python
 # CELLS
 cells: cells/template.json netlists gds views
 
-cells/template.json: duneclamp/template.py duneclamp/kit.py | $(VENV)/.done
+cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
 
 netlists: $(NETLISTS)
@@ -73,10 +73,14 @@ commit-views: views
 pytest: | $(VENV)/.done $(HDL21)/.done
 	$(PY) -m pytest -q tests
 
+# the kit's DRC deck on rows of its pad cells and ours
+ring: gds
+	$(PY) -m duneclamp.ring $(CELLS) -o build/ring
+
 signoff: cells
 	signoff run signoff/dune_clamp.toml
 
-test: cells pytest
+test: cells pytest ring
 	git diff --stat --exit-code -- cells lef verilog layout
 	signoff run signoff/dune_clamp.toml
 

@@ -38,6 +38,10 @@ where they apply:
   and 125 C and vdd = 1.32 V at every corner
 - the trigger bench (``benches/trigger.sp``), with v_1ma as a stretch row
 - ``minutes = 3`` on every bench
+- the guard strip and its riser in every cell, and the row extraction of
+  tests/test_ring_row.py
+- ``make ring``, the kit's DRC deck on rows of rs4 and the kit's pad cells
+- layout/rs4.txt, the layout summary compared by a [[rebuilt]] entry
 
 Any other check in the tables is not built yet, and its row names the cell or
 part that brings it.
@@ -1153,3 +1157,195 @@ decks take under 4 s each on one thread, and ``change_window.sp`` takes 74 s.
            shapes = db.Region(io.cell(name).begin_shapes_rec(io.layer(number, 0))) & band
            print(name, metal, shapes.count())
    EOF
+
+Guard band of the ring
+----------------------
+
+The kit's pad cells carry a lower guard band of n+ Activ and Metal1 in NWell
+that runs to both side edges, so that in a ring of kit cells it joins into one
+unbroken band. The kit's netlist puts it on iovdd as the guard of
+sg13g2_DCNDiode, but only sg13g2_IOPadIOVdd ties it to metal above. Every
+other pad cell and every filler reaches iovdd on that band through its
+neighbours. A cell of ours with nothing below Metal3 near its side edges cuts
+the band, and the kit cells between two of our cells then hold a floating
+guard around their pad diodes.
+
+Every cell of the library therefore carries a guard strip on iovdd along its
+bottom edge and ties it to the iovdd rail inside the cell. The strip is read
+from the kit at build time. ``duneclamp.template`` measures the lowest band of
+sg13g2_IOPadIn in the kit's GDS (``duneclamp.kitbands``) and writes the strip
+into cells/template.json:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Kit band (sg13g2_IOPadIn, both edges)
+     - Guard strip of our cells
+   * - Activ (n+, no pSD)
+     - y 6 to 61
+     - x 0.62 to 79.38, y 6 to 7, with Cont at the kit's rules
+   * - Metal1
+     - y 6 to 61
+     - x 0 to 80, y 6 to 7
+   * - NWell
+     - y 5.38 to 61.62, 0.62 um past each edge
+     - x 0 to 80, y 5.38 to 7.62
+
+The strip keeps the band's own 0.62 um NWell enclosure but no NWell past our
+side edges, so the GDS stays 80 by 180 um. Beside a kit cell the strip's
+Metal1 meets the band's Metal1 at the joint and the two NWells overlap on one
+net, so NW.b1 does not apply there. The device band now starts at the strip's
+NWell top, y 7.62. The 2.5 um side keep-out below Metal3 holds for every other
+shape. rs4 ties the strip with a Metal2 riser at x 73 to 74 onto the iovdd
+rail at y 66 to 91.5, and the stick generator stops on a cell whose strip has
+no riser.
+
+The other bands need no strip. ``python -m duneclamp.kitbands`` (the kit's
+sg13g2_io GDS, cells sg13g2_IOPadIn, IOPadVdd, IOPadVss, IOPadIOVdd,
+IOPadIOVss and Filler1000) reads an upper p+ band at y 65 to 140.17 (pSD
+64.82 to 140.35) and strips at y 148.35, 156.85 and 166.85. One extraction of
+each kit pad cell with ``klayout.db.LayoutToNetlist``, run once and not kept
+in the repository, found the upper band on iovss and the three strips on
+iovdd, vss and vdd, each tied inside every pad cell. The same extraction found
+Via1 on the lower band only in sg13g2_IOPadIOVdd. Every pad cell closes both
+wide bands with a wall at its own side edges (0.15 um to 0.34 um of Activ),
+so a cut band opens no ring.
+
+rs4 puts almost nothing into the substrate. ``benches/review/rs4_substrate.sp``
+(schematic, typ, 25 C, each npn13G2 substrate on its own source) reads the
+table below. With the string conducting, Q1 saturates and its substrate pnp
+sends holes into the substrate, which rs4's own ptap1 ring on vss collects.
+Electrons enter the substrate only with vdd below vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Supply current
+     - Substrate current of Q1
+   * - vdd 1.2 V
+     - 9.07 nA
+     - 1.19 pA out of the device
+   * - 1 mA forced into vdd (vdd 2.91 V)
+     - 1 mA
+     - 0.208 mA out (20.8 %)
+   * - 10 mA forced into vdd (vdd 3.91 V)
+     - 10 mA
+     - 1.62 mA out (16.2 %)
+   * - vdd -1.0 V
+     - 0.388 uA
+     - 96.9 nA into the device (electrons), the same in Q4
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run that covers it
+   * - G1
+     - Latch-up guard lost across our slots. In a row sg13g2_IOPadIn, rs4,
+       sg13g2_IOPadVss with rs4 as first drawn, the lower band of both pad
+       cells reaches no rail, so the guard around their sg13g2_DCNDiode
+       floats and stops collecting the electrons that the diode injects when
+       the pad falls below iovss. Those electrons then reach other n regions,
+       such as the iovdd NWell of sg13g2_DCPDiode or the collectors of our
+       cells. A kit-only row without sg13g2_IOPadIOVdd shows the same, and
+       one with it finds the band on iovdd.
+     - high
+     - The guard strip on iovdd in every cell, tied inside the cell.
+     - tests/test_ring_row.py extracts rows of kit pad cells and rs4, plain
+       and mirrored, with a filler between, and finds every pad's band on
+       iovdd; its kit-only rows with and without sg13g2_IOPadIOVdd are the
+       controls. The stick tests refuse a strip without its riser.
+   * - G2
+     - The core-side strips (y 148.35 on iovdd, 156.85 on vss, 166.85 on vdd)
+       and the upper p+ band stay cut across our cells, where a kit-only ring
+       has them unbroken. rs4 has no diffusion between y 139 and 180, and a
+       kit filler between two of our cells keeps none of those strips tied.
+     - low
+     - None yet. Each pad cell ties these strips itself and closes its wide
+       bands with its own walls, and rs4 injects no carriers while vdd is
+       above vss (table above). The gap is a weakness against a kit-only
+       ring that no check of ours measures.
+     - None built. A row extraction of these strips, like the one of G1, is
+       what would show it.
+
+Review of the guard strip
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strip changes the plan's template, so one reviewer with only the
+requirements, the kit facts above and the change worked cases through it. The
+change as first written drew the strip with the kit's ntap1 PCell. The
+reviewer assembled rows of our cells with the kit's pad cells and fillers,
+plain and mirrored, ran the kit's DRC deck on them (``run_drc.py --mp=2
+--no_density``) and the kit's LVS deck with ``--net_only`` on one row, and
+extracted the band's net with ``klayout.db.LayoutToNetlist``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The ntap1 PCell also draws nBuLay (x 0.38 to 79.62, y 5.76 to 7.24).
+       The kit deck derives its own nBuLay inside wide NWell and finds NBL.b
+       (1.5 um) at the joint with sg13g2_IOPadIn, IOPadVss, IOPadIOVss,
+       the corner, every filler and another of our cells, and NBL.e beside
+       sg13g2_Filler200. rs4 alone is clean, so the cell's own signoff
+       cannot see it. With that nBuLay deleted every row was clean.
+     - high
+     - The strip is drawn from plain Activ, Cont, Metal1 and NWell, as the
+       kit draws its band, with the Cont rules read from the kit's tech file.
+     - ``make ring`` runs the kit's deck on four rows (rs4 beside
+       sg13g2_IOPadIn, IOPadVdd, IOPadVss, IOPadIOVss, IOPadIOVdd,
+       Filler200, Filler1000 and Filler10000, beside itself, plain and
+       mirrored) and fails on any violation. tests/test_ring.py plants an
+       ntap1 over the strip in a copy and expects NBL.b from the deck's
+       nbulay table, and finds none without it. The stick tests check that
+       no nBuLay lies under the device band.
+   * - R2
+     - The PCell's device label turns the whole merged band of a row into
+       one ntap1 device in the kit's KLayout LVS, whose NWell becomes a net
+       of its own that no schematic holds.
+     - medium
+     - The same plain drawing, which carries no label.
+     - layout/rs4.txt (a [[rebuilt]] item) shows no text on NWell. The
+       kit's LVS of a row is not run by the library.
+   * - R3
+     - The device band still started at y 7 while the strip's NWell reaches
+       7.62. A vss track touching the strip from above built without error
+       and merged with it, because the short check took touching boxes as
+       apart, and a ptap1 at y 7 built and failed the kit's NW.c and pSD.c.
+     - medium
+     - The device band starts at the strip's NWell top (7.62), every device
+       outline must lie inside it, and boxes of two nets that touch are a
+       short. Spaces to NWell on another net (NW.b1) are left to the kit's
+       DRC of each cell.
+     - Stick cases guard_touch and device_low, and a track 10 nm from
+       another net that builds where a touching one stops.
+   * - R4
+     - The core-side strips stay cut across our cells.
+     - low
+     - Recorded as G2 above.
+     - None built.
+
+Cases that held in the reviewer's runs: the tie joins the kit band on both
+sides in every row tried, our cells abutting each other and mirrored, and
+with Filler200 and Filler10000 between; with the nBuLay deleted the kit's DRC
+was clean at every joint tried, which covers the NWell width, the 0.62 um
+enclosure at the side edges, the ptap1 ring 0.38 um above the strip's NWell
+and the Metal1 and Activ spaces to the kit's shapes. The reviewer reasoned,
+without a run, that the strip adds no pnpn path, since the merged NWell holds
+only n+ near our cells, and that the NWell-to-substrate junction between iovdd
+and vss is the one every kit cell already has.
+
+``make ring`` on four rows took 5 min 30 s with ``--cores 2`` (the kit's deck
+in 2 parts) and found no violation.

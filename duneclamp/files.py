@@ -1,11 +1,52 @@
 import os
 import tempfile
+import xml.etree.ElementTree as ElementTree
 from contextlib import contextmanager
 from pathlib import Path
+
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class WriteError(Exception):
     pass
+
+
+class ReadError(Exception):
+    pass
+
+
+# READING
+
+def read_gds(path):
+    """A GDS file as a klayout.db.Layout, refusing a file that is no GDS stream."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path}: no such GDS file")
+    with path.open("rb") as stream:
+        head = stream.read(4)
+    if head != GDS_HEADER:
+        raise ReadError(f"{path}: not a GDS stream (no HEADER record at the start)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadError(f"{path}: unreadable GDS ({error})") from None
+    return layout
+
+
+def read_xml(path, what):
+    path = Path(path)
+    try:
+        return ElementTree.parse(path).getroot()
+    except FileNotFoundError:
+        raise ReadError(f"{path}: no {what}") from None
+    except (OSError, ElementTree.ParseError) as error:
+        raise ReadError(f"{path}: unreadable {what} ({error})") from None
+
+
+# WRITING
 
 
 # The temporary file sits beside the target and keeps its suffix, because

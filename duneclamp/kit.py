@@ -1,10 +1,11 @@
 import json
 import os
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
+
+from duneclamp import files
 
 KIT = "ihp-sg13g2"
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
@@ -137,12 +138,12 @@ def tech_params(path, purpose="the kit's rules"):
     return params
 
 
-def tech_value(params, key, path):
+def tech_value(params, key, path, zero=False):
     if key not in params:
         raise KitError(f"{path}: techParams has no {key}")
     number = params[key]
-    if isinstance(number, bool) or not isinstance(number, (int, Decimal)) or not number > 0:
-        raise KitError(f"{path}: techParams {key} is {number!r}, not a positive number")
+    if isinstance(number, bool) or not isinstance(number, (int, Decimal)) or not (number >= 0 if zero else number > 0):
+        raise KitError(f"{path}: techParams {key} is {number!r}, not a {'number of at least 0' if zero else 'positive number'}")
     return Decimal(number)
 
 
@@ -168,6 +169,19 @@ def via_rules(path=None):
     return rules
 
 
+def contact_rule(path=None):
+    """Cont from Activ to Metal1, as a via rule: the Activ and Metal1 enclosures."""
+    path = tech_file() if path is None else Path(path)
+    params = tech_params(path, "the contact rules")
+
+    def value(key, zero=False):
+        return float(tech_value(params, key, path, zero))
+
+    side = max(value("Cnt_c"), value("M1_c", zero=True))
+    end = max(value("Cnt_c"), value("M1_c1"))
+    return ViaRule(value("Cnt_a"), value("Cnt_b"), value("Cnt_b1"), int(value("Cnt_b1_nr")), side, end)
+
+
 def metal_widths(path=None):
     """Minimum width of every metal, from the kit's tech file."""
     path = tech_file() if path is None else Path(path)
@@ -183,11 +197,9 @@ def layer_names(pdk_root=None):
     """(layer, datatype) to the kit's name and purpose, from its layer properties."""
     path = kit_root(pdk_root) / LAYER_PROPERTIES
     try:
-        root = ElementTree.parse(path).getroot()
-    except FileNotFoundError:
-        raise KitError(f"{path}: kit layer properties missing") from None
-    except (OSError, ElementTree.ParseError) as error:
-        raise KitError(f"{path}: cannot read kit layer properties ({error})") from None
+        root = files.read_xml(path, "kit layer properties")
+    except files.ReadError as error:
+        raise KitError(str(error)) from None
     names = {}
     for entry in root.iter("properties"):
         name, source = entry.findtext("name"), entry.findtext("source")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from duneclamp import kit
+from duneclamp import files, kit
 
 
 # KIT FIGURES
@@ -16,7 +16,6 @@ BOUNDARY = "prBoundary"
 CELLS = ("sg13g2_IOPadIn", "sg13g2_IOPadVdd", "sg13g2_IOPadVss",
          "sg13g2_IOPadIOVdd", "sg13g2_IOPadIOVss", "sg13g2_Filler1000")
 SIDES = ("left", "right")
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class KitBandsError(Exception):
@@ -63,19 +62,10 @@ def layer_key(layer_map, name, purpose, source):
 # GDS READER
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise KitBandsError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        head = stream.read(4)
-    if head != GDS_HEADER:
-        raise KitBandsError(f"{path}: not a GDS stream (no HEADER record at the start)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise KitBandsError(f"{path}: unreadable GDS ({error})") from None
-    return layout
+        return files.read_gds(path)
+    except files.ReadError as error:
+        raise KitBandsError(str(error)) from None
 
 
 # BAND MEASURE

@@ -352,11 +352,14 @@ class Builder:
         if net not in self.known:
             raise StickError(self.path, line, f"unknown net '{net}' (not a port or a declared net)")
 
-    # The guard strip is the one place below the device band and inside the
-    # side keep-out where a wire may run, so a riser can start on it.
-    def check_inside(self, box, line, what):
+    # Wires may also run on the guard strip and over its NWell below the
+    # device band, so that a riser can start on the strip. Devices may not.
+    def check_inside(self, box, line, what, guard=True):
         band = self.band
-        allowed = db.Region(grid_box(band)) + db.Region(grid_box(self.guard))
+        allowed = db.Region(grid_box(band))
+        if guard:
+            allowed += db.Region(grid_box(self.guard))
+            allowed += db.Region(grid_box(db.DBox(band.left, self.guard.top, band.right, band.bottom)))
         if not (db.Region(grid_box(box)) - allowed).is_empty():
             raise StickError(
                 self.path, line,
@@ -392,14 +395,22 @@ class Builder:
         self.top.shapes(self.layer("prBoundary", "boundary")).insert(grid_box(box))
 
     # GUARD STRIP
+    # Drawn from plain layers as the kit draws its band: the ntap1 PCell adds
+    # nBuLay, which breaks NBL.b against the kit's own NWell in a ring, and a
+    # device label that makes the kit's LVS take the whole band for one ntap1.
     def guard_strip(self):
         guard = self.template["guard"]
         net = guard["net"]
         activ = db.DBox(*guard["activ"])
-        cell = self.layout.create_cell("ntap1", "SG13_dev", {"w": f"{activ.width():g}u", "l": f"{activ.height():g}u"})
-        trans = db.Trans(db.Point(round(activ.left / DBU), round(activ.bottom / DBU)))
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.top.shapes(self.layer("Activ")).insert(grid_box(activ))
         self.top.shapes(self.layer("NWell")).insert(grid_box(db.DBox(*guard["nwell"])))
+        rule = kit.contact_rule()
+        cuts = via_cuts(activ.left + rule.end, activ.bottom + rule.side, activ.right - rule.end, activ.top - rule.side,
+                        rule)
+        if not cuts:
+            raise StickError(self.path, 0, f"no room for Cont in the guard strip at {describe(activ)}")
+        for cut in cuts:
+            self.top.shapes(self.layer("Cont")).insert(grid_box(cut))
         self.rect("Metal1", self.guard, net=net)
         track = Track(net, "Metal1", self.guard.center().y, self.guard.height(), self.guard.left, self.guard.right, 0)
         self.tracks.setdefault(net, []).append((track, self.guard))
@@ -469,6 +480,7 @@ class Builder:
         if cell is None:
             raise StickError(self.path, device.line, f"PCell '{device.pcell}' refused {device.params}")
         trans = db.Trans(db.Point(round(device.x / DBU), round(device.y / DBU)))
+        self.check_inside(cell.dbbox().moved(device.x, device.y), device.line, f"device {device.name}", guard=False)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
         pins = {}
@@ -606,7 +618,7 @@ class Builder:
         for layer, items in by_layer.items():
             for i, (a, net_a, line_a) in enumerate(items):
                 for b, net_b, line_b in items[i + 1:]:
-                    if net_a != net_b and a.overlaps(b):
+                    if net_a != net_b and a.touches(b):
                         raise StickError(self.path, max(line_a, line_b), f"{layer} short between {net_a} and {net_b}")
 
     def labels(self):

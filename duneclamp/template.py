@@ -544,7 +544,7 @@ def build_template(lef: Path, macro_name: str = MACRO, label: str | None = None,
         "bias": {"net": BIAS_NET, "layers": list(BIAS_LAYERS),
                  "box": [0.0, micron(BIAS_Y[0]), micron(width), micron(BIAS_Y[1])]},
         "keepout": {"side_um": micron(KEEPOUT_SIDE), "below": KEEPOUT_BELOW},
-        "device_band": box(DEVICE_BAND),
+        "device_band": box((max(DEVICE_BAND[0], Decimal(str(guard["nwell"][3]))), DEVICE_BAND[1])),
         "guard": guard,
     }
 

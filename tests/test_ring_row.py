@@ -5,23 +5,20 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from duneclamp import kit, stick
+from duneclamp import kit, ring, stick
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 OUR_CELLS = {"rs4": "cells/rs4.stick"}
-FLIPPED = "flipped "
+FLIPPED = ring.FLIPPED
 BAND_Y = (6.0, 7.0)
-EDGE = 10  # dbu, width of the strip that finds the band at a side edge
+EDGE = 0.01  # um, width of the strip that finds the band at a side edge
 
 
 # ROW SOURCES
 
 @lru_cache(maxsize=None)
 def kit_layout():
-    layout = db.Layout()
-    layout.read(str(kit.kit_root() / KIT_GDS))
-    return layout
+    return ring.kit_layout()
 
 
 # The built layout stays in this cache because its cells die with it
@@ -46,13 +43,8 @@ def source_cell(name):
     layout = our_layout(name) if name in OUR_CELLS else kit_layout()
     cell = layout.cell(name)
     if cell is None:
-        raise LookupError(f"{name}: no such cell in the kit GDS {KIT_GDS}")
+        raise LookupError(f"{name}: no such cell in the kit GDS {ring.KIT_GDS}")
     return cell
-
-
-def width_of(cell):
-    boundary = cell.layout().layer(*layer("prBoundary", "boundary"))
-    return db.Region(cell.begin_shapes_rec(boundary)).bbox().width()
 
 
 def rails():
@@ -63,28 +55,15 @@ def rails():
 # ROW BUILD AND EXTRACTION
 
 def placements(row):
-    places, offset = [], 0
-    for entry in row:
-        cell = source_cell(entry.removeprefix(FLIPPED))
-        width = width_of(cell)
-        trans = db.Trans(db.Trans.M90, offset + width, 0) if entry.startswith(FLIPPED) else db.Trans(offset, 0)
-        places.append((cell, trans, width))
-        offset += width
-    return places, offset
+    sources = {entry.removeprefix(FLIPPED): source_cell(entry.removeprefix(FLIPPED)) for entry in row}
+    return ring.assemble([row], sources)
 
 
 @lru_cache(maxsize=None)
 def extract(row):
-    places, length = placements(row)
-    layout = db.Layout()
-    layout.dbu = kit_layout().dbu
-    top = layout.create_cell("row")
-    copies = {}
-    for cell, trans, _ in places:
-        if cell.name not in copies:
-            copies[cell.name] = layout.create_cell(cell.name)
-            copies[cell.name].copy_tree(cell)
-        top.insert(db.CellInstArray(copies[cell.name].cell_index(), trans))
+    layout, placed = placements(row)
+    length = sum(width for _, _, width in placed[0])
+    top = layout.top_cell()
     top.flatten(True)
 
     # Connectivity
@@ -103,36 +82,34 @@ def extract(row):
     netlist.connect(stack[-1])
     netlist.extract_netlist()
 
-    rail_boxes = [(net, db.Box(0, round(box[1] / layout.dbu), length, round(box[3] / layout.dbu)))
-                  for net, box in rails()]
-    return netlist, ntap, shapes["Metal3"], rail_boxes
+    rail_boxes = [(net, db.DBox(0, box[1], length, box[3]).to_itype(layout.dbu)) for net, box in rails()]
+    return netlist, ntap, shapes["Metal3"], rail_boxes, layout.dbu
 
 
 # Seeds come from the cell's own n+ at its side edges, so a neighbour whose
 # band overhangs the joint cannot stand in for a cell that has none
 def band_rails(row, position):
     """Rail nets that the lower band of the cell at this place in the row reaches."""
-    places, _ = placements(row)
-    cell, trans, width = places[position]
+    name, trans, width = placements(row)[1][0][position]
+    cell = source_cell(name)
     layout = cell.layout()
     dbu = layout.dbu
 
     # Own n+ at each side edge
     own = db.Region(cell.begin_shapes_rec(layout.layer(*layer("Activ"))))
-    for name in ("pSD", "GatPoly"):
-        own -= db.Region(cell.begin_shapes_rec(layout.layer(*layer(name))))
+    for other in ("pSD", "GatPoly"):
+        own -= db.Region(cell.begin_shapes_rec(layout.layer(*layer(other))))
     own &= db.Region(cell.begin_shapes_rec(layout.layer(*layer("NWell"))))
-    bottom, top = (round(y / dbu) for y in BAND_Y)
-    edges = [db.Box(0, bottom, EDGE, top), db.Box(width - EDGE, bottom, width, top)]
-    pieces = [(own & db.Region(edge)).bbox() for edge in edges]
+    edges = [db.DBox(0, BAND_Y[0], EDGE, BAND_Y[1]), db.DBox(width - EDGE, BAND_Y[0], width, BAND_Y[1])]
+    pieces = [(own & db.Region(edge.to_itype(dbu))).bbox().to_dtype(dbu) for edge in edges]
     if any(piece.empty() for piece in pieces):
         raise LookupError(f"{row[position]}: no n+ band at a side edge between y {BAND_Y[0]} and {BAND_Y[1]}")
 
     # Band nets onto the Metal3 rails
-    netlist, ntap, metal3, rail_boxes = extract(tuple(row))
+    netlist, ntap, metal3, rail_boxes, row_dbu = extract(tuple(row))
     reached = set()
     for piece in pieces:
-        net = netlist.probe_net(ntap, trans * piece.center())
+        net = netlist.probe_net(ntap, (trans * piece.center()).to_itype(row_dbu))
         if net is None:
             raise LookupError(f"{row[position]}: band piece at {piece} carries no net")
         metal = netlist.shapes_of_net(net, metal3, True)

@@ -43,6 +43,8 @@ def line_of(name, text):
     ("npn_unknown_param", "device Q1", "npn13G2 has no parameter 'Nz'"),
     ("guard_riser_keepout", "riser iovdd", "outside the template"),
     ("guard_short", "track spare", "Metal1 short between iovdd and spare"),
+    ("guard_touch", "track vss", "Metal1 short between iovdd and vss"),
+    ("device_low", "device T1", "device T1 at x 19.97:21.03 y 6.97:8.03 is outside the template's device band"),
 ])
 def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     result, output = run(name, tmp_path)
@@ -76,8 +78,9 @@ def test_guard_strip_is_drawn():
         index = layout.find_layer(*kit.layer_number(layer))
         strip = db.Region(db.DBox(*template["guard"][key]).to_itype(layout.dbu))
         assert (strip - db.Region(top.begin_shapes_rec(index))).is_empty(), layer
-    ntaps = [instance for instance in top.each_inst() if instance.cell.name.startswith("ntap1")]
-    assert len(ntaps) == 1
+    nbl = layout.find_layer(*kit.layer_number("nBuLay.drawing"))
+    below = db.Region(db.DBox(0, 0, 80, template["device_band"][0]).to_itype(layout.dbu))
+    assert nbl is None or (db.Region(top.begin_shapes_rec(nbl)) & below).is_empty()
 
 
 def test_missing_stick_fails(tmp_path):
@@ -105,7 +108,7 @@ def test_rs4_layout_holds_its_devices_and_labels():
     for instance in top.each_inst():
         name = instance.cell.pcell_declaration().name() if instance.cell.is_pcell_variant() else instance.cell.name
         counts[name] = counts.get(name, 0) + 1
-    assert counts == {"npn13G2": 4, "rhigh": 4, "ptap1": 4, "ntap1": 1}
+    assert counts == {"npn13G2": 4, "rhigh": 4, "ptap1": 4}
 
     labels = []
     for index in layout.layer_indexes():
@@ -234,11 +237,13 @@ def test_missing_or_garbled_tech_file(text, fragment, tmp_path):
 
 # SHORTS
 
-def test_touching_nets_are_no_short(tmp_path):
+# Metal of two nets that only touch merges into one shape, so touching is a
+# short too, and a gap of 10 nm is left to DRC.
+def test_touching_nets_are_a_short(tmp_path):
     text = (CASES / "good.stick").read_text().replace("net col", "net col spare")
     path = tmp_path / "touch.stick"
-    path.write_text(text + "track spare Metal2 y=91.4 w=0.4 x=7:11.55\n")
+    path.write_text(text + "track spare Metal2 y=91.41 w=0.4 x=7:11.55\n")
     stick.build(path)
-    path.write_text(text + "track spare Metal2 y=91.39 w=0.4 x=7:11.55\n")
+    path.write_text(text + "track spare Metal2 y=91.4 w=0.4 x=7:11.55\n")
     with pytest.raises(stick.StickError, match="Metal2 short between vdd and spare"):
         stick.build(path)

@@ -363,9 +363,11 @@ def band_sides(left, right):
 KIT_SIDE = {"Activ": [(65.0, 140.17), (6.0, 61.0)], "NWell": [(5.38, 61.62), (147.73, 149.27)]}
 
 
+# Devices start above the strip's NWell.
 def test_kit_guard():
-    guard = build_template(kit_lef())["guard"]
-    assert guard == {
+    template = build_template(kit_lef())
+    assert template["device_band"] == [7.62, 134.0]
+    assert template["guard"] == {
         "net": "iovdd",
         "kit_band": {"Activ": [6.0, 61.0], "NWell": [5.38, 61.62]},
         "metal1": [0.0, 6.0, 80.0, 7.0],
@@ -414,7 +416,7 @@ def test_strip_against_the_device_band(bottom, refused):
 
 
 @pytest.mark.parametrize("copied, fragment", [
-    (["libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"], "sg13g2.lyp: kit layer properties missing"),
+    (["libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"], "sg13g2.lyp: no kit layer properties"),
     (["libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json", "libs.tech/klayout/tech/sg13g2.lyp"],
      "sg13g2_io.gds: no such GDS file"),
 ])

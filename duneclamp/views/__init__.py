@@ -47,15 +47,10 @@ def pin_boxes(stick, template):
 # GDS
 
 def read_layout(gds, cell):
-    import klayout.db as db
-
-    if not Path(gds).is_file():
-        raise ViewError(f"{gds}: no such GDS")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ViewError(f"{gds}: unreadable GDS ({error})")
+        layout = files.read_gds(gds)
+    except files.ReadError as error:
+        raise ViewError(str(error)) from None
     top = layout.cell(cell)
     if top is None:
         raise ViewError(f"{gds}: no cell {cell}")

@@ -11,7 +11,7 @@ Every cell is built from two sources that are written apart: a Hdl21 schematic (
 | rs4 | four npn13G2 B-E junctions in series from vdd to vss, every collector on one node, shunt of four rhigh (w 0.5 um, l 101.47 um each) from that node to vdd | vdd vss iovdd iovss bias | drawn, signed off |
 | mr4, rs4_trig, mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
 
-Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge except the guard strip. That strip (Metal1 over an ntap1 in NWell at y 6 to 7, on iovdd, tied to the iovdd rail inside every cell) continues the lower guard band of the kit's pad cells. Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring"). The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
+Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge except the guard strip. That strip (Metal1 over an ntap1 in NWell at y 6 to 7, on iovdd, tied to the iovdd rail inside every cell) continues the lower guard band of the kit's pad cells. Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring"). The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
 
 The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner). The rs4 leakage at each corner is printed by the `leak` bench of the signoff run, and the sizing study is in doc/design_review.rst.
 
@@ -21,8 +21,10 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make cells   # template, Hdl21 netlists, GDS and views of every cell
-make test    # pytest, make cells, the committed files against the rebuilt ones, signoff run
+make test    # pytest, make cells, make ring, the committed files against the rebuilt ones, signoff run
 ```
+
+`make ring` places every cell beside the kit's pad cells and fillers, beside itself and mirrored, in four rows, and runs the kit's DRC deck (run_drc.py, all tables but density) on them. It fails on any violation, because a cell that is clean alone can still break a rule at a joint.
 
 Both make their own Python environments: .venv (klayout, psutil, pytest from PyPI) and .venv-hdl21 (ihp-hdl21 7.0.0 from PyPI, which pins its own hdl21 and pydantic). If .venv-hdl21 cannot be made, `make cells` says so and the fallback writer `python -m duneclamp.spice` writes the same netlists. The test that compares the two writers fails when Hdl21 cannot be imported.
 
@@ -69,7 +71,7 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 ## Repository
 
 ```
-duneclamp/   template.py stick.py spice.py cellparams.py kit.py files.py views/
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py views/
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending

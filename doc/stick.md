@@ -4,7 +4,7 @@ A stick file describes the layout of one cell as devices, horizontal tracks and 
 
 The generator draws the template's box on prBoundary (189/4), so the GDS spans the whole cell as the kit's pad cells do. It draws the template's rails and the bias track from cells/template.json, places the PCells, draws the tracks, straps and risers, and labels every port on Metal3 in the top cell. Rails of one net on different layers are stacked with via blocks, and vdd and vss get Metal4 tabs that reach their Metal3 rows. The iovdd and iovss rails stay split in two and three rows as in the kit's ring, so each row carries its own label.
 
-Every cell also carries the guard strip of the template, a Metal1 bar over an ntap1 in NWell along the bottom edge (y 6 to 7, NWell y 5.38 to 7.62), on iovdd. It continues the lower guard band of the kit's pad cells through our cell, so the strip is the one shape below Metal3 that reaches the side edges. The strip acts as a Metal1 track of iovdd at y 6.5, and each stick file must tie it to the iovdd rail with a riser from it (`riser iovdd Metal2 x=73.5 w=1 from=6.5` in rs4). A riser or strap may start on the strip below the device band, but nowhere else outside the band.
+Every cell also carries the guard strip of the template, a Metal1 bar over contacted n+ Activ in NWell along the bottom edge (y 6 to 7, NWell y 5.38 to 7.62), on iovdd. It is drawn from plain layers as the kit draws its own band, because the ntap1 PCell adds nBuLay, which fails NBL.b against the kit's cells in a ring. It continues the lower guard band of the kit's pad cells through our cell, so the strip is the one shape below Metal3 that reaches the side edges. The strip acts as a Metal1 track of iovdd at y 6.5, and each stick file must tie it to the iovdd rail with a riser from it (`riser iovdd Metal2 x=73.5 w=1 from=6.5` in rs4). A riser or strap may start on the strip below the device band, but nowhere else outside the band.
 
 Via sizes, spaces and enclosures, and the minimum track widths, are read from the kit's sg13g2_tech.json (techParams V1_*, Vn_*, TV1_*, TV2_*, M1_a, Mn_a) at build time. A via array is laid out at the plain space (Vn.b) and opened to the array space (Vn.b1) when it would have more rows and more columns than the kit's count (three). Both metals of a via cover the same box, so the larger of their two enclosures is used.
 
@@ -64,9 +64,9 @@ The generator stops with `FILE:LINE: reason` and writes no GDS for:
 - a PCell parameter that the PCell does not have, a whole-number parameter that is not one, or a value outside the PCell's own range (npn13G2 takes Nx from 1 to 10)
 - an unknown net (neither a port nor declared with `net`)
 - a strap to a terminal that the device lacks, or one that leaves the terminal at its dx
-- a track, strap or riser outside the device band (x 2.5 to 77.5 below Metal3, y 7 to 134 below the rails) and off the guard strip
+- a device whose outline leaves the device band (x 2.5 to 77.5, y 7.62 to 134), or a track, strap or riser that leaves it other than on the guard strip and over its NWell
 - a track or strap on a layer other than Metal1 and Metal2
-- two nets drawn over each other on one metal, the guard strip included
+- two nets drawn over or against each other on one metal, the guard strip included (touching metal merges into one shape)
 - a cell with no riser from the guard strip (reported at line 0, like a missing `cell` statement)
 
 Crossings on different metals are allowed, and a crossing on one metal between wires of the same net joins them.
