@@ -10,6 +10,7 @@ from duneclamp import files
 KIT = "ihp-sg13g2"
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
+IO_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]

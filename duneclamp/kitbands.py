@@ -9,7 +9,7 @@ from duneclamp import files, kit
 
 # KIT FIGURES
 
-KIT_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"      # under the kit root
+KIT_GDS = kit.IO_GDS
 BAND_LAYERS = ("Activ", "Metal1", "NWell", "pSD")
 EXTRA_LAYERS = ("nSD",)
 BOUNDARY = "prBoundary"
@@ -200,7 +200,7 @@ def table(result):
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m duneclamp.kitbands",
                                      description="Print the guard bands of kit pad cells at their side edges.")
-    parser.add_argument("--gds", type=Path, help=f"GDS to read (default $PDK_ROOT/ihp-sg13g2/{KIT_GDS})")
+    parser.add_argument("--gds", type=Path, help=f"GDS to read (default $PDK_ROOT/{kit.KIT}/{KIT_GDS})")
     parser.add_argument("--cell", action="extend", nargs="+", metavar="NAME",
                         help=f"cells to measure (default {' '.join(CELLS)})")
     parser.add_argument("--pdk-root", type=Path, help="PDK root (default from PDK_ROOT)")

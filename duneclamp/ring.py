@@ -11,7 +11,7 @@ import klayout.db as db
 
 from duneclamp import files, kit
 
-KIT_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+KIT_GDS = kit.IO_GDS
 DRC_SCRIPT = "libs.tech/klayout/tech/drc/run_drc.py"
 TOP = "ring_rows"
 FLIPPED = "~"

@@ -339,7 +339,7 @@ def kit_gds(pdk_root: Path | None) -> Path:
         pdk_root = Path(os.environ["PDK_ROOT"])
     if pdk_root is None:
         raise TemplateError("no PDK root for the kit's guard band, set PDK_ROOT or give --pdk-root")
-    return Path(pdk_root) / KIT / kitbands.KIT_GDS
+    return Path(pdk_root) / KIT / kit.IO_GDS
 
 
 @functools.lru_cache(maxsize=4)
