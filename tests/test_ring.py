@@ -98,3 +98,27 @@ def test_nbulay_at_the_joint(planted, expected, kit_cells, tmp_path):
 def test_drc_of_a_missing_gds(tmp_path):
     with pytest.raises(ring.RingError, match="DRC reports"):
         ring.run_drc(tmp_path / "absent.gds", tmp_path / "drc", 1, ("nbulay",))
+
+
+# COMMAND
+
+def run_ring(*arguments, cwd):
+    import subprocess
+    import sys
+
+    root = Path(__file__).resolve().parents[1]
+    environment = dict(__import__("os").environ, PYTHONPATH=str(root))
+    return subprocess.run([sys.executable, "-m", "duneclamp.ring", *arguments], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_without_a_row(tmp_path):
+    result = run_ring("nocell", "-o", str(tmp_path / "ring"), cwd=tmp_path)
+    assert result.returncode == 1
+    assert "error: no row holds any of nocell" in result.stderr
+
+
+def test_command_without_the_gds(tmp_path):
+    result = run_ring("rs4", "-o", str(tmp_path / "ring"), cwd=tmp_path)
+    assert result.returncode == 1
+    assert "build/gds/rs4.gds: no such GDS file" in result.stderr

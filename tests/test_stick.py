@@ -247,3 +247,45 @@ def test_touching_nets_are_a_short(tmp_path):
     path.write_text(text + "track spare Metal2 y=91.4 w=0.4 x=7:11.55\n")
     with pytest.raises(stick.StickError, match="Metal2 short between vdd and spare"):
         stick.build(path)
+
+
+# OTHER KIT RULES
+
+def test_kit_contact_rule_and_widths():
+    assert kit.contact_rule() == ViaRule(0.16, 0.18, 0.2, 4, 0.07, 0.07)
+    widths = kit.metal_widths()
+    assert (widths["Metal1"], widths["Metal2"], widths["TopMetal2"]) == (0.16, 0.2, 2.0)
+
+
+# M1_c is 0 in the kit, which an enclosure may be and a size may not.
+@pytest.mark.parametrize("key, value, fragment", [
+    ("M1_c", -0.01, "techParams M1_c is Decimal('-0.01'), not a number of at least 0"),
+    ("Cnt_a", 0, "techParams Cnt_a is 0, not a positive number"),
+])
+def test_bad_contact_rule(key, value, fragment, tmp_path):
+    import json
+
+    tech = json.loads(kit.tech_file().read_text())
+    tech["techParams"][key] = value
+    path = tmp_path / "tech.json"
+    path.write_text(json.dumps(tech))
+    with pytest.raises(kit.KitError, match=fragment.replace("(", r"\(").replace(")", r"\)")):
+        kit.contact_rule(path)
+
+
+def test_unknown_kit_layer():
+    with pytest.raises(kit.KitError, match="kit layer Metal9.drawing not in the layer properties"):
+        kit.layer_number("Metal9.drawing")
+
+
+# Metal1 is at least 0.16 um wide (M1.a).
+@pytest.mark.parametrize("width, refused", [("0.16", False), ("0.15", True)])
+def test_track_width_at_the_kit_minimum(width, refused, tmp_path):
+    text = (CASES / "good.stick").read_text().replace("net col", "net col spare")
+    path = tmp_path / "narrow.stick"
+    path.write_text(text + f"track spare Metal1 y=60 w={width} x=20:30\n")
+    if refused:
+        with pytest.raises(stick.StickError, match="track width 0.15 under the Metal1 minimum"):
+            stick.build(path)
+    else:
+        stick.build(path)
