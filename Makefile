@@ -9,7 +9,7 @@ PYTHON3 ?= $(shell command -v python3.11 2>/dev/null || command -v python3 2>/de
 VENV := .venv
 HDL21 := .venv-hdl21
 PY := $(VENV)/bin/python
-CELLS := rs4
+CELLS := rs4 mr4
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
@@ -52,6 +52,9 @@ cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.
 	else \
 	  $(PY) -m duneclamp.spice $* -o $@; \
 	fi
+
+# mr4's generator takes its resistor table and netlist writer from rs4's
+cells/mr4.spice: cells/rs4.py
 
 gds: $(GDS)
 

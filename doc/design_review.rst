@@ -24,24 +24,86 @@ is highest (``benches/review/rs4_shunt_length.sp``, run with
 about 10 % above the 1.2 MOhm that the generator sizes it for, because the
 model card applies the width offset a second time.
 
+The second cell is mr4, the modified string of section IV.A (Fig. 9). Q1's
+collector (``c1``) is fed from the bias port through Ra, the shared collector
+of Q2 and Q3 (``c2``) from ``c1`` through Rb, and Q4's collector sits on its
+emitter. It is the first cell with a device on the bias track. Ra and Rb are
+600 kOhm each, two rhigh segments of w 0.5 um and l 101.47 um, so mr4 draws
+the same four segments as the rs4 shunt. R was chosen from ngspice operating
+points of the mr4 schematic at 1.32 V and 125 C with bias on vdd
+(``benches/review/mr4_bias_r.sp``, one rhigh segment a resistor, R the
+nominal value from the sheet figure of cellparams; the bcs and wcs runs change
+both .lib lines):
+
+.. list-table:: mr4 leakage in nA at 1.32 V and 125 C
+   :header-rows: 1
+
+   * - R (kOhm)
+     - typ
+     - bcs
+     - wcs
+   * - 2.0
+     - 100.5
+     - 153.6
+     - 60.3
+   * - 13.3
+     - 99.9
+     - 152.1
+     - 60.1
+   * - 88.1
+     - 96.0
+     - 143.6
+     - 58.9
+   * - 227
+     - 89.6
+     - 130.8
+     - 56.7
+   * - 585
+     - 77.0
+     - 108.8
+     - 51.5
+   * - 939
+     - 68.2
+     - 94.9
+     - 47.1
+   * - 2418
+     - 48.0
+     - 65.0
+     - 35.1
+   * - 10000
+     - 20.9
+     - 27.1
+     - 16.5
+
+Leakage falls with R at every corner, as case 12 below says, and every point
+meets leak_ua (1 uA) by a factor of six or more. From 2 kOhm to 585 kOhm it
+falls by 23 % at typ and 29 % at bcs. Each further doubling takes about 12 %
+more and needs four more segments of the same length. The drawn cell reads
+76.6 nA at tt and 108 nA at the fast corner (hbt and res bcs) at 125 C and
+1.32 V in the signoff run of the mr4 change.
+
 What the library builds so far
 ------------------------------
 
-rs4 is the only cell drawn so far. The tables below name these of its checks
-where they apply:
+rs4 and mr4 are drawn. The tables below name these of their checks where they
+apply:
 
-- the rs4 signoff run in CI (drc, lvs, pex, lef, original)
+- the signoff run in CI on rs4 and mr4 (drc, lvs, pex, lef, original)
 - the [[fault]] entry "collector strap of stage 2 cut", which must fail lvs
 - the [[fault]] entry "anode and cathode swapped in the subcircuit line",
   which must fail lvs through the port-order item
-- the leak bench (``benches/leak.sp``), with leak_ua max 1 uA judged at 25, 75
-  and 125 C and vdd = 1.32 V at every corner
-- the trigger bench (``benches/trigger.sp``), with v_1ma as a stretch row
+- the [[fault]] entry "mr4 bias resistor on vdd" (``mr4_bias_on_vdd``), which
+  must fail lvs, because the leak bench ties bias to vdd and cannot see it
+- the leak bench (``benches/leak.sp``), with rs4_leak_ua and mr4_leak_ua max
+  1 uA judged at 25, 75 and 125 C and vdd = 1.32 V at every corner
+- the trigger bench (``benches/trigger.sp``), with rs4_v_1ma and mr4_v_1ma as
+  stretch rows
 - ``minutes = 3`` on every bench
 - the guard strip and its riser in every cell, and the row extraction of
   tests/test_ring_row.py
-- ``make ring``, the kit's DRC deck on rows of rs4 and the kit's pad cells
-- layout/rs4.txt, the layout summary compared by a [[rebuilt]] entry
+- ``make ring``, the kit's DRC deck on rows of rs4, mr4 and the kit's pad
+  cells
+- layout/NAME.txt, the layout summary compared by a [[rebuilt]] entry
 
 Any other check in the tables is not built yet, and its row names the cell or
 part that brings it.
@@ -69,8 +131,9 @@ carried over from it.
      - high
      - v_1ma became a stretch figure for the strings. The rail clamps are
        judged by v_t1 and v_hold instead.
-     - Trigger bench, v_1ma stretch row for rs4 (built). The mr4 and
-       conv4 rows come with those cells.
+     - Trigger bench, v_1ma stretch rows for rs4 and mr4 (built). mr4 reads
+       3.98 V at tt, 3.76 V at slow and 4.10 V at fast in the signoff run of
+       the mr4 change. The conv4 row comes with that cell.
    * - 2
      - rs4_trig reaches 1 mA only through the clamp's own avalanche and then
        snaps back (2.91 V peak near 100 uA, 2.66 V at 1 mA). mr4_trig peaks at
@@ -179,7 +242,10 @@ carried over from it.
        than its neighbours), sweeps may reach 10 MOhm, and R is chosen from
        the sweep.
      - rs4's shunt of about 1.2 MOhm was chosen from runs at bcs, 125 C and
-       1.32 V, and the leak bench gates it (built). The finder tests
+       1.32 V, and the leak bench gates it (built). mr4's 600 kOhm was chosen
+       from a sweep of 2 kOhm to 10 MOhm at typ, bcs and wcs, which falls
+       with R at every point (``benches/review/mr4_bias_r.sp``, built). The
+       finder tests
        (flat with noise, edge at either end, unequal sweeps in both orders)
        come with duneclamp.finder, and the rs4 sweep to 10 MOhm in the
        datasheet comes with duneclamp.sweep.

@@ -61,7 +61,13 @@ def segment_length(R, kind, segments, width) -> Decimal:
     return length.normalize()
 
 
-# RS4
+# STRINGS
+
+def check_nx(Nx):
+    low, high = NPN13G2_NX
+    if isinstance(Nx, bool) or not isinstance(Nx, int) or not low <= Nx <= high:
+        raise CellParamError(f"Nx must be a whole number from {low} to {high}, got {Nx!r}")
+
 
 @dataclass(frozen=True)
 class Rs4Params:
@@ -72,9 +78,7 @@ class Rs4Params:
     Nx: int = 1
 
     def __post_init__(self):
-        low, high = NPN13G2_NX
-        if isinstance(self.Nx, bool) or not isinstance(self.Nx, int) or not low <= self.Nx <= high:
-            raise CellParamError(f"Nx must be a whole number from {low} to {high}, got {self.Nx!r}")
+        check_nx(self.Nx)
         segment_length(self.R, self.kind, self.segments, self.width)
 
     @property
@@ -87,3 +91,29 @@ class Rs4Params:
 
 
 RS4 = Rs4Params()
+
+
+# Each of the two bias resistors of mr4 is R, from bias to Q1's collector and
+# from there to the shared collector of Q2 and Q3.
+@dataclass(frozen=True)
+class Mr4Params:
+    R: float = 6.0e5        # ohm, each bias resistor
+    kind: str = "rhigh"
+    segments: int = 2       # per bias resistor
+    width: float = 0.5      # um
+    Nx: int = 1
+
+    def __post_init__(self):
+        check_nx(self.Nx)
+        segment_length(self.R, self.kind, self.segments, self.width)
+
+    @property
+    def length(self) -> Decimal:
+        return segment_length(self.R, self.kind, self.segments, self.width)
+
+    @property
+    def drawn_width(self) -> Decimal:
+        return _decimal(self.width).normalize()
+
+
+MR4 = Mr4Params()

@@ -24,11 +24,17 @@ ROWS = (
     ("rs4", "rs4", "~rs4", "sg13g2_Filler200", "rs4"),
     ("~sg13g2_IOPadVss", "rs4", "sg13g2_IOPadIOVss", "~rs4", "sg13g2_IOPadIOVdd"),
     ("sg13g2_Filler200", "~rs4", "sg13g2_Filler10000", "rs4", "~sg13g2_IOPadIn"),
+    ("sg13g2_IOPadVss", "mr4", "rs4", "~mr4", "mr4", "sg13g2_Filler200", "~mr4", "~sg13g2_IOPadVdd"),
 )
 
 
 class RingError(Exception):
     pass
+
+
+def ours(row):
+    """Our cells in a row, by name; the kit's names start with sg13g2_."""
+    return [entry.removeprefix(FLIPPED) for entry in row if not entry.removeprefix(FLIPPED).startswith("sg13g2_")]
 
 
 # CELLS
@@ -155,7 +161,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     output = Path(args.output)
-    rows = [row for row in ROWS if {entry.removeprefix(FLIPPED) for entry in row} & set(args.cells)]
+    rows = [row for row in ROWS if set(ours(row)) & set(args.cells) and set(ours(row)) <= set(args.cells)]
     try:
         if not rows:
             raise RingError(f"no row holds any of {' '.join(args.cells)}")

@@ -64,8 +64,29 @@ def rs4(params=cellparams.RS4) -> Cell:
     return Cell(("vdd", "vss", "iovdd", "iovss", "bias"), instances)
 
 
+def mr4(params=cellparams.MR4) -> Cell:
+    string = ["vdd", "n1", "n2", "n3", "vss"]
+    collectors = ["c1", "c2", "c2", "vss"]
+    instances = [
+        Instance(f"q{stage}", "npn13G2",
+                 {"c": collectors[stage - 1], "b": string[stage - 1], "e": string[stage], "bn": "vss"},
+                 {"Nx": params.Nx})
+        for stage in range(1, 5)
+    ]
+
+    size = {"w": micro(params.drawn_width), "l": micro(params.length)}
+    for prefix, start, end in (("ra", "bias", "c1"), ("rb", "c1", "c2")):
+        nodes = [start] + [f"{prefix[1]}{index}" for index in range(1, params.segments)] + [end]
+        instances += [
+            Instance(f"{prefix}{index}", params.kind, {"p": nodes[index - 1], "n": nodes[index], "b": "vss"}, size)
+            for index in range(1, params.segments + 1)
+        ]
+    return Cell(("vdd", "vss", "iovdd", "iovss", "bias"), instances)
+
+
 CELLS = {
     "rs4": rs4,
+    "mr4": mr4,
 }
 
 

@@ -122,3 +122,10 @@ def test_command_without_the_gds(tmp_path):
     result = run_ring("rs4", "-o", str(tmp_path / "ring"), cwd=tmp_path)
     assert result.returncode == 1
     assert "build/gds/rs4.gds: no such GDS file" in result.stderr
+
+
+def test_rows_with_other_cells_are_left_out():
+    assert ring.ours(("~sg13g2_IOPadIn", "rs4", "~mr4", "sg13g2_Filler200")) == ["rs4", "mr4"]
+    only_rs4 = [row for row in ring.ROWS if set(ring.ours(row)) <= {"rs4"}]
+    assert only_rs4 and all("mr4" not in ring.ours(row) for row in only_rs4)
+    assert any("mr4" in ring.ours(row) for row in ring.ROWS)

@@ -8,7 +8,7 @@ import pytest
 from duneclamp import kit, ring, stick
 
 ROOT = Path(__file__).resolve().parents[1]
-OUR_CELLS = {"rs4": "cells/rs4.stick"}
+OUR_CELLS = {"rs4": "cells/rs4.stick", "mr4": "cells/mr4.stick"}
 FLIPPED = ring.FLIPPED
 BAND_Y = (6.0, 7.0)
 EDGE = 0.01  # um, width of the strip that finds the band at a side edge
@@ -127,6 +127,7 @@ FILLER = "sg13g2_Filler1000"
     pytest.param([IN, "rs4", VSS], {"iovdd"}, id="in-rs4-vss"),
     pytest.param([VSS, "rs4", FILLER, IN], {"iovdd"}, id="vss-rs4-filler-in"),
     pytest.param([IN, FLIPPED + "rs4", FLIPPED + VSS], {"iovdd"}, id="in-rs4-vss-flipped"),
+    pytest.param([VDD, "mr4", "rs4", FLIPPED + "mr4", IN], {"iovdd"}, id="vdd-mr4-rs4-mr4-in"),
     pytest.param([IN, VSS, VDD], set(), id="kit-only-untied"),
     pytest.param([IN, IOVDD, VSS], {"iovdd"}, id="kit-only-iovdd"),
 ])

@@ -98,12 +98,13 @@ def test_missing_template_fails(tmp_path):
         stick.build(path)
 
 
-def test_rs4_layout_holds_its_devices_and_labels():
+@pytest.mark.parametrize("cell", ["rs4", "mr4"])
+def test_string_layout_holds_its_devices_and_labels(cell):
     import klayout.db as db
 
-    layout = stick.build("cells/rs4.stick")
+    layout = stick.build(f"cells/{cell}.stick")
     top = layout.top_cell()
-    assert top.name == "rs4"
+    assert top.name == cell
     counts = {}
     for instance in top.each_inst():
         name = instance.cell.pcell_declaration().name() if instance.cell.is_pcell_variant() else instance.cell.name
@@ -117,6 +118,18 @@ def test_rs4_layout_holds_its_devices_and_labels():
                 labels.append(shape.text_string)
     assert sorted(set(labels)) == sorted(["vdd", "vss", "iovdd", "iovss", "bias"])
     assert top.bbox().inside(db.Box(0, 0, 80000, 180000))
+
+
+def test_mr4_bias_strap_lands_on_the_bias_track():
+    import klayout.db as db
+
+    layout = stick.build("cells/mr4.stick")
+    top = layout.top_cell()
+    via2 = layout.layer(*kit.layer_number("Via2.drawing"))
+    track = db.Region(db.Box(0, 135000, 80000, 139000))
+    cuts = db.Region(top.begin_shapes_rec(via2)) & track
+    assert not cuts.is_empty()
+    assert cuts.bbox().left > 54000 and cuts.bbox().right < 56000
 
 
 def test_mirror_flips_about_the_centre_line(tmp_path):

@@ -9,11 +9,12 @@ Every cell is built from two sources that are written apart: a Hdl21 schematic (
 | cell | circuit | ports | state |
 |---|---|---|---|
 | rs4 | four npn13G2 B-E junctions in series from vdd to vss, every collector on one node, shunt of four rhigh (w 0.5 um, l 101.47 um each) from that node to vdd | vdd vss iovdd iovss bias | drawn, signed off |
-| mr4, rs4_trig, mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
+| mr4 | the same string with collectors chained: Q1's fed from bias through 600 kOhm, Q2's and Q3's from Q1's through another 600 kOhm, Q4's on its emitter (two rhigh of w 0.5 um, l 101.47 um a resistor) | vdd vss iovdd iovss bias | drawn, signed off |
+| rs4_trig, mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
 
 Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge except the guard strip. That strip (Metal1 over an ntap1 in NWell at y 6 to 7, on iovdd, tied to the iovdd rail inside every cell) continues the lower guard band of the kit's pad cells. Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring"). The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
 
-The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner). The rs4 leakage at each corner is printed by the `leak` bench of the signoff run, and the sizing study is in doc/design_review.rst.
+The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner), and the mr4 resistors from a sweep of 2 kOhm to 10 MOhm. The leakage of each cell at each corner is printed by the `leak` bench of the signoff run, and both sizing studies are in doc/design_review.rst.
 
 ## Setting up and building
 
@@ -65,8 +66,8 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 
 | row | cells | limit |
 |---|---|---|
-| leak_ua | rs4 | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
-| v_1ma | rs4 | stretch (printed, gates nothing) |
+| rs4_leak_ua, mr4_leak_ua | rs4, mr4 | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
+| rs4_v_1ma, mr4_v_1ma | rs4, mr4 | stretch (printed, gates nothing) |
 
 ## Repository
 

@@ -25,6 +25,8 @@ One statement a line. A `#` starts a comment. Lengths are in um, and a PCell par
 | `ring NET x=X0:X1 y=Y0:Y1 w=W` | four ptap1 bars tied to NET; the bottom and top bars act as tracks of NET |
 | `mirror x` | mirror the whole cell about its vertical centre line (leg_n from leg_p) |
 
+The Metal3 rail of bias is the bias track (y 135 to 139), so `strap RA1.MINUS bias Metal2 to=rail` in mr4 takes its Via2 block inside the track.
+
 Terminals are C, B and E of npn13G2, PLUS and MINUS of rhigh and rppd (PLUS is the lower end of an unrotated resistor), and TIE of ptap1. A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail.
 
 ## Example
