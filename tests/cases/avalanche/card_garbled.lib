@@ -1,0 +1,4 @@
+.model npnA_vbic npn
++ level = 9
++ avc1 =
++ avc2 = 10.81

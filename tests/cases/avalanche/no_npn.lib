@@ -1,0 +1,3 @@
+.model pnpC_mod pnp
++ level = 1
++ is = 1e-16
