@@ -86,3 +86,10 @@ test: cells pytest ring
 
 clean:
 	rm -rf build
+
+# AVALANCHE
+.PHONY: avalanche
+
+# rs4 with the kit's npn13G2 and with a copy whose avalanche is zeroed, at hbt_bcs and res_bcs, 125 C, 1.32 V
+avalanche: | $(VENV)/.done
+	$(PY) -m duneclamp.avalanche rs4 -o build/avalanche/rs4.csv

@@ -68,10 +68,27 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 | leak_ua | rs4 | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
 | v_1ma | rs4 | stretch (printed, gates nothing) |
 
+## Avalanche share
+
+The kit's npn13G2 is a VBIC card with weak avalanche (avc1 and avc2), and the analytic model of the strings has no avalanche term. `make avalanche` runs `python -m duneclamp.avalanche rs4 -o build/avalanche/rs4.csv`, which solves the DC operating point of the leak bench (benches/leak.sp, bias tied to vdd, iovdd at 3.3 V, iovss and vss at 0 V) twice. The first run takes the kit's cornerHBT.lib. The second takes a copy of the same section whose model files have avc1 and avc2 set to 0 on every npn card they hold. The copy is written to a temporary folder, read by that run and removed with it. The share is 1 - I0 / I, with I the kit's leakage from vdd and I0 the leakage without avalanche.
+
+The point is hbt_bcs with res_bcs (the pairing of the fast corner in signoff/dune_clamp.limits.toml), 125 C and vdd = 1.32 V. `--hbt`, `--res`, `--temp` and `--vdd` choose another. Both runs solve to a reltol of 1e-6, because at this point the two currents lie closer together than the default tolerance of 1e-3.
+
+| column | holds |
+|---|---|
+| cell, hbt, res | cell and the kit's corner sections |
+| temp_c, vdd_v | temperature and supply |
+| leak_kit_ua | I, with the kit's model |
+| leak_no_avalanche_ua | I0, with avc1 and avc2 zeroed |
+| avalanche_share | 1 - I0 / I |
+| zeroed, zeroed_cards, model_file | parameters set to 0, the number of npn cards changed and the model files they sit in |
+
+The run stops without writing the CSV when the kit, its .spiceinit, a corner section or a model file is missing, when an npn card lacks either avalanche parameter, when ngspice prints an error or any line the reader does not know, and when I is not positive or I0 is not below I.
+
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py views/
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py views/
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
