@@ -83,7 +83,7 @@ ring: gds
 signoff: cells
 	signoff run signoff/dune_clamp.toml
 
-test: cells pytest ring
+test: cells pytest ring avalanche
 	git diff --stat --exit-code -- cells lef verilog layout
 	signoff run signoff/dune_clamp.toml
 

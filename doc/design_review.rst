@@ -173,10 +173,19 @@ carried over from it.
      - Headroom is stated at bcs and 125 C, the datasheet prints the
        avalanche share, and the analytic model is compared only where
        avalanche adds under 5 %.
-     - The leak bench judges rs4 at 125 C and 1.32 V at every corner
-       (built). The avalanche-off run at one point comes with
-       duneclamp.model and its tests, and the avalanche share with the
-       datasheet.
+     - The leak bench judges rs4 and mr4 at 125 C and 1.32 V at every corner
+       (built). ``make avalanche`` (duneclamp.avalanche, tests in
+       tests/test_avalanche.py, built) runs rs4 at hbt_bcs, res_bcs, 125 C
+       and 1.32 V with the kit's model and with a copy whose avc1 and avc2
+       are 0 on every npn card, and writes build/avalanche/rs4.csv for the
+       datasheet. It read 0.65332 uA and 0.65303 uA, an avalanche share of
+       0.04 %, because no collector-base junction of rs4 is reversed by more
+       than 0.32 V there. The same tool on one open-base npn13G2 read
+       0.687 uA and 1.3 nA, which reproduces the finding's device. In runs
+       of the same tool the share of rs4 is 1.2 % at hbt_bcs and 75 C and
+       23 % at hbt_bcs and 25 C, so the analytic model is compared with
+       ngspice at 75 and 125 C only. A test that expected avalanche to
+       dominate rs4 at this point stays in as a listed miss.
    * - 6
      - A triggered clamp has a second, conducting DC state. At 1.8 V, bcs and
        125 C, rs4_trig (R = 10 kOhm) draws 85.8 mA and stays on down to about

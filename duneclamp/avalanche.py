@@ -16,7 +16,7 @@ from pathlib import Path
 from duneclamp import files, kit
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-BENCH = REPOSITORY / "benches/leak.sp"
+BENCH = REPOSITORY / "benches/avalanche.sp"
 MODELS = "libs.tech/ngspice/models"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 HBT_CORNERS = "cornerHBT.lib"

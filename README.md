@@ -71,7 +71,7 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 
 ## Avalanche share
 
-The kit's npn13G2 is a VBIC card with weak avalanche (avc1 and avc2), and the analytic model of the strings has no avalanche term. `make avalanche` runs `python -m duneclamp.avalanche rs4 -o build/avalanche/rs4.csv`, which solves the DC operating point of the leak bench (benches/leak.sp, bias tied to vdd, iovdd at 3.3 V, iovss and vss at 0 V) twice. The first run takes the kit's cornerHBT.lib. The second takes a copy of the same section whose model files have avc1 and avc2 set to 0 on every npn card they hold. The copy is written to a temporary folder, read by that run and removed with it. The share is 1 - I0 / I, with I the kit's leakage from vdd and I0 the leakage without avalanche.
+The kit's npn13G2 is a VBIC card with weak avalanche (avc1 and avc2), and the analytic model of the strings has no avalanche term. `make avalanche` runs `python -m duneclamp.avalanche rs4 -o build/avalanche/rs4.csv`, which solves the DC operating point of rs4 alone in benches/avalanche.sp (the circuit of the leak bench, bias tied to vdd, iovdd at 3.3 V, iovss and vss at 0 V) twice. The first run takes the kit's cornerHBT.lib. The second takes a copy of the same section whose model files have avc1 and avc2 set to 0 on every npn card they hold. The copy is written to a temporary folder, read by that run and removed with it. The share is 1 - I0 / I, with I the kit's leakage from vdd and I0 the leakage without avalanche.
 
 The point is hbt_bcs with res_bcs (the pairing of the fast corner in signoff/dune_clamp.limits.toml), 125 C and vdd = 1.32 V. `--hbt`, `--res`, `--temp` and `--vdd` choose another. Both runs solve to a reltol of 1e-6, because at this point the two currents lie closer together than the default tolerance of 1e-3.
 
