@@ -74,7 +74,7 @@ commit-views: views
 
 # TESTS
 pytest: | $(VENV)/.done $(HDL21)/.done
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -rx tests
 
 # the kit's DRC deck on rows of its pad cells and ours
 ring: gds
