@@ -15,7 +15,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 
-.PHONY: all cells netlists gds views commit-views test pytest ring signoff clean python
+.PHONY: all cells netlists gds views lib commit-views test pytest ring signoff clean python
 
 all: cells
 
@@ -63,11 +63,19 @@ views: $(VIEWS)
 build/lef/%.lef build/verilog/%.v build/layout/%.txt: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
 	$(PY) -m duneclamp.views $< --gds build/gds/$*.gds -o build
 
+# LIBERTY
+# signoff's extracted netlists, then pin capacitance in ngspice at every corner
+# of the limits file; CORES caps the ngspice runs at once (default: every core)
+lib: netlists gds views | $(VENV)/.done
+	signoff extract signoff/dune_clamp.toml
+	$(PY) -m duneclamp.views.liberty signoff/dune_clamp.toml -o build/lib $(if $(CORES),--cores $(CORES))
+
 # copy the rebuilt views over the committed ones
-commit-views: views
+commit-views: views lib
 	for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; cp build/layout/$$cell.txt layout/; \
 	done
+	mkdir -p lib && cp build/lib/*.lib lib/
 
 # TESTS
 pytest: | $(VENV)/.done $(HDL21)/.done
@@ -80,7 +88,8 @@ ring: gds
 signoff: cells
 	signoff run signoff/dune_clamp.toml
 
-test: cells pytest ring
+# lib/ is left to signoff's rebuilt check, which allows 1 % between ngspice runs
+test: cells lib pytest ring
 	git diff --stat --exit-code -- cells lef verilog layout
 	signoff run signoff/dune_clamp.toml
 
