@@ -322,9 +322,10 @@ def _at(time, values, moment):
     return values[index - 1] + (values[index] - values[index - 1]) * share
 
 
-def capacitance(swing, vdd, start=START, edge=EDGE, window=WINDOW):
+def capacitance(swing, vdd):
     """Charge over swing, less the standing current after the edge's middle."""
     time, volts, amperes = swing.time, swing.volts, swing.amperes
+    start, edge, window = START, EDGE, WINDOW
     end = start + window
     if len(time) < 3 or any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise PinCapError("the run's time points are not increasing")
