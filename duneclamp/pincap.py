@@ -216,8 +216,8 @@ def charge_deck(netlist, cell, ports, corner, pin):
 
     # The pin's current charges 1 F, so ngspice integrates it with the same
     # steps and order as the cell's own charges. Summing sampled currents
-    # instead is off by up to 1% at a 0.1 ns step, since ngspice restarts with
-    # a first-order step at each corner of the edge. The 1 Ohm across the
+    # instead read 0.3% high at a 0.1 ns step, since ngspice restarts with a
+    # first-order step at each corner of the edge. The 1 Ohm across the
     # capacitor takes the standing current before the edge, and its time
     # constant of 1 s is far beyond the window.
     lines += [f"fcharge 0 n_charge v{pin} -1", "ccharge n_charge 0 1", "rcharge n_charge 0 1", ""]

@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make cells   # template, Hdl21 netlists, GDS and views of every cell
-make test    # pytest, make cells, make ring, the committed files against the rebuilt ones, signoff run
+make test    # make cells, make lib, pytest, make ring, the committed files against the rebuilt ones, signoff run
 ```
 
 `make ring` places every cell beside the kit's pad cells and fillers, beside itself and mirrored, in four rows, and runs the kit's DRC deck (run_drc.py, all tables but density) on them. It fails on any violation, because a cell that is clean alone can still break a rule at a joint.
@@ -34,12 +34,17 @@ Single steps:
 python -m duneclamp.template -o cells/template.json     # rails and bands from the kit's LEF
 python -m duneclamp.stick cells/rs4.stick -o build/gds/rs4.gds
 python -m duneclamp.views cells/rs4.stick --gds build/gds/rs4.gds -o build
-make commit-views                                       # copy build/lef, build/verilog and build/layout over lef/, verilog/ and layout/
+make lib                                                # signoff extract, then build/lib/dune_clamp_CORNER.lib (CORES=N caps the ngspice runs)
+make commit-views                                       # copy build/lef, build/verilog, build/layout and build/lib over lef/, verilog/, layout/ and lib/
 ```
 
 `duneclamp.views` writes three views of each cell. The LEF is CLASS BLOCK with SYMMETRY X Y, pins on the template's rails, and OBS over the whole cell on every metal and via layer outside the pins, as the kit's pad cells block theirs. The Verilog is a wire-level module. layout/NAME.txt lists the merged area, polygon count and text count of every layer of the flattened cell, so that a change of the layout shows in review even though GDS is never committed.
 
 The stick format is described in doc/stick.md.
+
+## Liberty views
+
+lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib hold every cell of the library at the three corners, with its area and the capacitance of each pin. Every pin, the rails too, is a plain inout pin, because OpenSTA and Yosys drop a capacitance given in a pg_pin. The capacitance is the charge that the pin takes over a 0 to vdd swing in ngspice on the netlist of `signoff extract`, with vdd and bias at the corner's vdd (the ring ties bias to vdd), iovdd at 3.3 V and vss and iovss at 0 V. The method, its limits and the figures of rs4 are in doc/liberty.md. Its AC cross-check at 10 MHz misses the 5 % bound for rs4 vdd (343.4 fF against 289.5 fF at tt) and stands as a listed miss in tests/test_liberty.py.
 
 ## Tools
 
@@ -47,14 +52,14 @@ The build needs Python 3.11, GNU make, patch, git, ngspice, Magic, Netgen and KL
 
 The Makefile takes `python3.11` from PATH where it is installed and otherwise `python3`, and stops before making a venv when the one it found is not 3.11 (`make python` prints the choice). A machine whose python3 is another version needs python3.11 installed beside it, or `make PYTHON3=/path/to/python3.11`.
 
-The project also needs `signoff`, the sign-off command installed on the build machine. `signoff run signoff/dune_clamp.toml` runs DRC, LVS, extraction, the LEF and originality checks, the benches of the specification at every corner, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project also needs `signoff`, the sign-off command installed on the build machine. `signoff run signoff/dune_clamp.toml` runs DRC, LVS, extraction, the LEF, Liberty and originality checks, the benches of the specification at every corner, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## Sign-off configuration
 
 | file | holds |
 |---|---|
 | signoff/dune_clamp.toml | the cells, the committed views and the planted faults |
-| signoff/dune_clamp.limits.toml | kind, kit, the three corners, the benches and the specification rows |
+| signoff/dune_clamp.limits.toml | kind, kit, the three corners with their Liberty files in lib/, the benches and the specification rows |
 | signoff/pending | every open item: signoff rows that fail, and the cells and parts of the plan not built yet |
 
 | corner | process | vdd | temp | hbt | res |
@@ -71,12 +76,12 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py views/
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py pincap.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
-lef/ verilog/ layout/ doc/
+lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
 ```
 
-GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/, verilog/ and layout/ are generated, name their generator on the first line, and are compared with a fresh build by `make test`.
+GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/, verilog/, layout/ and lib/ are generated, name their generator on the first line, and are compared with a fresh build by `make test`. lib/ is compared by signoff's rebuilt check, which allows 1 % between two ngspice runs.
