@@ -104,6 +104,10 @@ apply:
 - ``make ring``, the kit's DRC deck on rows of rs4, mr4 and the kit's pad
   cells
 - layout/NAME.txt, the layout summary compared by a [[rebuilt]] entry
+- lib/dune_clamp_CORNER.lib with area and pin capacitance, named by each
+  corner and compared by signoff's liberty and rebuilt checks, and the
+  pin-capacitance cross-check in tests/test_liberty.py
+- ``make avalanche``, the avalanche share of rs4 at one point
 
 Any other check in the tables is not built yet, and its row names the cell or
 part that brings it.
@@ -222,8 +226,14 @@ carried over from it.
      - c_pad_ff and c_match_ff are taken at 10 MHz and by charge over swing,
        which agree within 0.1 %. 1 GHz is a stretch figure with that caveat.
        The kit anchor is 122 fF.
-     - Comes with leg_p and leg_n (cap bench) and with the Liberty writer
-       (pin-capacitance cross-check in tests/).
+     - Liberty writer (built): tests/test_liberty.py compares mr4 vdd at tt
+       from lib/dune_clamp_tt.lib (265.7 fF, charge over a 0 to vdd swing in
+       a 1 us window) with an AC run at 10 MHz on the same extracted netlist
+       (265.8 fF), within 5 %. The same comparison on rs4 vdd reads
+       343.4 fF against 289.5 fF, because rs4's collector node follows vdd
+       through its 1.3 MOhm shunt only below a few MHz. It stays in as a
+       listed miss and in signoff/pending (doc/liberty.md). The pad
+       capacitance rows come with leg_p and leg_n (cap bench).
    * - 10
      - A 2 um side keep-out breaks NW.b1 next to any sg13g2_io cell. The kit's
        NWell reaches 0.62 um past its boundary and leaves 1.38 um where

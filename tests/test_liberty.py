@@ -255,7 +255,20 @@ def test_lef_garbled_size(tmp_path):
 # The committed Liberty's figure against Im(Y) / (2 pi f) at 10 MHz on the
 # same extracted netlist, with the pin at its rail.
 
-CROSS_CELL, CROSS_PIN, CROSS_CORNER = "rs4", "vdd", "tt"
+def cross_check(cell, pin, corner, corners, tmp_path):
+    subprocess.run(["signoff", "extract", CONFIG, cell], check=True, capture_output=True)
+    netlist = Path(f"build/extracted/{cell}.spice")
+    ports = pincap.subckt_ports(f"cells/{cell}.spice", cell)
+    pincap.check_netlist(netlist, cell, ports)
+
+    text = Path(f"lib/dune_clamp_{corner}.lib").read_text()
+    stated = float(attribute(read_group(read_group(text, "cell", cell), "pin", pin), "capacitance")) * 1e3
+    measured = pincap.measure_ac(netlist, cell, ports, corners[corner], pin, tmp_path) * 1e15
+    assert measured == pytest.approx(stated, rel=0.05), f"{stated:.1f} fF in Liberty, {measured:.1f} fF at 10 MHz"
+
+
+def test_cross_check_ac(corners, tmp_path):
+    cross_check("mr4", "vdd", "tt", corners, tmp_path)
 
 
 # Only the comparison may miss: a failed extraction or run raises something
@@ -263,13 +276,5 @@ CROSS_CELL, CROSS_PIN, CROSS_CORNER = "rs4", "vdd", "tt"
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "rs4 vdd at tt: 343.4 fF as charge over swing in lib/dune_clamp_tt.lib, 289.5 fF from Im(Y) at 10 MHz "
     "(-15.7 %); at 10 MHz the collector node behind the 1.3 MOhm shunt follows vdd only in part"))
-def test_cross_check_ac(corners, tmp_path):
-    subprocess.run(["signoff", "extract", CONFIG, CROSS_CELL], check=True, capture_output=True)
-    netlist = Path(f"build/extracted/{CROSS_CELL}.spice")
-    ports = pincap.subckt_ports(f"cells/{CROSS_CELL}.spice", CROSS_CELL)
-    pincap.check_netlist(netlist, CROSS_CELL, ports)
-
-    text = Path(f"lib/dune_clamp_{CROSS_CORNER}.lib").read_text()
-    stated = float(attribute(read_group(read_group(text, "cell", CROSS_CELL), "pin", CROSS_PIN), "capacitance")) * 1e3
-    measured = pincap.measure_ac(netlist, CROSS_CELL, ports, corners[CROSS_CORNER], CROSS_PIN, tmp_path) * 1e15
-    assert measured == pytest.approx(stated, rel=0.05), f"{stated:.1f} fF in Liberty, {measured:.1f} fF at 10 MHz"
+def test_cross_check_ac_rs4(corners, tmp_path):
+    cross_check("rs4", "vdd", "tt", corners, tmp_path)

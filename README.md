@@ -45,7 +45,7 @@ The stick format is described in doc/stick.md.
 
 ## Liberty views
 
-lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib hold every cell of the library at the three corners, with its area and the capacitance of each pin. Every pin, the rails too, is a plain inout pin, because OpenSTA and Yosys drop a capacitance given in a pg_pin. The capacitance is the charge that the pin takes over a 0 to vdd swing in ngspice on the netlist of `signoff extract`, with vdd and bias at the corner's vdd (the ring ties bias to vdd), iovdd at 3.3 V and vss and iovss at 0 V. The method, its limits and the figures of rs4 are in doc/liberty.md. Its AC cross-check at 10 MHz misses the 5 % bound for rs4 vdd (343.4 fF against 289.5 fF at tt) and stands as a listed miss in tests/test_liberty.py.
+lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib hold every cell of the library at the three corners, with its area and the capacitance of each pin. Every pin, the rails too, is a plain inout pin, because OpenSTA and Yosys drop a capacitance given in a pg_pin. The capacitance is the charge that the pin takes over a 0 to vdd swing in ngspice on the netlist of `signoff extract`, with vdd and bias at the corner's vdd (the ring ties bias to vdd), iovdd at 3.3 V and vss and iovss at 0 V. The method, its limits and the figures of rs4 and mr4 are in doc/liberty.md. Its AC cross-check at 10 MHz holds mr4 vdd at tt within 5 % (265.7 fF against 265.8 fF). The same check on rs4 vdd misses (343.4 fF against 289.5 fF at tt) and stands as a listed miss in tests/test_liberty.py.
 
 ## Tools
 

@@ -66,16 +66,28 @@ Pin capacitance of rs4 from `make lib CORES=4` at commit a9b3d29, as committed i
 
 Most of it is wiring. The vdd to vss wiring alone is 252 fF, and bias sees only its wiring to iovss, vdd and vss.
 
+## mr4
+
+Pin capacitance of mr4 from `make commit-views` on main after mr4 and the Liberty writer were merged, as committed in lib/.
+
+| pin | tt | slow | fast |
+|---|---|---|---|
+| vdd | 265.7 fF | 266.1 fF | 265.3 fF |
+| vss | 543.0 fF | 543.5 fF | 542.3 fF |
+| iovdd | 136.5 fF | 137.4 fF | 136.4 fF |
+| iovss | 153.6 fF | 153.6 fF | 153.6 fF |
+| bias | 82.4 fF | 81.7 fF | 78.8 fF |
+
+mr4's vdd drives only the base of Q1, so no resistor hangs on it. Its bias pin carries the first bias resistor and the collector of Q1 behind it.
+
 ## Cross-check
 
-tests/test_liberty.py compares one figure of lib/dune_clamp_tt.lib with an AC run on the same extracted netlist, C = Im(Y) / (2 pi f) at 10 MHz, with the pin driven by 1 V AC over its level and every other pin at its level. The bound is 5 %. For rs4 vdd the Liberty states 343.4 fF and the AC run gives 289.5 fF (-15.7 %), so the test stands as a listed miss (xfail, strict). After mr4 is merged, the test moves to mr4 vdd at tt.
+tests/test_liberty.py compares one figure of lib/dune_clamp_tt.lib with an AC run on the same extracted netlist, C = Im(Y) / (2 pi f) at 10 MHz, with the pin driven by 1 V AC over its level and every other pin at its level. The bound is 5 %. For mr4 vdd at tt the Liberty states 265.7 fF and the AC run gives 265.8 fF (265.8, 266.2 and 265.4 fF at tt, slow and fast, run by hand with `duneclamp.pincap.measure_ac` on the same netlist), and the test passes.
 
-The AC figure depends on the frequency, because the collector node follows vdd through the shunt only below a few MHz.
+The same comparison on rs4 vdd misses. The Liberty states 343.4 fF and the AC run gives 289.5 fF (-15.7 %), so that test stands as a listed miss (xfail, strict). The AC figure of rs4 depends on the frequency, because its collector node follows vdd through the 1.3 MOhm shunt only below a few MHz, while the 1 us window of the swing lets it settle.
 
 | rs4 vdd, AC | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
 | tt | 334.4 fF | 326.3 fF | 289.5 fF | 279.8 fF |
 | slow | 313.3 fF | 298.8 fF | 289.6 fF | 280.5 fF |
 | fast | 336.7 fF | 332.4 fF | 290.4 fF | 279.6 fF |
-
-These come from `duneclamp.pincap.measure_ac` at commit a9b3d29. The charge over swing counts the collector node in full, and it takes the junction capacitances over the whole 0 V to vdd swing rather than at the rail, which explains the rest of the difference at tt (334.4 fF at 100 kHz).
