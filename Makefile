@@ -44,7 +44,8 @@ cells: cells/template.json netlists gds views
 cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
 
-netlists: $(NETLISTS)
+# rs4_trig has a schematic only, so it stays out of CELLS and sign-off
+netlists: $(NETLISTS) cells/rs4_trig.spice
 
 cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.done $(HDL21)/.done
 	if [ -x $(HDL21)/bin/python ]; then \
@@ -53,8 +54,8 @@ cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.
 	  $(PY) -m duneclamp.spice $* -o $@; \
 	fi
 
-# mr4's generator takes its resistor table and netlist writer from rs4's
-cells/mr4.spice: cells/rs4.py
+# mr4's and rs4_trig's generators take their resistor table and netlist writer from rs4's
+cells/mr4.spice cells/rs4_trig.spice: cells/rs4.py
 
 gds: $(GDS)
 

@@ -19,12 +19,18 @@ def rs4(params=cellparams.RS4) -> h.Module:
     module = h.Module(name="rs4")
     for port in ("vdd", "vss", "iovdd", "iovss", "bias"):
         module.add(h.Port(name=port))
+    add_string(module, params, module.vss)
+    return module
+
+
+def add_string(module: h.Module, params, bottom) -> None:
+    """The four-junction string and its shunt, from vdd down to bottom."""
     vdd, vss = module.vdd, module.vss
     col = module.add(h.Signal(name="col"))
 
     # DIODE STRING
     # Hdl21 prefixes every instance name with x, so q1 is netlisted as xq1.
-    nodes = [vdd] + [module.add(h.Signal(name=f"n{stage}")) for stage in range(1, 4)] + [vss]
+    nodes = [vdd] + [module.add(h.Signal(name=f"n{stage}")) for stage in range(1, 4)] + [bottom]
     hbt = NPN13G2(IhpHbtParams(Nx=params.Nx))
     for stage in range(1, 5):
         module.add(hbt(c=col, b=nodes[stage - 1], e=nodes[stage], bn=vss), name=f"q{stage}")
@@ -35,8 +41,6 @@ def rs4(params=cellparams.RS4) -> h.Module:
     resistor = RESISTORS[params.kind](size)
     for index in range(1, params.segments + 1):
         module.add(resistor(p=shunt[index - 1], n=shunt[index], b=vss), name=f"r{index}")
-
-    return module
 
 
 def netlist_text(module: h.Module) -> str:
