@@ -105,3 +105,11 @@ clean:
 # rs4 with the kit's npn13G2 and with a copy whose avalanche is zeroed, at hbt_bcs and res_bcs, 125 C, 1.32 V
 avalanche: | $(VENV)/.done
 	$(PY) -m duneclamp.avalanche rs4 -o build/avalanche/rs4.csv
+
+# KIT CLAMP
+.PHONY: kit-bench
+
+# the kit's sg13g2_IOPadVdd on our benches: leakage at tt, TLP and power-up at every
+# corner of the limits file; JOBS caps the ngspice runs at once (default 2)
+kit-bench: | $(VENV)/.done
+	$(PY) -m duneclamp.kitbench -o build/kit $(if $(JOBS),--jobs $(JOBS))

@@ -91,12 +91,16 @@ The point is hbt_bcs with res_bcs (the pairing of the fast corner in signoff/dun
 
 The run stops without writing the CSV when the kit, its .spiceinit, a corner section or a model file is missing, when an npn card lacks either avalanche parameter, when ngspice prints an error or any line the reader does not know, and when I is not positive or I0 is not below I.
 
+## Kit rail clamp
+
+`make kit-bench` runs the kit's sg13g2_IOPadVdd on our own benches and writes build/kit/kit_figures.csv, one row for each figure and corner: leakage from vdd after a ramp and a 1 ms hold (tt, 25, 75 and 125 C, 1.2 V and 1.32 V), v_tlp, v_peak and vdd at -1.33 A on a 50 ohm TLP bench, and the supply current after power-up, at every corner of signoff/dune_clamp.limits.toml. The kit cell is wrapped by `python -m duneclamp.kitclamp` with our port list. The wrapper leaves out one instance of the kit netlist (the gate antenna diode XDGATE) and ties the substrate net of the kit's resistors (sub!), which ngspice would leave floating, to iovss. The method, the figures and the run that made them are in doc/kit_clamp.md. The run takes about 7 minutes with two ngspice runs at once (`JOBS=N` changes that).
+
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py kitclamp.py kitbench.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
-benches/     leak.sp trigger.sp review/ (study decks of the design review)
+benches/     leak.sp trigger.sp kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
 lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
