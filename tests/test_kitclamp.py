@@ -114,8 +114,8 @@ RISING = [1.4, 1.5, 20, 60, 70]
 
 
 @pytest.mark.parametrize("name, amplitudes", [
-    ("tlp_rising.log", RISING),
-    ("tlp_falling.log", RISING[::-1]),
+    ("tlp_rising.out", RISING),
+    ("tlp_falling.out", RISING[::-1]),
 ])
 def test_peak_in_both_orders(name, amplitudes):
     found = kitbench.figures(tlp_run(amplitudes), records(name))
@@ -139,7 +139,7 @@ def test_peak_from_steps():
 
 
 def test_reached_by_last_step():
-    found = kitbench.figures(tlp_run([1.4, 20, 60, 70]), records("tlp_last_step.log"))
+    found = kitbench.figures(tlp_run([1.4, 20, 60, 70]), records("tlp_last_step.out"))
     assert found[0].value == pytest.approx(1.95 + 0.1 * 0.169 / 0.198)
     assert found[1].value == 2.00
 
@@ -151,7 +151,7 @@ def test_step_at_exactly_the_current():
 
 def test_never_reached():
     with pytest.raises(KitBenchError, match="no step reaches 1.33 A \\(at most 1.3299 A at 65 V\\)"):
-        kitbench.figures(tlp_run([1.4, 20, 60, 65]), records("tlp_short.log"))
+        kitbench.figures(tlp_run([1.4, 20, 60, 65]), records("tlp_short.out"))
 
 
 def test_first_step_past_the_current():
@@ -161,7 +161,7 @@ def test_first_step_past_the_current():
 
 
 def test_negative():
-    found = kitbench.figures(tlp_run([-10, -60, -70, -74]), records("tlp_negative.log"))
+    found = kitbench.figures(tlp_run([-10, -60, -70, -74]), records("tlp_negative.out"))
     assert [figure.figure for figure in found] == ["v_neg"]
     assert found[0].value == pytest.approx(-6.64 - 0.24 * 0.063 / 0.075)
 
@@ -178,17 +178,17 @@ def test_bad_step_lists(steps, fragment):
 
 def test_garbled_step():
     with pytest.raises(KitBenchError, match="tlp_step line with 4 values, expected 5"):
-        records("tlp_garbled.log")
+        records("tlp_garbled.out")
 
 
 def test_measure_error():
     with pytest.raises(KitBenchError, match="line not understood: Error: measure"):
-        records("tlp_measure_error.log")
+        records("tlp_measure_error.out")
 
 
 def test_missing_steps():
     with pytest.raises(KitBenchError, match="ngspice finished 5 of 6 TLP steps"):
-        kitbench.figures(tlp_run(RISING + [80]), records("tlp_rising.log"))
+        kitbench.figures(tlp_run(RISING + [80]), records("tlp_rising.out"))
 
 
 @pytest.mark.parametrize("old, new, fragment", [
@@ -202,7 +202,7 @@ def test_missing_steps():
      "line not understood: Warning: singular matrix"),
 ])
 def test_log_refused(old, new, fragment):
-    text = (CASES / "tlp_rising.log").read_text()
+    text = (CASES / "tlp_rising.out").read_text()
     assert old in text
     with pytest.raises(KitBenchError, match=fragment):
         records(None, text=text.replace(old, new, 1))
@@ -210,14 +210,14 @@ def test_log_refused(old, new, fragment):
 
 def test_row_bound():
     bound = int(kitbench.ROWS["tlp"] * kitbench.ROWS_MARGIN) + kitbench.ROWS_EXTRA
-    text = (CASES / "tlp_rising.log").read_text()
+    text = (CASES / "tlp_rising.out").read_text()
     assert len(records(None, text=text.replace("Data Rows : 617", f"Data Rows : {bound}"))) == 5
     with pytest.raises(KitBenchError, match=f"took {bound + 1} time points, more than the bound of {bound}"):
         records(None, text=text.replace("Data Rows : 617", f"Data Rows : {bound + 1}", 1))
 
 
 def test_floating_lines_only_when_floating():
-    text = (CASES / "leak.log").read_text().replace(
+    text = (CASES / "leak.out").read_text().replace(
         "Using SPARSE", "Warning: singular matrix:  check node xclamp.xkit.xrcres.sub!\nUsing SPARSE")
     assert kitbench.read_log(text, "leak", 75, floating=True) == [("leak_na", [0.643])]
     with pytest.raises(KitBenchError, match="not understood"):
@@ -231,30 +231,30 @@ def leak_run():
 
 
 def test_leak():
-    (found,) = kitbench.figures(leak_run(), records("leak.log", "leak", 75))
+    (found,) = kitbench.figures(leak_run(), records("leak.out", "leak", 75))
     assert (found.figure, found.temp, found.vdd, found.value, found.unit) == ("leak_na", 75.0, 1.2, 0.643, "nA")
 
 
 @pytest.mark.parametrize("value, fragment", [("1e6", "clamp on"), ("0", "not positive"), ("-0.2", "not positive")])
 def test_leak_refused(value, fragment):
-    text = (CASES / "leak.log").read_text().replace("leak_na 0.643", f"leak_na {value}")
+    text = (CASES / "leak.out").read_text().replace("leak_na 0.643", f"leak_na {value}")
     with pytest.raises(KitBenchError, match=fragment):
         kitbench.figures(leak_run(), records(None, "leak", 75, text))
 
 
 def test_leak_just_below_ceiling():
-    text = (CASES / "leak.log").read_text().replace("leak_na 0.643", "leak_na 999999")
+    text = (CASES / "leak.out").read_text().replace("leak_na 0.643", "leak_na 999999")
     assert kitbench.figures(leak_run(), records(None, "leak", 75, text))[0].value == 999999
 
 
 def test_powerup():
     run = kitbench.Run("powerup_case", "powerup", "kit_powerup.sp", TT, 25.0, {"ramp": "100n"}, vdd=1.32,
                        ramp="100ns")
-    found = kitbench.figures(run, records("powerup.log", "powerup"))
+    found = kitbench.figures(run, records("powerup.out", "powerup"))
     assert [(figure.figure, figure.value) for figure in found] == [("i_latch_ua_100ns", 1.56783e-05),
                                                                     ("i_ramp_ma_100ns", 33.4735)]
     with pytest.raises(KitBenchError, match="expected one powerup line"):
-        kitbench.figures(run, records(None, "powerup", text=(CASES / "powerup.log").read_text() + "powerup 1 2\n"))
+        kitbench.figures(run, records(None, "powerup", text=(CASES / "powerup.out").read_text() + "powerup 1 2\n"))
 
 
 # DECK AND CORNERS
