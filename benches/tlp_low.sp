@@ -1,0 +1,35 @@
+Rail clamp TLP, low amplitudes in 50 mV steps from below the DC floor
+
+* DRIVE
+* A 50 ohm line drives vdd against vss with a pulse that rises for 10 ns,
+* stays flat to 100 ns and falls for 10 ns. iovdd is left open, and its
+* 1 GOhm only gives the DC point a path.
+.param amplitude=0
+Vtlp line 0 pulse(0 {amplitude} 0 10n 10n 90n)
+Rtlp line vdd 50
+Rio iovdd 0 1g
+xdut vdd 0 iovdd 0 vdd rs4_trig
+
+.options method=gear itl1=200 itl2=200 itl4=20
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* The list is written first, so the reader can tell a missing step.
+set amplitudes = ( 1.40 1.45 1.50 1.55 1.60 1.65 1.70 1.75 1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20 2.25 2.30 2.35 2.40 2.45 2.50 2.55 2.60 2.65 2.70 2.75 2.80 2.85 2.90 2.95 3.00 )
+echo $amplitudes > tlp_low_list.txt
+
+foreach amplitude $amplitudes
+  alterparam amplitude=$amplitude
+  reset
+  tran 0.1n 120n 0 0.1n
+  let itlp = -i(Vtlp)
+  wrdata tlp_low_{$amplitude}.txt v(vdd) itlp v(xdut.base) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.col)
+  destroy all
+end
+.endc
+
+.end
