@@ -1,4 +1,4 @@
-Rail clamp power-up, vdd ramped in 1 us and in 100 ns through 1 ohm, then held 20 us
+* Rail clamp power-up, vdd ramped in 1 us and in 100 ns through 1 ohm, then held 20 us
 
 * SUPPLIES AND CELL
 .param ramp=1u

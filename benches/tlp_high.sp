@@ -1,4 +1,4 @@
-Rail clamp TLP, high current in coarse steps to past 1.5 A
+* Rail clamp TLP, high current in coarse steps to past 1.5 A
 
 * DRIVE
 * A 50 ohm line drives vdd against vss with a pulse that rises for 10 ns,
@@ -19,7 +19,7 @@ set wr_vecnames
 option numdgt=7
 
 * The list is written first, so the reader can tell a missing step.
-set amplitudes = ( 1 2 3 5 10 20 30 40 50 60 65 70 75 80 )
+set amplitudes = ( 1 2 3 5 10 20 30 40 50 60 65 70 75 80 90 )
 echo $amplitudes > tlp_high_list.txt
 
 foreach amplitude $amplitudes

@@ -1,4 +1,4 @@
-Rail clamp TLP, low amplitudes in 50 mV steps from below the DC floor
+* Rail clamp TLP, low amplitudes in 50 mV steps from below the DC floor
 
 * DRIVE
 * A 50 ohm line drives vdd against vss with a pulse that rises for 10 ns,

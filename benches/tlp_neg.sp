@@ -1,4 +1,4 @@
-Rail clamp TLP, vdd pulled below vss in coarse steps to past -1.5 A
+* Rail clamp TLP, vdd pulled below vss in coarse steps to past -1.5 A
 
 * DRIVE
 * A 50 ohm line drives vdd against vss with a pulse that rises for 10 ns,

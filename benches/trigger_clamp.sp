@@ -1,4 +1,4 @@
-Rail clamp forced-current sweep from 1 uA to 1.33 A through the snapback
+* Rail clamp forced-current sweep from 1 uA to 1.33 A through the snapback
 
 * DRIVE
 * The current is 1 uA * 1.33e6^frac over a linear sweep of frac in 201

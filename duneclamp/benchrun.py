@@ -109,7 +109,7 @@ def main(argv=None):
         temp = corner.temp if args.temp is None else args.temp
         vdd = corner.vdd if args.vdd is None else args.vdd
         for bench in benches:
-            folder = Path(args.output) / f"{name}_t{temp:g}" / bench
+            folder = Path(args.output) / f"{name}_t{temp:g}_v{vdd:g}" / bench
             tasks.append((bench, args.netlist, corner, temp, vdd, folder))
 
     failed = 0

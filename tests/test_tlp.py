@@ -279,7 +279,8 @@ def test_decks_share_solver_settings():
     for bench in BENCHES:
         text = Path(f"benches/{bench}.sp").read_text()
         lines = text.splitlines()
-        assert lines[0].strip() and not lines[0].startswith(("*", ".")), bench
+        # The title is a comment as well, so a header written in front of it leaves a valid deck.
+        assert lines[0].startswith("* ") and len(lines[0]) > 10, bench
         assert not re.search(r"^\s*\.(lib|include|temp)\b", text, re.I | re.M), bench
         assert "xdut vdd 0 iovdd 0 vdd rs4_trig" in lines, bench
         options |= set(re.findall(r"^\.options .*$", text, re.M))
