@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -256,8 +257,9 @@ def post(bench, folder):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    # signoff runs the post scripts with the plain python3, outside any venv.
-    return subprocess.run(["/usr/bin/python3", f"benches/{bench}.py"], env=environment, capture_output=True, text=True)
+    # signoff runs the post scripts with a plain python3, so they run here
+    # without site-packages, where only the standard library can be imported.
+    return subprocess.run([sys.executable, "-I", "-S", f"benches/{bench}.py"], env=environment, capture_output=True, text=True)
 
 
 def test_post_script_prints_figures():

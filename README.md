@@ -91,12 +91,16 @@ The point is hbt_bcs with res_bcs (the pairing of the fast corner in signoff/dun
 
 The run stops without writing the CSV when the kit, its .spiceinit, a corner section or a model file is missing, when an npn card lacks either avalanche parameter, when ngspice prints an error or any line the reader does not know, and when I is not positive or I0 is not below I.
 
+## Rail-clamp benches
+
+rs4_trig is judged on five benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback) and powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of a hand-written rs4_trig (tests/cases/benches/rs4_trig_hand.spice).
+
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
-benches/     leak.sp trigger.sp review/ (study decks of the design review)
+benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp (with their post scripts NAME.py) review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
 lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
