@@ -71,10 +71,10 @@ def check_nx(Nx):
 
 
 @dataclass(frozen=True)
-class Rs4Params:
-    R: float = 1.2e6        # ohm, whole shunt
+class StringParams:
+    R: float = 1.2e6        # ohm, each shunt or bias resistor
     kind: str = "rhigh"
-    segments: int = 4
+    segments: int = 4       # per resistor
     width: float = 0.5      # um
     Nx: int = 1
 
@@ -89,6 +89,11 @@ class Rs4Params:
     @property
     def drawn_width(self) -> Decimal:
         return _decimal(self.width).normalize()
+
+
+@dataclass(frozen=True)
+class Rs4Params(StringParams):
+    pass
 
 
 RS4 = Rs4Params()
@@ -97,24 +102,9 @@ RS4 = Rs4Params()
 # Each of the two bias resistors of mr4 is R, from bias to Q1's collector and
 # from there to the shared collector of Q2 and Q3.
 @dataclass(frozen=True)
-class Mr4Params:
-    R: float = 6.0e5        # ohm, each bias resistor
-    kind: str = "rhigh"
-    segments: int = 2       # per bias resistor
-    width: float = 0.5      # um
-    Nx: int = 1
-
-    def __post_init__(self):
-        check_nx(self.Nx)
-        segment_length(self.R, self.kind, self.segments, self.width)
-
-    @property
-    def length(self) -> Decimal:
-        return segment_length(self.R, self.kind, self.segments, self.width)
-
-    @property
-    def drawn_width(self) -> Decimal:
-        return _decimal(self.width).normalize()
+class Mr4Params(StringParams):
+    R: float = 6.0e5
+    segments: int = 2
 
 
 MR4 = Mr4Params()

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from duneclamp import files, kit
+from duneclamp import files, kit, tlp
 
 # Every pin but the one that swings sits at its rail. bias is tied to vdd in
 # the ring, so it sits at the corner's vdd.
@@ -279,15 +279,10 @@ def parse_table(text, names, where):
     lines = text.splitlines()
     if not lines or lines[0].split() != names:
         raise PinCapError(f"{where}: header {lines[0].strip() if lines else 'missing'!r}, expected {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise PinCapError(f"{where}:{number}: unparsed line {line.strip()!r}")
-        rows.append(values)
+    try:
+        rows = tlp.number_rows(enumerate(lines[1:], 2), len(names), where)
+    except tlp.BenchError as error:
+        raise PinCapError(str(error)) from None
     if not rows:
         raise PinCapError(f"{where}: no data")
     return rows

@@ -42,6 +42,20 @@ class BenchError(Exception):
 
 # TABLES
 
+def number_rows(lines, width, where):
+    """Rows of exactly width finite numbers from (line number, text) pairs."""
+    rows = []
+    for number, line in lines:
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != width or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{where}:{number}: unparsed line {line.strip()!r}")
+        rows.append(values)
+    return rows
+
+
 def read_table(path, names):
     """Columns of a wrdata table under a header of exactly these names, refusing any other line."""
     path = Path(path)
@@ -56,15 +70,7 @@ def read_table(path, names):
         raise BenchError(f"{path}: empty")
     if lines[0].split() != names:
         raise BenchError(f"{path}: header {lines[0].strip()!r}, expected {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
-        rows.append(values)
+    rows = number_rows(enumerate(lines[1:], 2), len(names), path)
     if len(rows) < 2:
         raise BenchError(f"{path}: {len(rows)} data rows")
     scale = [row[0] for row in rows]
