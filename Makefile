@@ -114,3 +114,17 @@ avalanche: | $(VENV)/.done
 # corner of the limits file; JOBS caps the ngspice runs at once (default 2)
 kit-bench: | $(VENV)/.done
 	$(PY) -m duneclamp.kitbench -o build/kit $(if $(JOBS),--jobs $(JOBS))
+
+# ESD STUDY
+.PHONY: esd-study
+
+KIT_SOURCES := duneclamp/kitbench.py duneclamp/kitclamp.py duneclamp/kit.py duneclamp/files.py \
+  benches/kit.sp benches/kit_tlp.sp benches/kit_powerup.sp signoff/dune_clamp.limits.toml
+
+build/kit/kit_figures.csv: $(KIT_SOURCES) | $(VENV)/.done
+	$(MAKE) kit-bench
+
+# rs4_trig's design grid on the clamp benches at every corner, one ngspice a core,
+# written up in doc/esd_study.md beside the kit clamp
+esd-study: build/kit/kit_figures.csv | $(VENV)/.done
+	$(PY) -m duneclamp.esdstudy -o build/esd_study --doc doc/esd_study.md

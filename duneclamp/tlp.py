@@ -1,4 +1,4 @@
-"""Figures of the rail-clamp benches (TLP, forced-current trigger, power-up) from the tables their decks write."""
+"""Figures of the rail-clamp benches (TLP, forced-current trigger, power-up, leakage) from the tables their decks write."""
 
 import argparse
 import math
@@ -22,6 +22,7 @@ PROBES = ["v(xdut.base)", "v(xdut.n1)", "v(xdut.n2)", "v(xdut.n3)", "v(xdut.col)
 STEP_COLUMNS = ["time", "v(vdd)", "itlp"] + PROBES
 SWEEP_COLUMNS = ["v-sweep", "v(vdd)"] + PROBES
 RAMP_COLUMNS = ["time", "v(vdd)", "isupply"]
+LEAK_COLUMNS = ["vdd", "v(vdd)", "isupply"]     # wrdata after op takes v(vdd) as the scale
 
 # Emitter and base of every npn13G2 of the cell, None for vss
 JUNCTIONS = {
@@ -42,7 +43,7 @@ class BenchError(Exception):
 
 # TABLES
 
-def read_table(path, names):
+def read_table(path, names, least=2):
     """Columns of a wrdata table under a header of exactly these names, refusing any other line."""
     path = Path(path)
     try:
@@ -65,7 +66,7 @@ def read_table(path, names):
         if len(values) != len(names) or not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path}:{number}: unparsed line {line.strip()!r}")
         rows.append(values)
-    if len(rows) < 2:
+    if len(rows) < least:
         raise BenchError(f"{path}: {len(rows)} data rows")
     scale = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
@@ -242,6 +243,15 @@ def powerup_figures(currents):
     return figures
 
 
+# LEAKAGE
+
+def leak_figures(columns):
+    """Supply current in uA at the operating point, and the vdd it was read at."""
+    if len(columns["isupply"]) != 1:
+        raise BenchError(f"{len(columns['isupply'])} operating points, expected one")
+    return {"leak_ua": columns["isupply"][0] * 1e6, "vdd": columns["v(vdd)"][0]}
+
+
 # READING A RUN FOLDER
 
 def read_run(folder, bench):
@@ -265,6 +275,13 @@ def read_run(folder, bench):
             except BenchError as error:
                 raise BenchError(f"{path}: {error}") from None
         return powerup_figures(currents)
+    if bench == "leak_clamp":
+        path = folder / "leak_clamp.txt"
+        columns = read_table(path, LEAK_COLUMNS, least=1)
+        try:
+            return leak_figures(columns)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
     raise BenchError(f"no reader for bench {bench}")
 
 
@@ -282,7 +299,7 @@ def format_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m duneclamp.tlp", description=__doc__)
-    parser.add_argument("bench", choices=[*TLP_BENCHES, "trigger_clamp", "powerup"])
+    parser.add_argument("bench", choices=[*TLP_BENCHES, "trigger_clamp", "powerup", "leak_clamp"])
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
 

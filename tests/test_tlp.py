@@ -251,6 +251,28 @@ def test_powerup_stops_early():
         tlp.latch_current([0, 1e-6, 20.9e-6], [0, 1e-5, 1e-7], 1e-6)
 
 
+# LEAKAGE
+
+def test_leak_folder():
+    assert tlp.read_run(CASES / "leak", "leak_clamp") == pytest.approx({"leak_ua": 0.40148057, "vdd": 1.32})
+
+
+def test_leak_two_points():
+    with pytest.raises(tlp.BenchError, match="2 operating points, expected one"):
+        tlp.read_run(CASES / "leak_two", "leak_clamp")
+
+
+def test_leak_missing(tmp_path):
+    with pytest.raises(tlp.BenchError, match="leak_clamp.txt: no such file"):
+        tlp.read_run(tmp_path, "leak_clamp")
+
+
+def test_leak_garbled(tmp_path):
+    (tmp_path / "leak_clamp.txt").write_text(" vdd v(vdd) isupply\n 1.32 1.32 nan\n")
+    with pytest.raises(tlp.BenchError, match=":2: unparsed line"):
+        tlp.read_run(tmp_path, "leak_clamp")
+
+
 # POST SCRIPTS
 
 def post(bench, folder):
@@ -266,6 +288,12 @@ def test_post_script_prints_figures():
     result = post("tlp_high", CASES / "high")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["v_peak = 1.8500", "v_tlp = 1.8200", "steps = 3", "amp_off = 1.0000"]
+
+
+def test_leak_post_script():
+    result = post("leak_clamp", CASES / "leak")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["leak_ua = 0.401481", "vdd = 1.3200"]
 
 
 @pytest.mark.parametrize("folder", [None, CASES / "missing_step"])

@@ -96,7 +96,11 @@ The run stops without writing the CSV when the kit, its .spiceinit, a corner sec
 
 ## Rail-clamp benches
 
-rs4_trig is judged on five benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback) and powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of a hand-written rs4_trig (tests/cases/benches/rs4_trig_hand.spice).
+rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback), powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold) and leak_clamp.sp (the DC current from vdd). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of a hand-written rs4_trig (tests/cases/benches/rs4_trig_hand.spice).
+
+## Design study of rs4_trig
+
+`make esd-study` settles rs4_trig on the schematic. `python -m duneclamp.esdstudy` writes each of 27 design points (N of 180, 225 and 270 clamp devices, Ro of 5, 10 and 20 kOhm, no trigger or a 10 um by 10 um sg13_hv_pmos with m of 25 or 36, 16 diodevss_2kv) with the fallback writer into build/esd_study/POINT/rs4_trig.spice. It runs the rail-clamp benches on every point at every corner, 540 ngspice runs with one run a core, and judges the figures against the specification. The rule that picks a point, the figures of every point, the chosen point beside the kit's sg13g2_IOPadVdd and the run that made them are in doc/esd_study.md, which the study writes. A run that fails shows as failed there, and the study then exits with a non-zero status. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources.
 
 ## Kit rail clamp
 
@@ -105,9 +109,9 @@ rs4_trig is judged on five benches of its own: tlp_low.sp, tlp_high.sp and tlp_n
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py esdstudy.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
-benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
+benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
 lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)

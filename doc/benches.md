@@ -1,6 +1,6 @@
 # Rail-clamp benches
 
-The rail-entry cell rs4_trig is judged on five benches. Three are transmission-line-pulse (TLP) benches, one is a forced-current DC sweep through the snapback and one is a supply ramp. Each is a plain ngspice deck in benches/ that instantiates `xdut vdd 0 iovdd 0 vdd rs4_trig` and writes its waveforms with wrdata into its run folder. A post script (benches/NAME.py) then reads that folder and prints the figures as "name = number" lines. The post scripts only call `duneclamp.tlp`, which holds all the reading and figure code and imports nothing outside the standard library, because signoff runs the scripts with a plain python3.
+The rail-entry cell rs4_trig is judged on six benches. Three are transmission-line-pulse (TLP) benches, one is a forced-current DC sweep through the snapback, one is a supply ramp and one is a DC operating point for the leakage. Each is a plain ngspice deck in benches/ that instantiates `xdut vdd 0 iovdd 0 vdd rs4_trig` and writes its waveforms with wrdata into its run folder. A post script (benches/NAME.py) then reads that folder and prints the figures as "name = number" lines. The post scripts only call `duneclamp.tlp`, which holds all the reading and figure code and imports nothing outside the standard library, because signoff runs the scripts with a plain python3.
 
 The decks hold no model, temperature or cell lines. signoff puts its own in front (the kit's corner libraries, `.temp`, `.param vdd=...` and the cell netlist), and so does `python -m duneclamp.benchrun` for our own runs. The title line of every deck starts with `*`, so a header written in front of the deck leaves it valid as well.
 
@@ -62,6 +62,15 @@ powerup.sp ramps vdd from 0 V to {vdd} through 1 ohm, in 1 us and, as a second r
 |---|---|
 | i_latch_1us_ua, i_latch_100ns_ua | supply current 20 us after the end of each ramp |
 | i_latch_ua | the larger of the two |
+
+## Leakage
+
+leak_clamp.sp holds vdd at {vdd} through Vsupply and iovdd at 3.3 V, with bias tied to vdd, and solves the DC operating point. It writes v(vdd) and the current drawn from Vsupply with wrdata, as a table of one row whose scale ngspice names vdd. The post script prints leak_ua and the vdd it was read at. The leak_ua row is judged at 1.32 V and 125 C at every corner. The run fails when the table holds more or fewer than one row.
+
+| figure | definition |
+|---|---|
+| leak_ua | current drawn from vdd, in uA |
+| vdd | v(vdd) at the operating point |
 
 ## Running the benches
 
