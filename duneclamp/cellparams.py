@@ -155,12 +155,11 @@ def check_grid(name, value):
 
 # RAIL CLAMP
 
-# The array floor of 45 devices is the 2 kV HBM sizing. The defaults are a
-# starting point (180 devices, Ro 10 kOhm, about 10 pF of trigger, the reverse
-# diode held above -1.7 V at -1.33 A) and make esd-study picks the final values.
+# The array floor of 45 devices is the 2 kV HBM sizing. The defaults are the
+# point chosen by make esd-study (doc/esd_study.md).
 @dataclass(frozen=True)
 class Rs4TrigParams:
-    N: int = 180                    # npn13G2 clamp devices
+    N: int = 225                    # npn13G2 clamp devices
     Nx: int = 10                    # clamp emitters
     Ro: float = 1.0e4               # ohm, base to vss
     ro_kind: str = "rppd"
@@ -170,8 +169,8 @@ class Rs4TrigParams:
     trigger_w: float = 10.0         # um, all fingers
     trigger_l: float = 10.0         # um
     trigger_ng: int = 1
-    trigger_m: int = 25             # 2500 um2, 9.8 pF at 1.32 V in accumulation (mos_tt)
-    K: int = 12                     # diodevss_2kv, -1.67 V at -1.33 A (dio_tt, 27 C)
+    trigger_m: int = 36             # 3600 um2, about 14 pF at 1.32 V in accumulation (mos_tt)
+    K: int = 16                     # diodevss_2kv
     string: Rs4Params = RS4
 
     def __post_init__(self):

@@ -551,6 +551,12 @@ def report(outcomes, chosen, corners, kit_figures, record):
         lines.append(f"The chosen point is {point.name}: N={point.N}, Ro={point.Ro / 1e3:g} kOhm rppd, trigger "
                      f"{'none' if not point.trigger_m else 'sg13_hv_pmos 10 um x 10 um ' + point.trigger_text}, "
                      f"K={point.K}. Its worst margin is {percent(chosen.worst)} ({where_worst(chosen)}).")
+        unjudged = [outcome for outcome in outcomes if not outcome.complete]
+        if unjudged:
+            lines.append("")
+            lines.append(f"The choice is made among the points whose runs all finished. {len(unjudged)} of "
+                         f"{len(outcomes)} points have a failed run, so they are neither judged nor chosen, "
+                         "whatever their other figures.")
     if shown is not None:
         lines += ["", kit_table(shown, corners, kit_figures), "",
                   "- The kit's figures come from `make kit-bench` (build/kit/kit_figures.csv, doc/kit_clamp.md). "

@@ -159,6 +159,7 @@ def test_failed_run_never_chosen(order):
     row = next(line for line in text.splitlines() if line.startswith("| n180_ro10k_pmos25 |"))
     assert "failed" in row and "Timestep too small" in row
     assert "| 1.8500 / failed / 1.8500 |" in row
+    assert "1 of 2 points have a failed run, so they are neither judged nor chosen" in text
 
 
 def test_failed_run_alone():
