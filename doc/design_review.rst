@@ -208,8 +208,11 @@ carried over from it.
      - Our cells are read at the DC operating point. Only the kit RC clamp
        bench ramps, with a fixed 1 us step and a 1 ms hold. Every bench has
        ``minutes = 3``.
-     - The leak bench reads rs4 at the DC operating point with
-       ``minutes = 3`` (built). kit.sp comes with the kit comparison.
+     - The leak bench reads rs4 and mr4 at the DC operating point with
+       ``minutes = 3`` (built). ``make kit-bench`` (built) reads the kit's
+       sg13g2_IOPadVdd after a 10 us ramp and a 1 ms hold with a fixed 1 us
+       step, about 10 s a run, outside signoff (doc/kit_clamp.md). It is not
+       a signoff bench yet, because no signoff row judges the kit cell.
    * - 8
      - A leg with its pad and core pins on one metal net fails LVS ("the ports
        pad and core are shorted"). An ideal resistor between them is refused,

@@ -10,7 +10,7 @@ Every cell is built from two sources that are written apart: a Hdl21 schematic (
 |---|---|---|---|
 | rs4 | four npn13G2 B-E junctions in series from vdd to vss, every collector on one node, shunt of four rhigh (w 0.5 um, l 101.47 um each) from that node to vdd | vdd vss iovdd iovss bias | drawn, signed off |
 | mr4 | the same string with collectors chained: Q1's fed from bias through 600 kOhm, Q2's and Q3's from Q1's through another 600 kOhm, Q4's on its emitter (two rhigh of w 0.5 um, l 101.47 um a resistor) | vdd vss iovdd iovss bias | drawn, signed off |
-| rs4_trig | rail-entry clamp: the rs4 string into the base of 180 npn13G2 of Nx=10 (collector vdd, emitter vss), Ro of 10 kOhm rppd from base to vss, a 2500 um2 sg13_hv_pmos from vdd into the base as the pulse trigger, and 12 diodevss_2kv from vss to vdd with their guard ring on iovdd | vdd vss iovdd iovss bias | schematic only, sizes open to the study; not drawn, not in sign-off |
+| rs4_trig | rail-entry clamp: the rs4 string into the base of 225 npn13G2 of Nx=10 (collector vdd, emitter vss), Ro of 10 kOhm rppd from base to vss, a 3600 um2 sg13_hv_pmos from vdd into the base as the pulse trigger, and 16 diodevss_2kv from vss to vdd with their guard ring on iovdd | vdd vss iovdd iovss bias | schematic only, sizes chosen by make esd-study; not drawn, not in sign-off |
 | mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
 
 Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge except the guard strip. That strip (Metal1 over an ntap1 in NWell at y 6 to 7, on iovdd, tied to the iovdd rail inside every cell) continues the lower guard band of the kit's pad cells. Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring"). The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
@@ -96,7 +96,11 @@ The run stops without writing the CSV when the kit, its .spiceinit, a corner sec
 
 ## Rail-clamp benches
 
-rs4_trig is judged on five benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback) and powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of a hand-written rs4_trig (tests/cases/benches/rs4_trig_hand.spice).
+rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback), powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold) and leak_clamp.sp (the DC current from vdd). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of a hand-written rs4_trig (tests/cases/benches/rs4_trig_hand.spice).
+
+## Design study of rs4_trig
+
+`make esd-study` settles rs4_trig on the schematic. `python -m duneclamp.esdstudy` writes each of 27 design points (N of 180, 225 and 270 clamp devices, Ro of 5, 10 and 20 kOhm, no trigger or a 10 um by 10 um sg13_hv_pmos with m of 25 or 36, 16 diodevss_2kv) with the fallback writer into build/esd_study/POINT/rs4_trig.spice. It runs the rail-clamp benches on every point at every corner, 540 ngspice runs with one run a core, and judges the figures against the specification. The rule that picks a point, the figures of every point, the chosen point beside the kit's sg13g2_IOPadVdd and the run that made them are in doc/esd_study.md, which the study writes. A run that fails shows as failed there, and the study then exits with a non-zero status. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources.
 
 ## Kit rail clamp
 
@@ -105,9 +109,9 @@ rs4_trig is judged on five benches of its own: tlp_low.sp, tlp_high.sp and tlp_n
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py esdstudy.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
-benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
+benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
 lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
