@@ -317,7 +317,7 @@ def test_decks_share_solver_settings():
         for found in re.findall(r"^\s*tran (\S+) (\S+) 0 (\S+)\s*$", text, re.M):
             assert found[0] == found[2], bench
         assert "tran" in text or "dc Vfrac 0 1 0.005" in text, bench
-    assert options == {".options method=gear itl1=200 itl2=200 itl4=20"}
+    assert options == {".options method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20"}
 
 
 def test_low_list():
