@@ -1437,3 +1437,110 @@ and vss is the one every kit cell already has.
 
 ``make ring`` on four rows took 5 min 30 s with ``--cores 2`` (the kit's deck
 in 2 parts) and found no violation.
+
+Rail clamps under ESD
+---------------------
+
+The rail-entry cell's circuit was settled on the schematic by ``make
+esd-study`` (doc/esd_study.md, written by the study). rs4_trig feeds the rs4
+string into the base of an array of npn13G2 of Nx=10 (collector vdd, emitter
+vss). Ro (rppd) holds the base to vss. The pulse trigger is a sg13_hv_pmos in
+accumulation, with its gate on vdd and its source, drain and NWell on the
+base, and 16 diodevss_2kv carry a negative zap from vss to vdd with their
+guard ring on iovdd. The study ran 27 points (N of 180, 225 and 270, Ro of 5,
+10 and 20 kOhm, no trigger or 10 um by 10 um with m of 25 or 36) at the three
+corners of signoff/dune_clamp.limits.toml. Four points lie inside every row,
+and the chosen one is N = 225, Ro = 10 kOhm and m = 25 (2500 um2, about
+9.8 pF at 1.32 V). Its least margin is on v_hold at the fast corner (1.526 V
+at 125 C against 1.5 V). The figures below come from the run named in
+doc/esd_study.md (commit 059f2a8).
+
+The trigger's gate sees at most the clamp voltage, 2.0 V by the v_peak and
+v_tlp rows, on the kit's thick-oxide (3.3 V) PMOS. On a negative zap its gate
+is below its body by the diode's drop, under 1 V. Its NWell-to-substrate
+junction (vss to base) is not in the MOS model, so the schematic leaves it
+out, and the cell's own extracted netlist must add it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 18
+     - DC v_t1 cannot meet 2.0 V at -40 C with leak_ua met, because the five
+       junctions move about 1.6 V over -40 to 125 C.
+     - high
+     - The trigger is judged on the TLP pulse (v_peak, max 2.0 V at every
+       corner). DC v_t1 keeps its 1.5 V floor.
+     - benches/tlp_low.sp and tlp_high.sp (v_peak) and trigger_clamp.sp
+       (v_t1), with readers in duneclamp.tlp and tests/test_tlp.py (built).
+       The chosen point reads v_peak 1.807, 1.888 and 1.922 V and v_t1
+       3.155, 2.598 and 3.225 V at tt, slow and fast. The rows come with the
+       rs4_trig layout.
+   * - 19
+     - The kit clamp reads 7.82 V and 45 devices 2.42 V at 1.33 A (wcs,
+       125 C) before metal, and 0.5 ohm of metal adds 0.66 V.
+     - high
+     - The array is sized by v_tlp with the cell's metal.
+     - The study adds 59 mOhm (78.5 mV at 1.33 A) to v_tlp. The chosen point
+       reads 1.962 V with it at slow, and 180 devices read 2.0004 V there, so
+       180 devices miss. ``make kit-bench`` reads the kit clamp at 7.816,
+       8.762 and 6.933 V (tt, slow, fast). The cell's own metal comes with
+       the network of the stick generator.
+   * - 20
+     - No Ro alone meets both v_peak at the fast corner and v_hold at bcs and
+       125 C.
+     - high
+     - A pulse trigger into the base whose turn-on does not rest on Ro, with
+       Ro set for v_hold.
+     - The study's points without a trigger miss v_peak at fast at every N
+       and Ro (2.246 to 2.847 V). With the trigger, Ro of 5 kOhm still
+       misses v_peak at fast, and Ro of 20 kOhm misses v_hold at fast
+       (1.496 V at 225 devices), so Ro of 10 kOhm is the one value inside
+       both.
+   * - 21
+     - An amplitude list that starts where 10 mA flows hides a rail held at
+       2.068 V with the clamp off.
+     - high
+     - tlp_low starts at 1.40 V and runs in 50 mV steps to 3.00 V, past the
+       highest step that stays off (2.05 V at fast on the hand netlist).
+       v_peak is taken over every step up to 1.33 A.
+     - tlp_low and the v_peak tests of tests/test_tlp.py, where the highest
+       voltage is on a step that stays off.
+   * - 22
+     - dantenna cannot carry -1.33 A, and with diodevss_2kv the guard diode
+       carries the current.
+     - high
+     - diodevss_2kv from vss to vdd with the guard on iovdd, negative TLP
+       with iovdd open, and a [[fault]] with the diode cut from vdd that must
+       fail v_rev. Magic does not extract IHP ESD devices, so rs4_trig is
+       signed off on its own extracted netlist.
+     - tlp_neg (built). One diode on the hand netlist read v_rev of 2.29 to
+       2.77 V (doc/benches.md). With 16 the chosen point reads 0.689, 0.770
+       and 0.611 V. The fault and the extracted netlist come with the
+       rs4_trig layout (signoff/pending).
+   * - 23
+     - A 22 V step stops with "timestep too small" under the trapezoidal
+       method. gear finishes.
+     - medium
+     - One set of solver settings for every clamp bench (gear, reltol
+       1e-4, itl1 200, itl2 200, itl4 20, fixed maximum step), and a failed
+       step fails the run.
+     - At the default reltol of 1e-3 the study lost tlp_high at slow on 21
+       of 27 points (timestep too small on xq1). At 1e-4 two runs still fail,
+       both tlp_high at fast on 180 devices with Ro of 20 kOhm, and
+       doc/esd_study.md lists them as failed, not judged. The settings must
+       be proved again on the extracted netlist.
+   * - 24
+     - One TLP step takes about 6 s on an extracted 180-device array, so a
+       list of 40 steps runs past ``minutes = 3``.
+     - medium
+     - TLP split into low, high and negative benches, each with ``minutes``
+       from a timed run on the extracted netlist with a margin of two.
+     - The split is built. On the schematic (one instance of m = N) a whole
+       tlp_low list takes 7 to 9 s. The minutes come with the extracted
+       netlist of the layout.

@@ -159,7 +159,7 @@ class Rs4TrigParams:
     trigger_w: float = 10.0         # um, all fingers
     trigger_l: float = 10.0         # um
     trigger_ng: int = 1
-    trigger_m: int = 36             # 3600 um2, about 14 pF at 1.32 V in accumulation (mos_tt)
+    trigger_m: int = 25             # 2500 um2, about 9.8 pF at 1.32 V in accumulation (mos_tt)
     K: int = 16                     # diodevss_2kv
     string: Rs4Params = RS4
 

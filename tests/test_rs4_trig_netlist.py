@@ -118,7 +118,7 @@ def test_contract_names_at_default():
     assert kinds["xqc"] == "npn13G2" and values["xqc"] == {"Nx": "10", "Ny": "1", "m": "225"}
     assert nodes["xro1"] == ["base", "vss", "vss"] and kinds["xro1"] == "rppd"
     assert nodes["xct"] == ["base", "vdd", "base", "base"] and kinds["xct"] == "sg13_hv_pmos"
-    assert values["xct"] == {"w": "10u", "l": "10u", "ng": "1", "m": "36"}
+    assert values["xct"] == {"w": "10u", "l": "10u", "ng": "1", "m": "25"}
     assert nodes["xdr"] == ["iovdd", "vdd", "vss"] and kinds["xdr"] == "diodevss_2kv"
     assert values["xdr"] == {"m": "16"}
     assert sorted(nodes) == sorted(["xq1", "xq2", "xq3", "xq4", "xr1", "xr2", "xr3", "xr4",
@@ -143,7 +143,7 @@ def test_no_trigger_writes_no_xct():
 
 
 def test_trigger_area():
-    assert RS4_TRIG.trigger_area == Decimal("3600")
+    assert RS4_TRIG.trigger_area == Decimal("2500")
     assert Rs4TrigParams(trigger_w=7.5, trigger_ng=3, trigger_l=0.45, trigger_m=40).trigger_area == Decimal("135")
 
 

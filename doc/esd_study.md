@@ -34,58 +34,58 @@ Each cell gives tt / slow / fast. A figure in bold misses its limit. The worst m
 
 | point | N | Ro | trigger | leak_ua at 125 C | v_t1 | v_hold at 125 C | v_peak | v_tlp | v_tlp with metal | v_rev | i_latch_ua | worst margin | state |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| n180_ro5k_none | 180 | 5k | none | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | **2.5981** / failed / **2.8473** | 1.8427 / failed / 1.7196 | 1.9212 / failed / 1.7981 | 0.6527 / 0.7390 / 0.5507 | 0.0359 / 0.393 / 0.0210 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro5k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 6.52645e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro5k_pmos25 | 180 | 5k | m=25 (about 9.8 pF) | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | **2.1456** / failed / **2.3819** | 1.8427 / failed / 1.7196 | 1.9212 / failed / 1.7981 | 0.6527 / 0.7390 / 0.5506 | 0.0359 / 0.393 / 0.0211 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro5k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 4.12782e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro5k_pmos36 | 180 | 5k | m=36 (about 14 pF) | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | 1.9779 / failed / **2.1754** | 1.8427 / failed / 1.7196 | 1.9212 / failed / 1.7981 | 0.6528 / 0.7390 / 0.5507 | 0.0359 / 0.393 / 0.0212 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro5k_pmos36/slow_t125_v1.08/tlp_high: Timestep too small; time = 2.87474e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro10k_none | 180 | 10k | none | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | **2.3409** / failed / **2.5489** | 1.8358 / failed / 1.6990 | 1.9143 / failed / 1.7775 | 0.6896 / 0.7711 / 0.6046 | 0.0359 / 0.392 / 0.0211 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro10k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 6.52781e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro10k_pmos25 | 180 | 10k | m=25 (about 9.8 pF) | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | 1.8396 / failed / 1.9423 | 1.8358 / failed / 1.6990 | 1.9143 / failed / 1.7775 | 0.6907 / 0.7715 / 0.6102 | 0.0359 / 0.392 / 0.0214 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro10k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 4.12791e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro10k_pmos36 | 180 | 10k | m=36 (about 14 pF) | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | 1.8396 / failed / 1.7930 | 1.8358 / failed / 1.6990 | 1.9143 / failed / 1.7775 | 0.6992 / 0.7736 / 0.6451 | 0.0359 / 0.392 / 0.0215 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro10k_pmos36/slow_t125_v1.08/tlp_high: Timestep too small; time = 2.94666e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro20k_none | 180 | 20k | none | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | **2.0833** / failed / **2.2981** | 1.8322 / failed / 1.6875 | 1.9107 / failed / 1.7660 | 0.7196 / 0.8015 / 0.6472 | 0.0357 / 0.390 / 0.0212 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro20k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 6.52856e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro20k_pmos25 | 180 | 20k | m=25 (about 9.8 pF) | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | 1.8361 / failed / 1.6907 | 1.8322 / failed / 1.6875 | 1.9107 / failed / 1.7660 | 0.7469 / 0.8068 / 0.7328 | 0.0358 / 0.390 / 0.0219 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro20k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 2.9743e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n180_ro20k_pmos36 | 180 | 20k | m=36 (about 14 pF) | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | 1.8361 / failed / 1.6907 | 1.8322 / failed / 1.6875 | 1.9107 / failed / 1.7660 | 0.7950 / 0.8220 / 0.7985 | 0.0358 / 0.390 / 0.0222 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n180_ro20k_pmos36/slow_t125_v1.08/tlp_high: Timestep too small; time = 2.94678e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro5k_none | 225 | 5k | none | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | **2.5482** / failed / **2.8473** | 1.8107 / failed / 1.6943 | 1.8892 / failed / 1.7728 | 0.6509 / 0.7374 / 0.5458 | 0.0359 / 0.414 / 0.0210 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n225_ro5k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 5.6008e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro5k_pmos25 | 225 | 5k | m=25 (about 9.8 pF) | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | **2.1092** / 1.8900 / **2.3477** | 1.8107 / 1.8858 / 1.6943 | 1.8892 / 1.9643 / 1.7728 | 0.6509 / 0.7374 / 0.5458 | 0.0359 / 0.414 / 0.0212 | -17.4 % (v_peak at fast) | misses 2 |
-| n225_ro5k_pmos36 | 225 | 5k | m=36 (about 14 pF) | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | 1.9543 / 1.8898 / **2.1505** | 1.8107 / 1.8858 / 1.6943 | 1.8892 / 1.9643 / 1.7728 | 0.6510 / 0.7374 / 0.5463 | 0.0359 / 0.414 / 0.0212 | -7.5 % (v_peak at fast) | misses 1 |
-| n225_ro10k_none | 225 | 10k | none | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | **2.2920** / failed / **2.5469** | 1.8034 / failed / 1.6728 | 1.8819 / failed / 1.7513 | 0.6876 / 0.7695 / 0.6017 | 0.0359 / 0.413 / 0.0211 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n225_ro10k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 5.60121e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro10k_pmos25 | 225 | 10k | m=25 (about 9.8 pF) | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | 1.8066 / failed / 1.9220 | 1.8034 / failed / 1.6728 | 1.8819 / failed / 1.7513 | 0.6893 / 0.7699 / 0.6112 | 0.0359 / 0.413 / 0.0214 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n225_ro10k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.21748e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro10k_pmos36 | 225 | 10k | m=36 (about 14 pF) | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | 1.8066 / 1.8876 / 1.7827 | 1.8034 / 1.8836 / 1.6728 | 1.8819 / 1.9621 / 1.7513 | 0.6986 / 0.7720 / 0.6494 | 0.0359 / 0.413 / 0.0216 | 1.7 % (v_hold at fast) | inside every limit |
-| n225_ro20k_none | 225 | 20k | none | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | **2.0250** / failed / **2.2460** | 1.7997 / failed / 1.6607 | 1.8782 / failed / 1.7392 | 0.7174 / 0.7997 / 0.6449 | 0.0358 / 0.411 / 0.0213 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n225_ro20k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 5.60144e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro20k_pmos25 | 225 | 20k | m=25 (about 9.8 pF) | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | 1.8030 / failed / 1.6689 | 1.7997 / failed / 1.6607 | 1.8782 / failed / 1.7392 | 0.7431 / 0.8037 / 0.7309 | 0.0358 / 0.411 / 0.0220 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n225_ro20k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.21752e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n225_ro20k_pmos36 | 225 | 20k | m=36 (about 14 pF) | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | 1.8030 / 1.8865 / 1.6634 | 1.7997 / 1.8825 / 1.6607 | 1.8782 / 1.9610 / 1.7392 | 0.7851 / 0.8152 / 0.7912 | 0.0358 / 0.410 / 0.0223 | -0.3 % (v_hold at fast) | misses 1 |
-| n270_ro5k_none | 270 | 5k | none | 0.574 / 0.444 / 0.775 | 3.2141 / 2.7098 / 3.2702 | 1.6306 / 1.7243 / 1.5500 | **2.5467** / failed / **2.7975** | 1.7884 / failed / 1.6769 | 1.8669 / failed / 1.7554 | 0.6481 / 0.7344 / 0.5415 | 0.0359 / 0.435 / 0.0210 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro5k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.5853e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
+| n180_ro5k_none | 180 | 5k | none | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | **2.5981** / **2.2030** / **2.8473** | 1.8427 / 1.9251 / 1.7196 | 1.9212 / **2.0036** / 1.7981 | 0.6527 / 0.7390 / 0.5507 | 0.0359 / 0.393 / 0.0210 | -42.4 % (v_peak at fast) | misses 4 |
+| n180_ro5k_pmos25 | 180 | 5k | m=25 (about 9.8 pF) | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | **2.1456** / 1.9301 / **2.3819** | 1.8427 / 1.9251 / 1.7196 | 1.9212 / **2.0036** / 1.7981 | 0.6527 / 0.7390 / 0.5506 | 0.0359 / 0.393 / 0.0211 | -19.1 % (v_peak at fast) | misses 3 |
+| n180_ro5k_pmos36 | 180 | 5k | m=36 (about 14 pF) | 0.533 / 0.403 / 0.733 | 3.2265 / 2.7301 / 3.2794 | 1.6504 / 1.7426 / 1.5718 | 1.9779 / 1.9299 / **2.1754** | 1.8427 / 1.9251 / 1.7196 | 1.9212 / **2.0036** / 1.7981 | 0.6528 / 0.7390 / 0.5508 | 0.0359 / 0.393 / 0.0212 | -8.8 % (v_peak at fast) | misses 2 |
+| n180_ro10k_none | 180 | 10k | none | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | **2.3409** / 1.9873 / **2.5489** | 1.8358 / 1.9230 / 1.6990 | 1.9143 / **2.0015** / 1.7775 | 0.6896 / 0.7711 / 0.6046 | 0.0359 / 0.392 / 0.0211 | -27.4 % (v_peak at fast) | misses 3 |
+| n180_ro10k_pmos25 | 180 | 10k | m=25 (about 9.8 pF) | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | 1.8396 / 1.9279 / 1.9423 | 1.8358 / 1.9230 / 1.6990 | 1.9143 / **2.0015** / 1.7775 | 0.6907 / 0.7715 / 0.6104 | 0.0359 / 0.392 / 0.0214 | -0.1 % (v_tlp_metal at slow) | misses 1 |
+| n180_ro10k_pmos36 | 180 | 10k | m=36 (about 14 pF) | 0.531 / 0.401 / 0.730 | 3.1614 / 2.6090 / 3.2300 | 1.6179 / 1.7126 / 1.5363 | 1.8396 / 1.9278 / 1.7930 | 1.8358 / 1.9230 / 1.6990 | 1.9143 / **2.0015** / 1.7775 | 0.6992 / 0.7736 / 0.6453 | 0.0359 / 0.392 / 0.0215 | -0.1 % (v_tlp_metal at slow) | misses 1 |
+| n180_ro20k_none | 180 | 20k | none | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | **2.0833** / 1.9286 / **2.2981** | 1.8322 / 1.9219 / 1.6875 | 1.9107 / **2.0004** / 1.7660 | 0.7196 / 0.8015 / 0.6472 | 0.0357 / 0.390 / 0.0212 | -14.9 % (v_peak at fast) | misses 3 |
+| n180_ro20k_pmos25 | 180 | 20k | m=25 (about 9.8 pF) | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | 1.8361 / 1.9268 / failed | 1.8322 / 1.9219 / failed | 1.9107 / **2.0004** / failed | 0.7469 / 0.8068 / 0.7328 | 0.0358 / 0.390 / 0.0219 | failed | failed: tlp_high at fast, -40 C, 1.32 V: error: tlp_high: n180_ro20k_pmos25/fast_t-40_v1.32/tlp_high/tlp_high_90.txt: time does not increase |
+| n180_ro20k_pmos36 | 180 | 20k | m=36 (about 14 pF) | 0.527 / 0.399 / 0.723 | 3.0983 / 2.4875 / 3.1866 | 1.5891 / 1.6855 / 1.5051 | 1.8361 / 1.9267 / failed | 1.8322 / 1.9219 / failed | 1.9107 / **2.0004** / failed | 0.7950 / 0.8221 / 0.7985 | 0.0358 / 0.390 / 0.0222 | failed | failed: tlp_high at fast, -40 C, 1.32 V: ngspice failed in n180_ro20k_pmos36/fast_t-40_v1.32/tlp_high: Timestep too small; time = 1e-08, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
+| n225_ro5k_none | 225 | 5k | none | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | **2.5482** / **2.1858** / **2.8473** | 1.8107 / 1.8858 / 1.6943 | 1.8892 / 1.9643 / 1.7728 | 0.6509 / 0.7374 / 0.5458 | 0.0359 / 0.414 / 0.0210 | -42.4 % (v_peak at fast) | misses 3 |
+| n225_ro5k_pmos25 | 225 | 5k | m=25 (about 9.8 pF) | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | **2.1092** / 1.8900 / **2.3476** | 1.8107 / 1.8858 / 1.6943 | 1.8892 / 1.9643 / 1.7728 | 0.6509 / 0.7374 / 0.5458 | 0.0359 / 0.414 / 0.0212 | -17.4 % (v_peak at fast) | misses 2 |
+| n225_ro5k_pmos36 | 225 | 5k | m=36 (about 14 pF) | 0.554 / 0.423 / 0.754 | 3.2196 / 2.7189 / 3.2743 | 1.6393 / 1.7323 / 1.5595 | 1.9543 / 1.8898 / **2.1504** | 1.8107 / 1.8858 / 1.6943 | 1.8892 / 1.9643 / 1.7728 | 0.6510 / 0.7374 / 0.5464 | 0.0359 / 0.414 / 0.0212 | -7.5 % (v_peak at fast) | misses 1 |
+| n225_ro10k_none | 225 | 10k | none | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | **2.2920** / 1.9277 / **2.5469** | 1.8034 / 1.8836 / 1.6728 | 1.8819 / 1.9621 / 1.7513 | 0.6876 / 0.7695 / 0.6017 | 0.0359 / 0.413 / 0.0211 | -27.3 % (v_peak at fast) | misses 2 |
+| n225_ro10k_pmos25 | 225 | 10k | m=25 (about 9.8 pF) | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | 1.8066 / 1.8877 / 1.9220 | 1.8034 / 1.8836 / 1.6728 | 1.8819 / 1.9621 / 1.7513 | 0.6893 / 0.7699 / 0.6113 | 0.0359 / 0.413 / 0.0214 | 1.7 % (v_hold at fast) | inside every limit |
+| n225_ro10k_pmos36 | 225 | 10k | m=36 (about 14 pF) | 0.552 / 0.422 / 0.751 | 3.1546 / 2.5977 / 3.2250 | 1.6082 / 1.7035 / 1.5257 | 1.8066 / 1.8876 / 1.7827 | 1.8034 / 1.8836 / 1.6728 | 1.8819 / 1.9621 / 1.7513 | 0.6986 / 0.7720 / 0.6495 | 0.0359 / 0.413 / 0.0216 | 1.7 % (v_hold at fast) | inside every limit |
+| n225_ro20k_none | 225 | 20k | none | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | **2.0250** / 1.8885 / **2.2460** | 1.7997 / 1.8825 / 1.6607 | 1.8782 / 1.9610 / 1.7392 | 0.7174 / 0.7997 / 0.6449 | 0.0357 / 0.411 / 0.0213 | -12.3 % (v_peak at fast) | misses 3 |
+| n225_ro20k_pmos25 | 225 | 20k | m=25 (about 9.8 pF) | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | 1.8030 / 1.8866 / 1.6689 | 1.7997 / 1.8825 / 1.6607 | 1.8782 / 1.9610 / 1.7392 | 0.7431 / 0.8038 / 0.7309 | 0.0358 / 0.411 / 0.0220 | -0.3 % (v_hold at fast) | misses 1 |
+| n225_ro20k_pmos36 | 225 | 20k | m=36 (about 14 pF) | 0.548 / 0.420 / 0.744 | 3.0915 / 2.4761 / 3.1817 | 1.5804 / 1.6773 / **1.4959** | 1.8030 / 1.8865 / 1.6634 | 1.7997 / 1.8825 / 1.6607 | 1.8782 / 1.9610 / 1.7392 | 0.7851 / 0.8152 / 0.7912 | 0.0358 / 0.411 / 0.0223 | -0.3 % (v_hold at fast) | misses 1 |
+| n270_ro5k_none | 270 | 5k | none | 0.574 / 0.444 / 0.775 | 3.2141 / 2.7098 / 3.2702 | 1.6306 / 1.7243 / 1.5500 | **2.5467** / **2.1384** / **2.7975** | 1.7884 / 1.8583 / 1.6769 | 1.8669 / 1.9368 / 1.7554 | 0.6481 / 0.7344 / 0.5415 | 0.0359 / 0.435 / 0.0210 | -39.9 % (v_peak at fast) | misses 3 |
 | n270_ro5k_pmos25 | 270 | 5k | m=25 (about 9.8 pF) | 0.574 / 0.444 / 0.775 | 3.2141 / 2.7098 / 3.2702 | 1.6306 / 1.7243 / 1.5500 | **2.0774** / 1.8619 / **2.3158** | 1.7884 / 1.8583 / 1.6769 | 1.8669 / 1.9368 / 1.7554 | 0.6482 / 0.7344 / 0.5416 | 0.0359 / 0.435 / 0.0212 | -15.8 % (v_peak at fast) | misses 2 |
-| n270_ro5k_pmos36 | 270 | 5k | m=36 (about 14 pF) | 0.574 / 0.444 / 0.775 | 3.2141 / 2.7098 / 3.2702 | 1.6306 / 1.7243 / 1.5500 | 1.9340 / failed / **2.1282** | 1.7884 / failed / 1.6769 | 1.8669 / failed / 1.7554 | 0.6484 / 0.7345 / 0.5428 | 0.0359 / 0.435 / 0.0212 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro5k_pmos36/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.1327e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n270_ro10k_none | 270 | 10k | none | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | **2.2409** / failed / **2.4979** | 1.7810 / failed / 1.6547 | 1.8595 / failed / 1.7332 | 0.6847 / 0.7664 / 0.5985 | 0.0359 / 0.434 / 0.0211 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro10k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.5856e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n270_ro10k_pmos25 | 270 | 10k | m=25 (about 9.8 pF) | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | 1.7853 / failed / 1.9048 | 1.7810 / failed / 1.6547 | 1.8595 / failed / 1.7332 | 0.6870 / 0.7670 / 0.6124 | 0.0359 / 0.434 / 0.0214 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro10k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.26346e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n270_ro10k_pmos36 | 270 | 10k | m=36 (about 14 pF) | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | 1.7838 / failed / 1.7741 | 1.7810 / failed / 1.6547 | 1.8595 / failed / 1.7332 | 0.6967 / 0.7690 / 0.6526 | 0.0359 / 0.433 / 0.0216 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro10k_pmos36/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.13274e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n270_ro20k_none | 270 | 20k | none | 0.569 / 0.441 / 0.765 | 3.0860 / 2.4667 / 3.1777 | 1.5734 / 1.6707 / **1.4885** | 1.9743 / failed / **2.1941** | 1.7771 / failed / 1.6423 | 1.8556 / failed / 1.7208 | 0.7141 / 0.7962 / 0.6421 | 0.0358 / 0.431 / 0.0214 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro20k_none/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.46205e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
-| n270_ro20k_pmos25 | 270 | 20k | m=25 (about 9.8 pF) | 0.569 / 0.441 / 0.765 | 3.0860 / 2.4667 / 3.1777 | 1.5734 / 1.6707 / **1.4885** | 1.7800 / failed / 1.6645 | 1.7771 / failed / 1.6423 | 1.8556 / failed / 1.7208 | 0.7386 / 0.7994 / 0.7280 | 0.0358 / 0.431 / 0.0220 | failed | failed: tlp_high at slow, 125 C, 1.08 V: ngspice failed in n270_ro20k_pmos25/slow_t125_v1.08/tlp_high: Timestep too small; time = 3.26348e-10, timestep = 1.25e-22: trouble with xdut.xq1:npn13g2_nx_vbic-instance q.xdut.xq1.qnpn13g2 |
+| n270_ro5k_pmos36 | 270 | 5k | m=36 (about 14 pF) | 0.574 / 0.444 / 0.775 | 3.2141 / 2.7098 / 3.2702 | 1.6306 / 1.7243 / 1.5500 | 1.9340 / 1.8618 / **2.1282** | 1.7884 / 1.8583 / 1.6769 | 1.8669 / 1.9368 / 1.7554 | 0.6484 / 0.7345 / 0.5430 | 0.0359 / 0.435 / 0.0212 | -6.4 % (v_peak at fast) | misses 1 |
+| n270_ro10k_none | 270 | 10k | none | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | **2.2409** / 1.8825 / **2.4979** | 1.7810 / 1.8560 / 1.6547 | 1.8595 / 1.9345 / 1.7332 | 0.6847 / 0.7664 / 0.5985 | 0.0359 / 0.434 / 0.0211 | -24.9 % (v_peak at fast) | misses 2 |
+| n270_ro10k_pmos25 | 270 | 10k | m=25 (about 9.8 pF) | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | 1.7853 / 1.8597 / 1.9048 | 1.7810 / 1.8560 / 1.6547 | 1.8595 / 1.9345 / 1.7332 | 0.6870 / 0.7670 / 0.6125 | 0.0359 / 0.434 / 0.0214 | 1.2 % (v_hold at fast) | inside every limit |
+| n270_ro10k_pmos36 | 270 | 10k | m=36 (about 14 pF) | 0.573 / 0.443 / 0.772 | 3.1491 / 2.5885 / 3.2210 | 1.6006 / 1.6964 / 1.5175 | 1.7838 / 1.8596 / 1.7741 | 1.7810 / 1.8560 / 1.6547 | 1.8595 / 1.9345 / 1.7332 | 0.6967 / 0.7690 / 0.6526 | 0.0359 / 0.433 / 0.0216 | 1.2 % (v_hold at fast) | inside every limit |
+| n270_ro20k_none | 270 | 20k | none | 0.569 / 0.441 / 0.765 | 3.0860 / 2.4667 / 3.1777 | 1.5734 / 1.6707 / **1.4885** | 1.9743 / 1.8606 / **2.1941** | 1.7771 / 1.8549 / 1.6423 | 1.8556 / 1.9334 / 1.7208 | 0.7141 / 0.7962 / 0.6421 | 0.0358 / 0.431 / 0.0214 | -9.7 % (v_peak at fast) | misses 2 |
+| n270_ro20k_pmos25 | 270 | 20k | m=25 (about 9.8 pF) | 0.569 / 0.441 / 0.765 | 3.0860 / 2.4667 / 3.1777 | 1.5734 / 1.6707 / **1.4885** | 1.7800 / 1.8585 / 1.6645 | 1.7771 / 1.8549 / 1.6423 | 1.8556 / 1.9334 / 1.7208 | 0.7386 / 0.7994 / 0.7280 | 0.0358 / 0.431 / 0.0220 | -0.8 % (v_hold at fast) | misses 1 |
 | n270_ro20k_pmos36 | 270 | 20k | m=36 (about 14 pF) | 0.569 / 0.441 / 0.765 | 3.0860 / 2.4667 / 3.1777 | 1.5734 / 1.6707 / **1.4885** | 1.7800 / 1.8584 / 1.6445 | 1.7771 / 1.8549 / 1.6423 | 1.8556 / 1.9334 / 1.7208 | 0.7757 / 0.8083 / 0.7838 | 0.0358 / 0.431 / 0.0223 | -0.8 % (v_hold at fast) | misses 1 |
 
-Points inside every limit at every corner: 1 of 27. Points with a failed run: 21.
+Points inside every limit at every corner: 4 of 27. Points with a failed run: 2.
 
 Failed runs, by bench and corner (the state column gives each reason):
 
-- tlp_high at slow, 125 C, 1.08 V: 21 of 27 points
+- tlp_high at fast, -40 C, 1.32 V: 2 of 27 points
 
 ## Chosen point
 
 Among the points inside every limit at every corner, we take the smallest N, then the largest worst margin, then the smaller trigger (none, then m=25, then m=36), then the smaller Ro. The margin of a figure is its distance inside its limit as a share of the limit, so volts and microamperes compare, and the worst margin of a point is the least over every figure and corner.
 
-The chosen point is n225_ro10k_pmos36: N=225, Ro=10 kOhm rppd, trigger sg13_hv_pmos 10 um x 10 um m=36 (about 14 pF), K=16. Its worst margin is 1.7 % (v_hold at fast).
+The chosen point is n225_ro10k_pmos25: N=225, Ro=10 kOhm rppd, trigger sg13_hv_pmos 10 um x 10 um m=25 (about 9.8 pF), K=16. Its worst margin is 1.7 % (v_hold at fast).
 
-The choice is made among the points whose runs all finished. 21 of 27 points have a failed run, so they are neither judged nor chosen, whatever their other figures.
+The choice is made among the points whose runs all finished. 2 of 27 points have a failed run, so they are neither judged nor chosen, whatever their other figures.
 
 | figure | limit | tt | slow | fast | kit tt | kit slow | kit fast |
 |---|---|---|---|---|---|---|---|
 | leak_ua at 125 C | max 1 uA | 0.552 | 0.422 | 0.751 | 0.0133 | n/a | n/a |
 | v_t1 | min 1.5 V | 3.1546 | 2.5977 | 3.2250 | n/a | n/a | n/a |
 | v_hold at 125 C | min 1.5 V | 1.6082 | 1.7035 | 1.5257 | n/a | n/a | n/a |
-| v_peak | max 2.0 V | 1.8066 | 1.8876 | 1.7827 | 7.8651 | 8.7743 | 6.8956 |
+| v_peak | max 2.0 V | 1.8066 | 1.8877 | 1.9220 | 7.8651 | 8.7743 | 6.8956 |
 | v_tlp |  | 1.8034 | 1.8836 | 1.6728 | 7.8162 | 8.7621 | 6.9332 |
 | v_tlp with metal | max 2.0 V | 1.8819 | 1.9621 | 1.7513 | n/a | n/a | n/a |
-| v_rev | max 1.0 V | 0.6986 | 0.7720 | 0.6494 | n/a | n/a | n/a |
-| i_latch_ua | max 1 uA | 0.0359 | 0.413 | 0.0216 | 1.57e-05 | 0.00563 | 4.44e-07 |
+| v_rev | max 1.0 V | 0.6893 | 0.7699 | 0.6113 | n/a | n/a | n/a |
+| i_latch_ua | max 1 uA | 0.0359 | 0.413 | 0.0214 | 1.57e-05 | 0.00563 | 4.44e-07 |
 | vdd at -1.33 A | | n/a | n/a | n/a | -6.8443 | -7.2818 | -6.4405 |
 
 - The kit's figures come from `make kit-bench` (build/kit/kit_figures.csv, doc/kit_clamp.md). They carry no metal allowance, and the kit's NMOS has no snapback in SPICE, so its TLP figures are model figures, not the kit's silicon rating.
@@ -97,7 +97,7 @@ The choice is made among the points whose runs all finished. 21 of 27 points hav
 | item | value |
 |---|---|
 | command | make esd-study |
-| commit | 0f2fd90 |
+| commit | 059f2a8 |
 | date | 2026-12-20 |
 | cores | 8 of 8 (os.sched_getaffinity), one ngspice thread each |
-| wall time | 3.5 min (211 s) for the study's ngspice runs |
+| wall time | 3.8 min (230 s) for the study's ngspice runs |
