@@ -1498,10 +1498,10 @@ out, and the cell's own extracted netlist must add it.
      - A pulse trigger into the base whose turn-on does not rest on Ro, with
        Ro set for v_hold.
      - The study's points without a trigger miss v_peak at fast at every N
-       and Ro (2.246 to 2.847 V). With the trigger, Ro of 5 kOhm still
+       and Ro (2.194 to 2.847 V). With the trigger, Ro of 5 kOhm still
        misses v_peak at fast, and Ro of 20 kOhm misses v_hold at fast
-       (1.496 V at 225 devices), so Ro of 10 kOhm is the one value inside
-       both.
+       (1.496 V at 225 devices, 1.489 V at 270), so Ro of 10 kOhm is the
+       one value inside both.
    * - 21
      - An amplitude list that starts where 10 mA flows hides a rail held at
        2.068 V with the clamp off.
