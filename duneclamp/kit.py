@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -100,13 +101,18 @@ def pcell_library(pdk_root=None):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
 
-    # the PCell library prints progress on stdout while it registers
-    saved = sys.stdout
+    # The PCell library prints progress on stdout while it registers. It also
+    # writes each preprocessed module to gettempdir()/NAME_pre.py and deletes
+    # it, so two builds sharing /tmp delete each other's files; each load gets
+    # a temporary folder of its own.
+    saved = sys.stdout, tempfile.tempdir
     sys.stdout = sys.stderr
     try:
-        import sg13g2_pycell_lib  # noqa: F401
+        with tempfile.TemporaryDirectory(prefix="duneclamp-pcells-") as folder:
+            tempfile.tempdir = folder
+            import sg13g2_pycell_lib  # noqa: F401
     finally:
-        sys.stdout = saved
+        sys.stdout, tempfile.tempdir = saved
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

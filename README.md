@@ -74,8 +74,16 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 
 | row | cells | limit |
 |---|---|---|
-| rs4_leak_ua, mr4_leak_ua | rs4, mr4 | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
+| rs4_leak_ua, mr4_leak_ua, rs4_trig_leak_ua | rs4, mr4, rs4_trig | max 1 uA, judged at 25, 75 and 125 C and vdd = 1.32 V at every corner |
 | rs4_v_1ma, mr4_v_1ma | rs4, mr4 | stretch (printed, gates nothing) |
+| rs4_trig_v_tlp | rs4_trig | max 2.0 V, vdd at 1.33 A on tlp_high, every corner |
+| rs4_trig_v_peak_low, rs4_trig_v_peak_high | rs4_trig | max 2.0 V, highest vdd over the steps of tlp_low and of tlp_high up to 1.33 A |
+| rs4_trig_v_rev | rs4_trig | max 1.0 V, emitter-base reverse voltage at -1.33 A on tlp_neg |
+| rs4_trig_v_t1 | rs4_trig | min 1.5 V, forced-current peak before snapback |
+| rs4_trig_v_hold | rs4_trig | min 1.5 V at 125 C, lowest vdd after that peak |
+| rs4_trig_i_latch_ua | rs4_trig | max 1 uA, supply current 20 us after a ramp to 1.32 V |
+
+rs4_trig has no layout yet, so signoff holds its schematic to every rs4_trig row (the item ROW/schematic of each row) and lists the layout's own items in signoff/pending. The run therefore ends in SIGNOFF OPEN until the cell is drawn.
 
 ## Avalanche share
 
