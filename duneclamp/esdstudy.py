@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import os
 import re
 import subprocess
@@ -31,6 +32,7 @@ FIXED = ["Nx=10", "ro_kind=rppd", "ro_segments=1", "ro_width=0.5",
 # CONDITIONS
 HOLD_TEMP = 125.0
 LEAK_TEMP = 125.0
+SHEET_LEAK_TEMPS = (25.0, 75.0)         # C, run on the chosen point only, for the datasheet
 RAIL_TOP = 1.32
 VDD_TOLERANCE = Decimal("0.001")
 PEAK_CURRENT = Decimal("1.33")          # A
@@ -348,10 +350,11 @@ def kit_column(kit_figures, corner):
 
 # RUNNING
 
-def run_study(output, points, corners, workers, root=REPOSITORY):
+def run_study(output, points, corners, workers, root=REPOSITORY, runs=None):
     """{point name: {Run: printed text or Failed}}, one ngspice a worker."""
     output = Path(output).resolve()
     by_name = {corner.name: corner for corner in corners}
+    runs = runs_of(corners) if runs is None else runs
     tasks = []
     for point in points:
         netlist = output / point.name / "rs4_trig.spice"
@@ -359,7 +362,7 @@ def run_study(output, points, corners, workers, root=REPOSITORY):
             files.write_text(netlist, netlist_text(point))
         except (files.WriteError, OSError, cellparams.CellParamError, ValueError) as error:
             raise StudyError(f"{point.name}: cannot write its netlist ({error})") from None
-        tasks += [(point, run, netlist) for run in runs_of(corners)]
+        tasks += [(point, run, netlist) for run in runs]
     tasks.sort(key=lambda task: COST[task[1].bench])
 
     def one(task):
@@ -373,7 +376,7 @@ def run_study(output, points, corners, workers, root=REPOSITORY):
         return result.figures
 
     outputs = {point.name: {} for point in points}
-    left = {point.name: len(runs_of(corners)) for point in points}
+    left = {point.name: len(runs) for point in points}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(one, task): task for task in tasks}
         for future in as_completed(futures):
@@ -607,6 +610,43 @@ def figures_csv(outcomes):
     return "\n".join(lines) + "\n"
 
 
+# CHOSEN POINT FOR THE DATASHEET
+
+UNITS = {"leak_ua": "uA", "i_latch_ua": "uA"}
+
+
+def sheet_runs(corners):
+    return [Run("leak_clamp", corner.name, temp, RAIL_TOP) for corner in corners for temp in SHEET_LEAK_TEMPS]
+
+
+def chosen_json(chosen, corners, sheet_outputs, record):
+    """The chosen point's figures with the conditions of each, and its leakage at 25, 75 and 125 C."""
+    entries = []
+    for corner in corners:
+        for figure, pairs in sources(corner).items():
+            run = pairs[0][0]
+            entries.append((figure, corner.name, run.temp, run.vdd, chosen.values[corner.name, figure]))
+            if figure == "v_tlp":
+                entries.append(("v_tlp_metal", corner.name, run.temp, run.vdd,
+                                chosen.values[corner.name, "v_tlp_metal"]))
+    for run in sheet_runs(corners):
+        figures = read_output(run, sheet_outputs.get(run))
+        if "leak_ua" not in figures:
+            raise StudyError(f"{run}: no leak_ua among its figures")
+        entries.append(("leak_ua", run.corner, run.temp, run.vdd, figures["leak_ua"]))
+    point = chosen.point
+    data = {
+        "generator": "python -m duneclamp.esdstudy",
+        **record,
+        "point": point.name,
+        "settings": point.settings(),
+        "metal_allowance_ohm": str(METAL),
+        "figures": [{"figure": figure, "corner": corner, "temp_c": temp, "vdd_v": vdd, "value": str(value),
+                     "unit": UNITS.get(figure, "V")} for figure, corner, temp, vdd, value in entries],
+    }
+    return json.dumps(data, indent=1) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m duneclamp.esdstudy", description=__doc__)
     parser.add_argument("-o", "--output", default="build/esd_study", help="folder for the points' runs")
@@ -623,6 +663,11 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    # A chosen.json of an earlier run goes first, so that a study which stops
+    # or chooses nothing leaves none behind for the datasheet.
+    chosen_path = Path(args.output) / "chosen.json"
+    chosen_path.unlink(missing_ok=True)
+
     workers = len(os.sched_getaffinity(0))
     started = time.monotonic()
     try:
@@ -630,14 +675,27 @@ def main(argv=None):
     except StudyError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    seconds = time.monotonic() - started
 
     outcomes = [collect(point, corners, outputs[point.name]) for point in GRID]
     chosen = choose(outcomes)
+    sheet_outputs = {}
+    if chosen:
+        try:
+            sheet_outputs = run_study(args.output, [chosen.point], corners, workers,
+                                      runs=sheet_runs(corners))[chosen.point.name]
+        except StudyError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    seconds = time.monotonic() - started
+
     try:
         record = run_record(seconds, workers)
         files.write_text(Path(args.output) / "figures.csv", figures_csv(outcomes))
         files.write_text(args.doc, report(outcomes, chosen, corners, kit_figures, record))
+        if chosen:
+            files.write_text(chosen_path, chosen_json(chosen, corners, sheet_outputs,
+                                                      {"command": record["command"], "commit": record["commit"],
+                                                       "date": record["date"]}))
     except (StudyError, files.WriteError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
