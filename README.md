@@ -106,10 +106,14 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 
 `make kit-bench` runs the kit's sg13g2_IOPadVdd on our own benches and writes build/kit/kit_figures.csv, one row for each figure and corner: leakage from vdd after a ramp and a 1 ms hold (tt, 25, 75 and 125 C, 1.2 V and 1.32 V), v_tlp, v_peak and vdd at -1.33 A on a 50 ohm TLP bench, and the supply current after power-up, at every corner of signoff/dune_clamp.limits.toml. The kit cell is wrapped by `python -m duneclamp.kitclamp` with our port list. The wrapper leaves out one instance of the kit netlist (the gate antenna diode XDGATE) and ties the substrate net of the kit's resistors (sub!), which ngspice would leave floating, to iovss. The method, the figures and the run that made them are in doc/kit_clamp.md. The run takes about 7 minutes with two ngspice runs at once (`JOBS=N` changes that).
 
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md with `python -m duneclamp.datasheet`. It reads signoff's build/signoff/dune_clamp/report.json and spec/values.csv, build/esd_study/chosen.json, build/kit/kit_figures.csv, build/avalanche/rs4.csv, lib/dune_clamp_tt.lib and the LEF sizes, and names the command and commit of each. make remakes a stale study, kit or avalanche result first, and runs `signoff run` only when there is no report. The generator stops, naming the file, when a source is missing, garbled or lacks a figure, when a study, kit or avalanche result is older than the code that writes it, when an input that signoff hashed has changed since its run, and when the run's verdict is not PASS or OPEN. The datasheet is never edited by hand.
+
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py esdstudy.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
