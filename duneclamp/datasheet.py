@@ -523,13 +523,13 @@ def strings_section(sources, record):
     leak, v_1ma, netlists = string_figures(sources.values, VALUES, corners)
     report = sources.report
     run = (f"`{SIGNOFF_RUN}` (signoff {report.version}, SIGNOFF {report.verdict} {report.name}) "
-           f"at commit {record.tree}")
+           f"with every input as at commit {record.tree}")
     netlist = " and ".join(sorted(netlists))
     lines = [
         "## Diode strings rs4 and mr4",
         "",
-        "rs4 and mr4 are drawn and signed off. They are leakage references and trigger strings. An npn13G2 "
-        "emitter is 0.07 um by 0.9 um, so a string carries milliamperes, not an ESD pulse. The ESD current is "
+        "rs4 and mr4 are drawn. They are leakage references and trigger strings. An npn13G2 emitter is 0.07 um "
+        "by 0.9 um, so a string carries milliamperes, not an ESD pulse. The ESD current is "
         "carried by the clamp array of a rail-entry cell such as rs4_trig.",
         "",
         f"The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of {run} "
@@ -573,7 +573,8 @@ def strings_section(sources, record):
             raise DatasheetError(f"lef/{cell}.lef: {width} by {height} um is not signoff's area of {area} um2")
         pitches = width / sources.pitch
         if pitches != pitches.to_integral_value():
-            raise DatasheetError(f"lef/{cell}.lef: width {width} um is not a whole number of {sources.pitch} um pitches")
+            raise DatasheetError(f"lef/{cell}.lef: width {width} um is not a whole number of "
+                                 f"{sources.pitch} um pitches")
         lines.append(row([cell, f"{area.normalize():f} um2", f"{width.normalize():f} um", f"{pitches.normalize():f}",
                           *(f"{significant(sources.capacitance[cell][pin], 4)} fF" for pin in PINS)]))
 
@@ -585,8 +586,8 @@ def strings_section(sources, record):
         f"{avalanche['res']}, rs4 draws {significant(avalanche['leak_kit_ua'] * 1000, 4)} nA with the kit's model "
         f"and {significant(avalanche['leak_no_avalanche_ua'] * 1000, 4)} nA with avc1 and avc2 set to 0, so "
         f"avalanche carries {significant(avalanche['avalanche_share'] * 100, 2)} % of its leakage "
-        f"(`make avalanche`, {AVALANCHE}, commit {record.tree}). The avalanche bench holds rs4 only, so mr4 has "
-        "no such figure yet.",
+        f"(`make avalanche`, {AVALANCHE}, with its sources as at commit {record.tree}). The avalanche bench "
+        "holds rs4 only, so mr4 has no such figure yet.",
     ]
     return lines
 
@@ -607,7 +608,7 @@ def clamp_section(sources, record):
         "rs4_trig is not drawn yet, so it has no area, width or Liberty view, and none is given here. Every "
         f"figure of it is a schematic figure without the cell's metal, from design point {study.point} of "
         f"`{study.command}` at commit {study.commit} ({STUDY}). The kit's figures come from `make kit-bench` "
-        f"({KIT}, commit {record.tree}) on the same benches.",
+        f"({KIT}, with its sources as at commit {record.tree}) on benches of the same method.",
         "",
         f"Leakage from vdd at 1.32 V with bias on vdd, in nA. The limit is 1 uA at 125 C, and the kit bench reads "
         "its clamp at tt only.",
@@ -697,11 +698,11 @@ def runs_section(sources, record):
         row(["source", "command", "run"]),
         rule(3),
         row([f"{REPORT}, {VALUES}", f"`{SIGNOFF_RUN}`",
-             f"signoff {report.version}, SIGNOFF {report.verdict} {report.name}, every input unchanged at "
-             f"commit {record.tree}"]),
+             f"signoff {report.version}, SIGNOFF {report.verdict} {report.name}, every input as at commit "
+             f"{record.tree}"]),
         row([STUDY, f"`{study.command}`", f"commit {study.commit}, {study.date}"]),
-        row([KIT, "`make kit-bench`", f"no older than its code at commit {record.tree}"]),
-        row([AVALANCHE, "`make avalanche`", f"no older than its code at commit {record.tree}"]),
+        row([KIT, "`make kit-bench`", f"newer than its sources, as at commit {record.tree}"]),
+        row([AVALANCHE, "`make avalanche`", f"newer than its sources, as at commit {record.tree}"]),
         row([LIBERTY, "`make lib`, `make commit-views`", f"commit {record.liberty}"]),
         row([OUTPUT, f"`{COMMAND}`", f"commit {record.tree}"]),
     ]

@@ -128,7 +128,8 @@ def test_values_row_twice_fails(tmp_path):
 
 def test_zero_leakage_fails(tmp_path):
     paths = sources(tmp_path)
-    paths["values"].write_text(paths["values"].read_text().replace("tt temp=25 vdd=1.32,0.0288", "tt temp=25 vdd=1.32,0"))
+    text = paths["values"].read_text()
+    paths["values"].write_text(text.replace("tt temp=25 vdd=1.32,0.0288", "tt temp=25 vdd=1.32,0"))
     os.utime(paths["report"])
     with pytest.raises(DatasheetError, match="rs4_leak_ua at tt temp=25: 0 is not a positive current"):
         datasheet.gather(ROOT, paths)
