@@ -97,7 +97,7 @@ The choice is made among the points whose runs all finished. 2 of 27 points have
 | item | value |
 |---|---|
 | command | make esd-study |
-| commit | 059f2a8 |
+| commit | 69733b0 |
 | date | 2026-12-20 |
-| cores | 8 of 8 (os.sched_getaffinity), one ngspice thread each |
-| wall time | 3.8 min (230 s) for the study's ngspice runs |
+| cores | 4 of 8 (os.sched_getaffinity), one ngspice thread each |
+| wall time | 8.1 min (485 s) for the study's ngspice runs |
