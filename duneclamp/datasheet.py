@@ -108,7 +108,7 @@ def positive(value, where):
 
 def csv_rows(path, text, columns):
     """Rows of a generated CSV as dicts with their line numbers, after its comment lines."""
-    numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
+    numbered = [(index, line) for index, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
     rows = list(csv.reader(line for _, line in numbered))
     if not rows or rows[0] != columns:
         raise DatasheetError(f"{path}: header {','.join(rows[0]) if rows else 'missing'}, "
@@ -158,6 +158,8 @@ def read_report(path, root):
     for key in ("name", "version", "verdict", "figures", "inputs"):
         if key not in data:
             raise DatasheetError(f"{path}: no {key}")
+    if not isinstance(data["figures"], dict):
+        raise DatasheetError(f"{path}: figures is not a table")
     verdict = data["verdict"]
     if verdict not in VERDICTS:
         raise DatasheetError(f"{path}: verdict SIGNOFF {verdict}; only a run that ends in "
@@ -257,6 +259,8 @@ def read_study(path, corners):
         data = json.loads(text)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: unreadable JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not a study result")
     for key in ("generator", "command", "commit", "date", "point", "settings", "metal_allowance_ohm", "figures"):
         if key not in data:
             raise DatasheetError(f"{path}: no {key}")
@@ -384,7 +388,7 @@ def read_liberty(path):
     if not any(LOAD_UNIT.match(line) for line in lines):
         raise DatasheetError(f"{path}: no capacitive_load_unit (1,pf)")
     found, cell, pin = {}, None, None
-    for number_, line in enumerate(lines, 1):
+    for index, line in enumerate(lines, 1):
         if match := CELL_START.match(line):
             cell, pin = match.group(1), None
             found[cell] = {}
@@ -392,8 +396,8 @@ def read_liberty(path):
             pin = match.group(1)
         elif cell and pin and (match := CAPACITANCE.match(line)):
             if pin in found[cell]:
-                raise DatasheetError(f"{path}: line {number_}: second capacitance of {cell} {pin}")
-            found[cell][pin] = number(match.group(1), f"{path}: line {number_}") * 1000
+                raise DatasheetError(f"{path}: line {index}: second capacitance of {cell} {pin}")
+            found[cell][pin] = number(match.group(1), f"{path}: line {index}") * 1000
     for cell in STRINGS:
         for pin in PINS:
             if pin not in found.get(cell, {}):
