@@ -183,6 +183,14 @@ def contact_rule(path=None):
     return ViaRule(value("Cnt_a"), value("Cnt_b"), value("Cnt_b1"), int(value("Cnt_b1_nr")), side, end)
 
 
+def gate_contact_rule(path=None):
+    """Cont on GatPoly: its space to Activ (Cnt.e) and the poly enclosure (Cnt.d)."""
+    path = tech_file() if path is None else Path(path)
+    params = tech_params(path, "the gate contact rules")
+    return {"cont_to_activ": float(tech_value(params, "Cnt_e", path)),
+            "poly_enclosure": float(tech_value(params, "Cnt_d", path))}
+
+
 def metal_widths(path=None):
     """Minimum width of every metal, from the kit's tech file."""
     path = tech_file() if path is None else Path(path)

@@ -17,13 +17,19 @@ DBU = 0.001
 
 # TERMINALS OF THE PCELLS WE STRAP TO
 # Each terminal is the PCell's pin shape on a layer, picked by its place when
-# there are two on one layer.
+# there are two on one layer. The esd PCell draws other pins for each model,
+# so its terminals are listed by model.
 TERMINALS = {
     "npn13G2": {"C": ("Metal1", "top"), "B": ("Metal1", "bottom"), "E": ("Metal2", "only")},
     "rhigh": {"PLUS": ("Metal1", "bottom"), "MINUS": ("Metal1", "top")},
     "rppd": {"PLUS": ("Metal1", "bottom"), "MINUS": ("Metal1", "top")},
     "ptap1": {"TIE": ("Metal1", "only")},
+    "ntap1": {"TIE": ("Metal1", "only")},
+    "pmosHV": {"S": ("Metal1", "left"), "D": ("Metal1", "right"), "G": ("GatPoly", "only")},
+    "esd diodevss_2kv": {"PAD": ("Metal2", "left"), "VSS": ("Metal2", "right"), "VDD": ("Metal1", "only")},
 }
+MODEL_TERMINALS = {"esd"}
+PIN_LAYERS = ("Metal1", "Metal2", "GatPoly")
 
 # LAYOUT CHOICES (um)
 GRID = 0.005
@@ -31,6 +37,8 @@ TAB_GAP = 0.7  # rail tab to the other net's rail, above the 0.6 wide-metal spac
 TAB_WIDTH = 4.0
 RAIL_PLUGS = (10.0, 30.0, 50.0, 70.0)  # x centres of the via blocks that stack a rail
 PLUG_WIDTH = 4.0
+GATE_INSET = 0.2  # gate head to the source and drain metal, past M1.b
+GATE_HEAD = 0.4   # Metal1 height of a gate head, room for one Via1 row
 
 
 class StickError(Exception):
@@ -48,6 +56,9 @@ class Device:
     y: float
     params: dict
     line: int
+    array: str = ""
+    row: int = 0
+    column: int = 0
 
 
 @dataclass
@@ -58,6 +69,18 @@ class Track:
     width: float
     x0: float
     x1: float
+    line: int
+    array: str = ""
+    row: int = 0
+
+
+@dataclass
+class RowTrack:
+    array: str
+    net: str
+    layer: str
+    dy: float
+    width: float
     line: int
 
 
@@ -81,6 +104,7 @@ class Riser:
     width: float
     start: float
     line: int
+    end: object = "rail"  # a track y, or "rail"
 
 
 @dataclass
@@ -99,10 +123,13 @@ class Stick:
     path: str
     cell: str = ""
     template: str = ""
+    pitches: int = 1
     ports: list = field(default_factory=list)
     nets: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     tracks: list = field(default_factory=list)
+    rowtracks: list = field(default_factory=list)
+    arrays: dict = field(default_factory=dict)
     straps: list = field(default_factory=list)
     risers: list = field(default_factory=list)
     rings: list = field(default_factory=list)
@@ -154,6 +181,16 @@ def _need_number(options, key, path, line):
     return _number(_need(options, key, path, line), path, line, key)
 
 
+def _count(text, path, line, what):
+    if not re.fullmatch(r"\d+", text) or int(text) < 1:
+        raise StickError(path, line, f"{what} '{text}' is not a whole number of at least 1")
+    return int(text)
+
+
+def _end(text, path, line, what):
+    return text if text == "rail" else _number(text, path, line, what)
+
+
 def read_lines(path):
     try:
         data = Path(path).read_bytes()
@@ -185,6 +222,13 @@ def parse(path):
                 raise StickError(path, number, "template takes one path")
             stick.template = args[0]
             stick.lines["template"] = number
+        elif keyword == "pitches":
+            if len(args) != 1:
+                raise StickError(path, number, "pitches takes one whole number")
+            if "pitches" in stick.lines:
+                raise StickError(path, number, "pitches given twice")
+            stick.pitches = _count(args[0], path, number, "pitches")
+            stick.lines["pitches"] = number
         elif keyword == "ports":
             if not args or len(set(args)) != len(args):
                 raise StickError(path, number, "ports takes distinct names")
@@ -207,6 +251,37 @@ def parse(path):
             if any(device.name == args[0] for device in stick.devices):
                 raise StickError(path, number, f"device {args[0]} defined twice")
             stick.devices.append(Device(args[0], args[1], x, y, options, number))
+        elif keyword == "array":
+            if len(args) < 2:
+                raise StickError(path, number,
+                                 "array takes NAME PCELL x= y= rows= columns= dx= dy= [PARAM=VALUE ...]")
+            name, pcell = args[:2]
+            options = _options(args[2:], path, number, None)
+            x = _need_number(options, "x", path, number)
+            y = _need_number(options, "y", path, number)
+            rows = _count(_need(options, "rows", path, number), path, number, "rows")
+            columns = _count(_need(options, "columns", path, number), path, number, "columns")
+            dx = _need_number(options, "dx", path, number)
+            dy = _need_number(options, "dy", path, number)
+            if dx <= 0 or dy <= 0:
+                raise StickError(path, number, "array dx and dy must be positive")
+            if name in stick.arrays:
+                raise StickError(path, number, f"array {name} defined twice")
+            stick.arrays[name] = (rows, columns, number)
+            for row in range(1, rows + 1):
+                for column in range(1, columns + 1):
+                    member = f"{name}_{row}_{column}"
+                    if any(device.name == member for device in stick.devices):
+                        raise StickError(path, number, f"device {member} defined twice")
+                    stick.devices.append(Device(member, pcell, x + (column - 1) * dx, y + (row - 1) * dy,
+                                                dict(options), number, name, row, column))
+        elif keyword == "rowtrack":
+            if len(args) < 3:
+                raise StickError(path, number, "rowtrack takes ARRAY NET LAYER dy= w=")
+            options = _options(args[3:], path, number, {"dy", "w"})
+            dy = _need_number(options, "dy", path, number)
+            width = _need_number(options, "w", path, number)
+            stick.rowtracks.append(RowTrack(args[0], args[1], args[2], dy, width, number))
         elif keyword == "track":
             if len(args) < 2:
                 raise StickError(path, number, "track takes NET LAYER y= w= x=FROM:TO")
@@ -223,17 +298,18 @@ def parse(path):
             dx = _number(options.get("dx", "0"), path, number, "dx")
             width = _number(options.get("w", "0.3"), path, number, "w")
             to = options.get("to")
-            if to not in (None, "rail"):
-                to = _number(to, path, number, "to")
+            if to is not None:
+                to = _end(to, path, number, "to")
             stick.straps.append(Strap(device, terminal, args[1], args[2], dx, width, to, number))
         elif keyword == "riser":
             if len(args) < 2:
-                raise StickError(path, number, "riser takes NET LAYER x= w= from=")
-            options = _options(args[2:], path, number, {"x", "w", "from"})
+                raise StickError(path, number, "riser takes NET LAYER x= w= from= [to=]")
+            options = _options(args[2:], path, number, {"x", "w", "from", "to"})
             x = _need_number(options, "x", path, number)
             width = _need_number(options, "w", path, number)
             start = _need_number(options, "from", path, number)
-            stick.risers.append(Riser(args[0], args[1], x, width, start, number))
+            end = _end(options.get("to", "rail"), path, number, "to")
+            stick.risers.append(Riser(args[0], args[1], x, width, start, number, end))
         elif keyword == "ring":
             if len(args) < 1:
                 raise StickError(path, number, "ring takes NET x=FROM:TO y=FROM:TO w=")
@@ -300,9 +376,11 @@ class Builder:
         self.index = {}
         self.wires = []       # (layer, box, net, line) for the short check
         self.terminals = {}   # device name to (device, {terminal: (metal, box)})
+        self.outlines = []    # (box, device) of every placed PCell
         self.tracks = {}      # net to [(track, box)]
         self.rail_boxes = {}  # net to {layer: [box]}
         self.known = set(stick.ports) | set(stick.nets)
+        self.plugs = [x + pitch * template["pitch"] for pitch in range(stick.pitches) for x in RAIL_PLUGS]
         keep = template["keepout"]["side_um"]
         band = template["device_band"]
         self.band = db.DBox(keep, band[0], template["width"] - keep, band[1])
@@ -444,7 +522,7 @@ class Builder:
                         y0, y1 = max(low.bottom, high.bottom), min(low.top, high.top)
                         if y1 - y0 < 1.0:
                             continue
-                        for x in RAIL_PLUGS:
+                        for x in self.plugs:
                             self.vias(lower, upper, db.DBox(x - PLUG_WIDTH / 2, y0, x + PLUG_WIDTH / 2, y1), net=net)
 
     # vdd and vss swap rows between Metal3 and Metal4, so Metal4 tabs reach
@@ -465,7 +543,7 @@ class Builder:
                         continue
                     if cut[1] - cut[0] < 0.5:
                         continue
-                    for x in RAIL_PLUGS:
+                    for x in self.plugs:
                         centre = x + (PLUG_WIDTH if net == "vdd" else -PLUG_WIDTH)
                         x0, x1 = centre - TAB_WIDTH / 2, centre + TAB_WIDTH / 2
                         self.rect("Metal4", db.DBox(x0, tab[0], x1, tab[1]), net=net)
@@ -480,24 +558,71 @@ class Builder:
         if cell is None:
             raise StickError(self.path, device.line, f"PCell '{device.pcell}' refused {device.params}")
         trans = db.Trans(db.Point(round(device.x / DBU), round(device.y / DBU)))
-        self.check_inside(cell.dbbox().moved(device.x, device.y), device.line, f"device {device.name}", guard=False)
+        outline = cell.dbbox().moved(device.x, device.y)
+        self.check_inside(outline, device.line, f"device {device.name}", guard=False)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.outlines.append((outline, device))
 
         pins = {}
-        for metal in ROUTING:
-            region = db.Region(cell.begin_shapes_rec(self.layer(metal, "pin")))
-            boxes = sorted((polygon.bbox() for polygon in region.merged().each()), key=lambda b: b.center().y)
-            pins[metal] = [b.moved(trans.disp) for b in boxes]
+        for layer in PIN_LAYERS:
+            region = db.Region(cell.begin_shapes_rec(self.layer(layer, "pin")))
+            pins[layer] = [polygon.bbox().moved(trans.disp).to_dtype(DBU) for polygon in region.merged().each()]
+        key = device.pcell
+        if device.pcell in MODEL_TERMINALS:
+            key = f"{device.pcell} {params.get('model', cell.pcell_parameter('model'))}"
         terminals = {}
-        for name, (metal, place) in TERMINALS.get(device.pcell, {}).items():
-            boxes = pins[metal]
-            if not boxes:
-                raise StickError(self.path, device.line, f"{device.pcell} drew no {metal} pin")
-            if place == "only" and len(boxes) != 1:
-                raise StickError(self.path, device.line, f"{device.pcell} drew {len(boxes)} {metal} pins")
-            box = boxes[-1 if place == "top" else 0]
-            terminals[name] = (metal, db.DBox(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+        for name, (layer, place) in TERMINALS.get(key, {}).items():
+            terminals[name] = (layer, self.pick_pin(device, pins[layer], layer, place))
+        if terminals.get("G", ("",))[0] == "GatPoly":
+            activ = db.Region(cell.begin_shapes_rec(self.layer("Activ"))).bbox().moved(trans.disp).to_dtype(DBU)
+            terminals["G"] = ("Metal1", self.gate_head(terminals["G"][1], activ.top, device))
         self.terminals[device.name] = (device, terminals)
+
+    def pick_pin(self, device, boxes, layer, place):
+        if not boxes:
+            raise StickError(self.path, device.line, f"{device.pcell} drew no {layer} pin")
+        wanted = 1 if place == "only" else 2
+        if len(boxes) != wanted:
+            raise StickError(self.path, device.line, f"{device.pcell} drew {len(boxes)} {layer} pins, "
+                                                     f"not {wanted}")
+        if place in ("left", "right"):
+            boxes = sorted(boxes, key=lambda box: box.center().x)
+        else:
+            boxes = sorted(boxes, key=lambda box: box.center().y)
+        return boxes[-1 if place in ("top", "right") else 0]
+
+    # A pmosHV gate has no contact of its own, so a contact row goes on a
+    # poly head past the top end of the gate, at Cnt.e from the PCell's Activ.
+    # Metal1 over it is tall enough for a Via1.
+    def gate_head(self, gate, activ, device):
+        rules = kit.gate_contact_rule()
+        contact = kit.contact_rule()
+        cut_bottom = activ + rules["cont_to_activ"]
+        cut_top = cut_bottom + contact.size
+        x0, x1 = gate.left + GATE_INSET, gate.right - GATE_INSET
+        cuts = via_cuts(x0 + rules["poly_enclosure"], cut_bottom, x1 - rules["poly_enclosure"], cut_top, contact)
+        if not cuts:
+            raise StickError(self.path, device.line, f"no room for a gate contact on {device.name}")
+        self.top.shapes(self.layer("GatPoly")).insert(
+            grid_box(db.DBox(gate.left, activ, gate.right, cut_top + rules["poly_enclosure"])))
+        for cut in cuts:
+            self.top.shapes(self.layer("Cont")).insert(grid_box(cut))
+        head = db.DBox(x0, cut_bottom - contact.end, x1, cut_bottom - contact.end + GATE_HEAD)
+        self.top.shapes(self.layer("Metal1")).insert(grid_box(head))
+        return head
+
+    def check_overlaps(self):
+        """Two device outlines may touch and never overlap."""
+        outlines = sorted(self.outlines, key=lambda entry: entry[0].left)
+        for i, (a, first) in enumerate(outlines):
+            for b, second in outlines[i + 1:]:
+                if b.left >= a.right - 1e-6:
+                    break
+                if a.overlaps(b) and (a & b).area() > 1e-9:
+                    later = max(first, second, key=lambda device: device.line)
+                    raise StickError(self.path, later.line,
+                                     f"device {second.name} at {describe(b)} overlaps device {first.name} "
+                                     f"at {describe(a)}")
 
     # ROUTES
     def draw_tracks(self):
@@ -510,6 +635,30 @@ class Builder:
             self.check_inside(box, track.line, "track")
             self.rect(track.layer, box, net=track.net, line=track.line)
             self.tracks.setdefault(track.net, []).append((track, box))
+
+    def draw_rowtracks(self):
+        for rowtrack in self.stick.rowtracks:
+            if rowtrack.array not in self.stick.arrays:
+                raise StickError(self.path, rowtrack.line, f"unknown array '{rowtrack.array}'")
+            self.check_net(rowtrack.net, rowtrack.line)
+            self.check_layer(rowtrack.layer, rowtrack.line)
+            if rowtrack.width < self.widths[rowtrack.layer]:
+                raise StickError(self.path, rowtrack.line,
+                                 f"track width {rowtrack.width} under the {rowtrack.layer} minimum")
+            rows = {}
+            for outline, device in self.outlines:
+                if device.array == rowtrack.array:
+                    rows.setdefault(device.row, []).append((outline, device))
+            for row, members in sorted(rows.items()):
+                y = members[0][1].y + rowtrack.dy
+                x0 = min(outline.left for outline, _ in members)
+                x1 = max(outline.right for outline, _ in members)
+                track = Track(rowtrack.net, rowtrack.layer, y, rowtrack.width, x0, x1, rowtrack.line,
+                              rowtrack.array, row)
+                box = db.DBox(x0, y - rowtrack.width / 2, x1, y + rowtrack.width / 2)
+                self.check_inside(box, rowtrack.line, f"row {row} track")
+                self.rect(rowtrack.layer, box, net=rowtrack.net, line=rowtrack.line)
+                self.tracks.setdefault(rowtrack.net, []).append((track, box))
 
     def draw_rings(self):
         for ring in self.stick.rings:
@@ -533,9 +682,13 @@ class Builder:
                 track = Track(ring.net, "Metal1", (bar.bottom + bar.top) / 2, w, bar.left, bar.right, ring.line)
                 self.tracks.setdefault(ring.net, []).append((track, bar))
 
-    def find_track(self, net, y, line):
+    def find_track(self, net, y, line, device=None):
         found = self.tracks.get(net, [])
-        if y is not None:
+        own_row = [entry for entry in found if device is not None and device.array
+                   and (entry[0].array, entry[0].row) == (device.array, device.row)]
+        if y is None and own_row:
+            found = own_row
+        elif y is not None:
             found = [entry for entry in found if abs(entry[0].y - y) < 1e-6]
         if not found:
             raise StickError(self.path, line, f"net '{net}' has no track" + (f" at y {y:g}" if y is not None else ""))
@@ -552,63 +705,94 @@ class Builder:
             raise StickError(self.path, line, f"no {net} Metal3 rail above {what}")
         return min(above, key=lambda box: box.bottom)
 
-    def draw_straps(self):
-        for strap in self.stick.straps:
+    def strap_devices(self, strap):
+        if "*" not in strap.device:
             if strap.device not in self.terminals:
                 raise StickError(self.path, strap.line, f"unknown device '{strap.device}'")
-            device, terminals = self.terminals[strap.device]
-            if strap.terminal not in terminals:
-                raise StickError(
-                    self.path, strap.line,
-                    f"{device.pcell} {strap.device} has no terminal {strap.terminal} "
-                    f"(has {', '.join(sorted(terminals)) or 'none'})",
-                )
+            return [strap.device]
+        pattern = re.escape(strap.device).replace(r"\*", r"\d+(?:_\d+)?")
+        names = [name for name in self.terminals if re.fullmatch(pattern, name)]
+        if not names:
+            raise StickError(self.path, strap.line, f"no device matches '{strap.device}'")
+        return names
+
+    def draw_straps(self):
+        for strap in self.stick.straps:
             self.check_net(strap.net, strap.line)
             self.check_layer(strap.layer, strap.line)
-            metal, pin = terminals[strap.terminal]
-            x = (pin.left + pin.right) / 2 + strap.dx
-            half = strap.width / 2
-            if x - half < pin.left - 1e-6 or x + half > pin.right + 1e-6:
-                raise StickError(self.path, strap.line, f"strap at dx {strap.dx:g} leaves terminal {strap.terminal}")
+            for name in self.strap_devices(strap):
+                self.draw_strap(strap, name)
 
-            if strap.to == "rail":
-                rail = self.rail_above(strap.net, pin.top, strap.line, strap.device)
-                landing = db.DBox(x - half, rail.bottom + 0.5, x + half, rail.top - 0.5)
-                end = landing
-            else:
-                track, end = self.find_track(strap.net, strap.to, strap.line)
-                if end.left > x - half + 1e-6 or end.right < x + half - 1e-6:
-                    raise StickError(self.path, strap.line, f"strap at x {x:g} misses the {strap.net} track")
-            box = db.DBox(x - half, min(pin.bottom, end.bottom), x + half, max(pin.top, end.top))
-            inside = db.DBox(box.left, box.bottom, box.right, min(box.top, self.band.top)) if strap.to == "rail" else box
-            self.check_inside(inside, strap.line, "strap")
-            self.rect(strap.layer, box, net=strap.net, line=strap.line)
-            if metal != strap.layer:
-                self.vias(metal, strap.layer, db.DBox(x - half, pin.bottom, x + half, pin.top),
-                          net=strap.net, line=strap.line)
-            if strap.to == "rail":
-                self.vias(strap.layer, "Metal3", landing, net=strap.net, line=strap.line)
-            elif track.layer != strap.layer:
-                self.vias(strap.layer, track.layer, db.DBox(x - half, end.bottom, x + half, end.top),
-                          net=strap.net, line=strap.line)
+    def draw_strap(self, strap, name):
+        device, terminals = self.terminals[name]
+        if strap.terminal not in terminals:
+            raise StickError(
+                self.path, strap.line,
+                f"{device.pcell} {name} has no terminal {strap.terminal} "
+                f"(has {', '.join(sorted(terminals)) or 'none'})",
+            )
+        metal, pin = terminals[strap.terminal]
+        x = (pin.left + pin.right) / 2 + strap.dx
+        half = strap.width / 2
+        if x - half < pin.left - 1e-6 or x + half > pin.right + 1e-6:
+            raise StickError(self.path, strap.line, f"strap at dx {strap.dx:g} leaves terminal {strap.terminal}")
 
+        if strap.to == "rail":
+            rail = self.rail_above(strap.net, pin.top, strap.line, name)
+            landing = db.DBox(x - half, rail.bottom + 0.5, x + half, rail.top - 0.5)
+            end = landing
+        else:
+            track, end = self.find_track(strap.net, strap.to, strap.line, device)
+            if end.left > x - half + 1e-6 or end.right < x + half - 1e-6:
+                raise StickError(self.path, strap.line, f"strap from {name} at x {x:g} misses the {strap.net} track")
+        box = db.DBox(x - half, min(pin.bottom, end.bottom), x + half, max(pin.top, end.top))
+        inside = db.DBox(box.left, box.bottom, box.right, min(box.top, self.band.top)) if strap.to == "rail" else box
+        self.check_inside(inside, strap.line, "strap")
+        self.rect(strap.layer, box, net=strap.net, line=strap.line)
+        if metal != strap.layer:
+            self.vias(metal, strap.layer, db.DBox(x - half, pin.bottom, x + half, pin.top),
+                      net=strap.net, line=strap.line)
+        if strap.to == "rail":
+            self.vias(strap.layer, "Metal3", landing, net=strap.net, line=strap.line)
+        elif track.layer != strap.layer:
+            self.vias(strap.layer, track.layer, db.DBox(x - half, end.bottom, x + half, end.top),
+                      net=strap.net, line=strap.line)
+
+    # A riser joins every track of its own net that it crosses on the other
+    # routing metal, so that one riser ties the row tracks of an array.
     def draw_risers(self):
         for riser in self.stick.risers:
             self.check_net(riser.net, riser.line)
             self.check_layer(riser.layer, riser.line)
             track, start = self.find_track(riser.net, riser.start, riser.line)
             half = riser.width / 2
-            if start.left > riser.x - half + 1e-6 or start.right < riser.x + half - 1e-6:
+            x0, x1 = riser.x - half, riser.x + half
+            if start.left > x0 + 1e-6 or start.right < x1 - 1e-6:
                 raise StickError(self.path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} track")
-            rail = self.rail_above(riser.net, track.y, riser.line, f"y {track.y:g}")
-            box = db.DBox(riser.x - half, start.bottom, riser.x + half, rail.top - 0.5)
-            self.check_inside(db.DBox(box.left, box.bottom, box.right, self.band.top), riser.line, "riser")
+            if riser.end == "rail":
+                rail = self.rail_above(riser.net, track.y, riser.line, f"y {track.y:g}")
+                box = db.DBox(x0, start.bottom, x1, rail.top - 0.5)
+                self.check_inside(db.DBox(x0, box.bottom, x1, self.band.top), riser.line, "riser")
+            else:
+                _, end = self.find_track(riser.net, riser.end, riser.line)
+                if end.left > x0 + 1e-6 or end.right < x1 - 1e-6:
+                    raise StickError(self.path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} "
+                                                            f"track at y {riser.end:g}")
+                if end.center().y <= start.center().y:
+                    raise StickError(self.path, riser.line, f"riser ends at y {riser.end:g}, not above y {riser.start:g}")
+                box = db.DBox(x0, start.bottom, x1, end.top)
+                self.check_inside(box, riser.line, "riser")
             self.rect(riser.layer, box, net=riser.net, line=riser.line)
-            if track.layer != riser.layer:
-                self.vias(track.layer, riser.layer, db.DBox(box.left, start.bottom, box.right, start.top),
+            for other, crossed in self.tracks.get(riser.net, []):
+                if other.layer == riser.layer or crossed.left > x0 + 1e-6 or crossed.right < x1 - 1e-6:
+                    continue
+                if crossed.bottom < box.bottom - 1e-6 or crossed.top > box.top + 1e-6:
+                    continue
+                self.vias(other.layer, riser.layer, db.DBox(x0, crossed.bottom, x1, crossed.top),
                           net=riser.net, line=riser.line)
-            self.vias(riser.layer, "Metal3", db.DBox(box.left, rail.bottom + 0.5, box.right, rail.top - 0.5),
-                      net=riser.net, line=riser.line)
+            if riser.end == "rail":
+                self.vias(riser.layer, "Metal3", db.DBox(x0, rail.bottom + 0.5, x1, rail.top - 0.5),
+                          net=riser.net, line=riser.line)
 
     def check_shorts(self):
         """Two nets drawn on one metal over each other stop the build."""
@@ -643,7 +827,9 @@ class Builder:
         self.rail_tabs()
         for device in self.stick.devices:
             self.place(device)
+        self.check_overlaps()
         self.draw_tracks()
+        self.draw_rowtracks()
         self.draw_rings()
         self.draw_straps()
         self.draw_risers()
@@ -666,7 +852,26 @@ def load_template(stick):
     for key in ("width", "height", "rails", "bias", "keepout", "device_band", "guard"):
         if key not in template:
             raise StickError(stick.path, stick.lines.get("template", 0), f"template {stick.template} has no '{key}'")
-    return template
+    return widen(template, stick.pitches)
+
+
+def widen(template, pitches):
+    """The template stretched to a cell of several pitches, its own width kept as 'pitch'."""
+    pitch = template["width"]
+    extra = (pitches - 1) * pitch
+
+    def stretch(box):
+        return [box[0], box[1], box[2] + extra, box[3]]
+
+    wide = json.loads(json.dumps(template))
+    wide["pitch"] = pitch
+    wide["width"] = pitch * pitches
+    for rail in wide["rails"]:
+        rail["box"] = stretch(rail["box"])
+    wide["bias"]["box"] = stretch(wide["bias"]["box"])
+    for key in ("metal1", "activ", "nwell"):
+        wide["guard"][key] = stretch(wide["guard"][key])
+    return wide
 
 
 def build(path):
