@@ -29,6 +29,8 @@ TERMINALS = {
     "esd diodevss_2kv": {"PAD": ("Metal2", "left"), "VSS": ("Metal2", "right"), "VDD": ("Metal1", "only")},
 }
 MODEL_TERMINALS = {"esd"}
+# pmosHV draws pins on its first finger alone, so its terminals hold for one
+SINGLE_FINGER = {"pmosHV"}
 PIN_LAYERS = ("Metal1", "Metal2", "GatPoly")
 
 # LAYOUT CHOICES (um)
@@ -567,6 +569,9 @@ class Builder:
         for layer in PIN_LAYERS:
             region = db.Region(cell.begin_shapes_rec(self.layer(layer, "pin")))
             pins[layer] = [polygon.bbox().moved(trans.disp).to_dtype(DBU) for polygon in region.merged().each()]
+        if device.pcell in SINGLE_FINGER and str(cell.pcell_parameter("ng")) != "1":
+            raise StickError(self.path, device.line, f"{device.pcell} takes ng=1 only, its PCell draws the pins "
+                                                     f"of the first finger alone")
         key = device.pcell
         if device.pcell in MODEL_TERMINALS:
             key = f"{device.pcell} {params.get('model', cell.pcell_parameter('model'))}"
@@ -619,10 +624,11 @@ class Builder:
                 if b.left >= a.right - 1e-6:
                     break
                 if a.overlaps(b) and (a & b).area() > 1e-9:
-                    later = max(first, second, key=lambda device: device.line)
-                    raise StickError(self.path, later.line,
-                                     f"device {second.name} at {describe(b)} overlaps device {first.name} "
-                                     f"at {describe(a)}")
+                    (early, box), (late, other) = sorted(((first, a), (second, b)),
+                                                         key=lambda entry: entry[0].line)
+                    raise StickError(self.path, late.line,
+                                     f"device {late.name} at {describe(other)} overlaps device {early.name} "
+                                     f"at {describe(box)}")
 
     # ROUTES
     def draw_tracks(self):

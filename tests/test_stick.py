@@ -45,6 +45,38 @@ def line_of(name, text):
     ("guard_short", "track spare", "Metal1 short between iovdd and spare"),
     ("guard_touch", "track vss", "Metal1 short between iovdd and vss"),
     ("device_low", "device T1", "device T1 at x 19.97:21.03 y 6.97:8.03 is outside the template's device band"),
+    ("pitches_0", "pitches", "pitches '0' is not a whole number of at least 1"),
+    ("pitches_fraction", "pitches", "pitches '1.5' is not a whole number of at least 1"),
+    ("pitches_twice", "pitches 3", "pitches given twice"),
+    ("pitch_device_right", "device R2", "device R2 at x 157.2:158.1 y 13.39:34.61 is outside the template's "
+                                        "device band (x 2.5:157.5 y 7.62:134)"),
+    ("pitch_track_right", "track spare", "track at x 100:157.6 y 59.75:60.25 is outside the template's device band "
+                                         "(x 2.5:157.5"),
+    ("pitch_track_one", "track spare", "track at x 20:100 y 59.75:60.25 is outside the template's device band "
+                                       "(x 2.5:77.5"),
+    ("array_rows_0", "array Q", "rows '0' is not a whole number of at least 1"),
+    ("array_columns_fraction", "array Q", "columns '2.5' is not a whole number of at least 1"),
+    ("array_no_dy", "array Q", "missing dy="),
+    ("array_dx_negative", "array Q", "array dx and dy must be positive"),
+    ("array_overlap", "array Q", "device Q_1_2 at x 27.65:51 y 9.67:16.78 overlaps device Q_1_1 at x 4.35:27.7"),
+    ("array_row_overlap", "array Q", "device Q_2_1 at x 4.35:27.7 y 16.77:23.88 overlaps device Q_1_1"),
+    ("array_outside", "array Q", "device Q_1_4 at x 76.26:99.61 y 9.67:16.78 is outside the template's device band"),
+    ("array_nx_11", "array Q", "npn13G2 Nx=11 is outside the PCell's range 1 to 10"),
+    ("array_name_taken", "array Q", "device Q_2_2 defined twice"),
+    ("array_strap_no_match", "strap P_*.B", "no device matches 'P_*'"),
+    ("array_strap_no_terminal", "strap Q_*.PLUS", "npn13G2 Q_1_1 has no terminal PLUS (has B, C, E)"),
+    ("rowtrack_unknown_array", "rowtrack P", "unknown array 'P'"),
+    ("rowtrack_metal3", "rowtrack Q base", "layer Metal3: tracks and straps are on Metal1 or Metal2 only"),
+    ("rowtrack_narrow", "rowtrack Q base", "track width 0.15 under the Metal1 minimum"),
+    ("rowtrack_outside", "rowtrack Q base", "row 1 track at x 4.35:75.64 y 5.75:6.25 is outside the template's "
+                                            "device band"),
+    ("rowtrack_short", "rowtrack Q base", "Metal1 short between vdd and base"),
+    ("riser_to_below", "riser base", "riser ends at y 10.8, not above y 122.8"),
+    ("riser_to_no_track", "riser base", "net 'base' has no track at y 123"),
+    ("pmos_no_body", "strap P1.B", "pmosHV P1 has no terminal B (has D, G, S)"),
+    ("pmos_two_fingers", "device P1", "pmosHV takes ng=1 only"),
+    ("esd_other_model", "strap D1.PAD", "esd D1 has no terminal PAD (has none)"),
+    ("esd_overlap", "device T1", "device T1 at x 11.76:13.24 y 39.76:41.24 overlaps device D1 at x 7.92:20.98"),
 ])
 def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     result, output = run(name, tmp_path)
@@ -56,7 +88,7 @@ def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("name", ["good", "edge_ok", "npn_nx_10"])
+@pytest.mark.parametrize("name", ["good", "edge_ok", "npn_nx_10", "two_pitches", "array_block", "trig_parts"])
 def test_good_stick_writes_gds(name, tmp_path):
     result, output = run(name, tmp_path)
     assert result.returncode == 0, result.stderr

@@ -6,6 +6,8 @@ The generator draws the template's box on prBoundary (189/4), so the GDS spans t
 
 Every cell also carries the guard strip of the template, a Metal1 bar over contacted n+ Activ in NWell along the bottom edge (y 6 to 7, NWell y 5.38 to 7.62), on iovdd. It is drawn from plain layers as the kit draws its own band, because the ntap1 PCell adds nBuLay, which fails NBL.b against the kit's cells in a ring. It continues the lower guard band of the kit's pad cells through our cell, so the strip is the one shape below Metal3 that reaches the side edges. The strip acts as a Metal1 track of iovdd at y 6.5, and each stick file must tie it to the iovdd rail with a riser from it (`riser iovdd Metal2 x=73.5 w=1 from=6.5` in rs4). A riser or strap may start on the strip below the device band, but nowhere else outside the band.
 
+A cell can take several pitches of the template (`pitches 4` for a rail clamp). The rails on every layer, the bias track, the guard strip with its NWell, the prBoundary and the port labels then run across the whole width, and the rail plugs and Metal4 tabs repeat in every pitch. The side keep-out applies at the two outer edges only, so devices and wires may cross the joints between pitches. duneclamp.views writes a LEF SIZE of the whole width, with every pin across it.
+
 Via sizes, spaces and enclosures, and the minimum track widths, are read from the kit's sg13g2_tech.json (techParams V1_*, Vn_*, TV1_*, TV2_*, M1_a, Mn_a) at build time. A via array is laid out at the plain space (Vn.b) and opened to the array space (Vn.b1) when it would have more rows and more columns than the kit's count (three). Both metals of a via cover the same box, so the larger of their two enclosures is used.
 
 ## Statements
@@ -16,18 +18,59 @@ One statement a line. A `#` starts a comment. Lengths are in um, and a PCell par
 |---|---|
 | `cell NAME` | top cell name |
 | `template PATH` | the template JSON, relative to the project root or to the stick file |
+| `pitches N` | the cell is N template widths wide (default 1) |
 | `ports P1 P2 ...` | ports in the order the LEF and Verilog give them |
 | `net N1 N2 ...` | inner nets |
 | `device NAME PCELL x=X y=Y [PARAM=VALUE ...]` | a SG13_dev PCell placed with its origin at (X, Y) |
+| `array NAME PCELL x=X y=Y rows=R columns=C dx=DX dy=DY [PARAM=VALUE ...]` | R by C devices named NAME_ROW_COLUMN (from 1), at (X + (COLUMN - 1) DX, Y + (ROW - 1) DY) |
 | `track NET LAYER y=Y w=W x=X0:X1` | a horizontal wire on Metal1 or Metal2 |
+| `rowtrack ARRAY NET LAYER dy=DY w=W` | one track of NET for each row of the array, at the row's y + DY, across the outlines of the row |
 | `strap DEVICE.TERMINAL NET LAYER [dx=DX] [w=W] [to=Y\|rail]` | a vertical wire from a terminal to the net's track (at y=Y where the net has several) or up to its Metal3 rail |
-| `riser NET LAYER x=X w=W from=Y` | a vertical wire from the net's track at y=Y up to its Metal3 rail |
+| `riser NET LAYER x=X w=W from=Y [to=Y2]` | a vertical wire from the net's track at y=Y up to its Metal3 rail, or to its track at y=Y2 |
 | `ring NET x=X0:X1 y=Y0:Y1 w=W` | four ptap1 bars tied to NET; the bottom and top bars act as tracks of NET |
 | `mirror x` | mirror the whole cell about its vertical centre line (leg_n from leg_p) |
 
 The Metal3 rail of bias is the bias track (y 135 to 139), so `strap RA1.MINUS bias Metal2 to=rail` in mr4 takes its Via2 block inside the track.
 
-Terminals are C, B and E of npn13G2, PLUS and MINUS of rhigh and rppd (PLUS is the lower end of an unrotated resistor), and TIE of ptap1. A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail.
+Terminals are read from the pin shapes that each PCell draws:
+
+| PCell | terminals |
+|---|---|
+| npn13G2 | C (upper Metal1), B (lower Metal1), E (Metal2) |
+| rhigh, rppd | PLUS (lower Metal1 of an unrotated resistor), MINUS (upper Metal1) |
+| ptap1, ntap1 | TIE (Metal1) |
+| pmosHV | S (left Metal1), D (right Metal1), G (a contacted poly head above the gate) |
+| esd of model diodevss_2kv | PAD (left Metal2), VSS (right Metal2), VDD (Metal1 of the NWell guard ring), as the PCell labels them |
+
+The pmosHV PCell draws no gate contact, so the generator extends the gate poly past the top of the Activ and puts a row of contacts on it, at Cnt.e from the Activ, under a Metal1 head 0.4 um tall. The head is the G terminal, and it stays inside the PCell's outline. The PCell draws the pins of its first finger alone, so pmosHV takes ng=1, and its NWell, which has no contact of its own, is tied with an ntap1 device. An esd of another model has no terminals.
+
+A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail. A riser also takes a via at every track of its own net on the other metal that it crosses, so one riser joins the row tracks of an array.
+
+## Arrays
+
+An array is a set of ordinary devices. Each member is placed, checked against the device band and strapped like a device of its own, and no two device outlines may overlap (they may touch). A `*` in a strap's device name stands for the row and column, so `strap Q_*.C vdd Metal1` straps every member and `strap Q_3_*.C vdd Metal1` the third row. A strap without `to=` from a member goes to the row track of its own row where the net has one.
+
+A block of 45 npn13G2 of Nx=10 fills one pitch (tests/cases/stick/array_block.stick):
+
+```
+ring vss x=3:77 y=8:133 w=1
+array Q npn13G2 x=7.7 y=13 rows=15 columns=3 dx=23.97 dy=8 Nx=10
+
+rowtrack Q vdd Metal1 dy=2.2 w=0.5
+rowtrack Q base Metal1 dy=-2.2 w=0.5
+
+strap Q_*.C vdd Metal1 w=2
+strap Q_*.B base Metal1 w=2
+strap Q_*.E vss Metal2 w=2 to=rail
+
+riser vdd Metal2 x=5.5 w=1 from=15.2
+riser vdd Metal2 x=52 w=2 from=15.2
+riser base Metal2 x=28 w=2 from=10.8 to=122.8
+riser vss Metal2 x=28 w=1 from=132.5
+riser iovdd Metal2 x=75 w=0.6 from=6.5
+```
+
+The emitter straps run up the columns on Metal2 to the vss rail, over the emitters of the rows above. The risers sit in the gaps between columns, where the PCells draw no Metal2. Note that two via blocks of different straps must not overlap in a rail, because their cuts do not line up (a vss riser on an emitter column gave V2.a and V2.b).
 
 ## Example
 
@@ -64,9 +107,15 @@ The generator stops with `FILE:LINE: reason` and writes no GDS for:
 - a garbled line or an unknown statement
 - an unknown PCell (not in SG13_dev) or layer
 - a PCell parameter that the PCell does not have, a whole-number parameter that is not one, or a value outside the PCell's own range (npn13G2 takes Nx from 1 to 10)
+- a pitch count, row count or column count that is not a whole number of at least 1, a second `pitches`, or an array dx or dy that is not positive
+- a device name given twice, an array member's included
+- two device outlines that overlap
+- a pmosHV with ng other than 1
 - an unknown net (neither a port nor declared with `net`)
 - a strap to a terminal that the device lacks, or one that leaves the terminal at its dx
-- a device whose outline leaves the device band (x 2.5 to 77.5, y 7.62 to 134), or a track, strap or riser that leaves it other than on the guard strip and over its NWell
+- a strap whose `*` matches no device, or a row track of an unknown array
+- a riser whose `to=` track is missing or not above its start
+- a device whose outline leaves the device band (x 2.5 to 77.5 in one pitch, y 7.62 to 134), or a track, strap or riser that leaves it other than on the guard strip and over its NWell
 - a track or strap on a layer other than Metal1 and Metal2
 - two nets drawn over or against each other on one metal, the guard strip included (touching metal merges into one shape)
 - a cell with no riser from the guard strip (reported at line 0, like a missing `cell` statement)
