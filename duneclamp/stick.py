@@ -135,6 +135,7 @@ class Stick:
     straps: list = field(default_factory=list)
     risers: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    wells: list = field(default_factory=list)
     mirror: bool = False
     lines: dict = field(default_factory=dict)
 
@@ -312,6 +313,11 @@ def parse(path):
             start = _need_number(options, "from", path, number)
             end = _end(options.get("to", "rail"), path, number, "to")
             stick.risers.append(Riser(args[0], args[1], x, width, start, number, end))
+        elif keyword == "nwell":
+            options = _options(args, path, number, {"x", "y"})
+            x0, x1 = _span(_need(options, "x", path, number), path, number, "x")
+            y0, y1 = _span(_need(options, "y", path, number), path, number, "y")
+            stick.wells.append((db.DBox(x0, y0, x1, y1), number))
         elif keyword == "ring":
             if len(args) < 1:
                 raise StickError(path, number, "ring takes NET x=FROM:TO y=FROM:TO w=")
@@ -642,6 +648,11 @@ class Builder:
             self.rect(track.layer, box, net=track.net, line=track.line)
             self.tracks.setdefault(track.net, []).append((track, box))
 
+    def draw_wells(self):
+        for box, line in self.stick.wells:
+            self.check_inside(box, line, "nwell", guard=False)
+            self.top.shapes(self.layer("NWell")).insert(grid_box(box))
+
     def draw_rowtracks(self):
         for rowtrack in self.stick.rowtracks:
             if rowtrack.array not in self.stick.arrays:
@@ -834,6 +845,7 @@ class Builder:
         for device in self.stick.devices:
             self.place(device)
         self.check_overlaps()
+        self.draw_wells()
         self.draw_tracks()
         self.draw_rowtracks()
         self.draw_rings()

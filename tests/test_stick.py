@@ -76,6 +76,8 @@ def line_of(name, text):
     ("pmos_no_body", "strap P1.B", "pmosHV P1 has no terminal B (has D, G, S)"),
     ("pmos_two_fingers", "device P1", "pmosHV takes ng=1 only"),
     ("esd_other_model", "strap D1.PAD", "esd D1 has no terminal PAD (has none)"),
+    ("nwell_outside", "nwell", "nwell at x 39.38:78 y 89.38:100.62 is outside the template's device band"),
+    ("nwell_no_y", "nwell", "missing y="),
     ("esd_overlap", "device T1", "device T1 at x 11.76:13.24 y 39.76:41.24 overlaps device D1 at x 7.92:20.98"),
 ])
 def test_bad_stick_stops_with_file_and_line(name, starts, reason, tmp_path):

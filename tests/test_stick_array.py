@@ -245,10 +245,14 @@ def test_overlap_reported_on_the_later_line(first, second, tmp_path):
         stick.build(path)
 
 
-# The kit's DRC on the block alone, as the ring run calls it
-def test_array_block_passes_the_kit_drc(block, tmp_path):
-    rows, _ = ring.assemble([("block",)], {"block": stick.build(CASES / "array_block.stick").cell("block")})
-    gds = tmp_path / "block.gds"
+# The kit's DRC on the block and on the rail-entry parts, each alone in its
+# own row, in one run
+def test_array_block_and_trig_parts_pass_the_kit_drc(tmp_path):
+    block = stick.build(CASES / "array_block.stick")
+    parts = stick.build(CASES / "trig_parts.stick")
+    rows, _ = ring.assemble([("block",), ("trig_parts",)],
+                            {"block": block.cell("block"), "trig_parts": parts.cell("trig_parts")})
+    gds = tmp_path / "alone.gds"
     rows.write(str(gds))
     assert ring.run_drc(gds, tmp_path / "drc", DRC_CORES) == {}
 
@@ -318,7 +322,7 @@ def test_ntap1_terminal(parts):
     (tie,) = shapes["Metal1.pin"]
     (well,) = shapes["NWell.pin"]
     assert tie.inside(well)
-    assert parts.terminals["T1"][1]["TIE"] == ("Metal1", tie.moved(db.DVector(51.54, 90)))
+    assert parts.terminals["T1"][1]["TIE"] == ("Metal1", tie.moved(db.DVector(51.57, 90)))
 
 
 # diodevss_2kv names its pins in text on the PCell: PAD and VSS on the two

@@ -27,6 +27,7 @@ One statement a line. A `#` starts a comment. Lengths are in um, and a PCell par
 | `rowtrack ARRAY NET LAYER dy=DY w=W` | one track of NET for each row of the array, at the row's y + DY, across the outlines of the row |
 | `strap DEVICE.TERMINAL NET LAYER [dx=DX] [w=W] [to=Y\|rail]` | a vertical wire from a terminal to the net's track (at y=Y where the net has several) or up to its Metal3 rail |
 | `riser NET LAYER x=X w=W from=Y [to=Y2]` | a vertical wire from the net's track at y=Y up to its Metal3 rail, or to its track at y=Y2 |
+| `nwell x=X0:X1 y=Y0:Y1` | a drawn NWell box, to join the well of a device to its tap |
 | `ring NET x=X0:X1 y=Y0:Y1 w=W` | four ptap1 bars tied to NET; the bottom and top bars act as tracks of NET |
 | `mirror x` | mirror the whole cell about its vertical centre line (leg_n from leg_p) |
 
@@ -42,7 +43,7 @@ Terminals are read from the pin shapes that each PCell draws:
 | pmosHV | S (left Metal1), D (right Metal1), G (a contacted poly head above the gate) |
 | esd of model diodevss_2kv | PAD (left Metal2), VSS (right Metal2), VDD (Metal1 of the NWell guard ring), as the PCell labels them |
 
-The pmosHV PCell draws no gate contact, so the generator extends the gate poly past the top of the Activ and puts a row of contacts on it, at Cnt.e from the Activ, under a Metal1 head 0.4 um tall. The head is the G terminal, and it stays inside the PCell's outline. The PCell draws the pins of its first finger alone, so pmosHV takes ng=1, and its NWell, which has no contact of its own, is tied with an ntap1 device. An esd of another model has no terminals.
+The pmosHV PCell draws no gate contact, so the generator extends the gate poly past the top of the Activ and puts a row of contacts on it, at Cnt.e from the Activ, under a Metal1 head 0.4 um tall. The head is the G terminal, and it stays inside the PCell's outline. The PCell draws the pins of its first finger alone, so pmosHV takes ng=1, and its NWell, which has no contact of its own, is tied with an ntap1 device. The tap's Activ must keep 0.27 um (TGO.b) from the pmosHV's ThickGateOx, which the PCell draws over its whole NWell, so the two wells cannot touch. An `nwell` box over both joins them, and it must reach about 1.5 um past the tap, so that the nBuLay of the ntap1 lies inside the one that the kit's deck derives under a wide NWell (NBL.b). tests/cases/stick/trig_parts.stick shows the arrangement, which passes the kit's DRC. An esd of another model has no terminals.
 
 A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail. A riser also takes a via at every track of its own net on the other metal that it crosses, so one riser joins the row tracks of an array.
 
