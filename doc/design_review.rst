@@ -108,6 +108,16 @@ apply:
   corner and compared by signoff's liberty and rebuilt checks, and the
   pin-capacitance cross-check in tests/test_liberty.py
 - ``make avalanche``, the avalanche share of rs4 at one point
+- the rs4_trig schematic (cells/rs4_trig.py) at the point of ``make
+  esd-study``, held by signoff to its eight rows at every corner (each row's
+  schematic item) until the cell is drawn; the layout's own items stand in
+  signoff/pending
+- the clamp benches (tlp_low, tlp_high, tlp_neg, trigger_clamp, powerup,
+  leak_clamp) with their readers in duneclamp.tlp, ``make kit-bench`` for the
+  kit's sg13g2_IOPadVdd, and ``make datasheet``
+- the stick statements for a rail clamp (pitches, array, rowtrack, nwell,
+  the pmosHV, ntap1 and esd terminals) and duneclamp.ownextract, which adds
+  the esd devices of a stick file to the netlist of ``signoff extract``
 
 Any other check in the tables is not built yet, and its row names the cell or
 part that brings it.
