@@ -278,3 +278,14 @@ def test_cross_check_ac(corners, tmp_path):
     "(-15.7 %); at 10 MHz the collector node behind the 1.3 MOhm shunt follows vdd only in part"))
 def test_cross_check_ac_rs4(corners, tmp_path):
     cross_check("rs4", "vdd", "tt", corners, tmp_path)
+
+
+def test_cells_without_layout_have_no_liberty(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["drawn", "planned"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
+    assert liberty.drawn_cells(pincap.read_config(config)) == ["drawn"]
+    config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["planned", "drawn"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
+    assert liberty.drawn_cells(pincap.read_config(config)) == ["drawn"]
+    config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["planned"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
+    with pytest.raises(liberty.LibertyError, match="no cell of the library has a layout"):
+        liberty.drawn_cells(pincap.read_config(config))

@@ -107,6 +107,14 @@ def _cell_entry(config, cell):
     return entry
 
 
+def drawn_cells(config):
+    """The library's cells that have a layout; a cell given layout = "" has no Liberty yet."""
+    cells = [cell for cell in pincap.library_cells(config) if _cell_entry(config, cell).get("layout") != ""]
+    if not cells:
+        raise LibertyError("no cell of the library has a layout")
+    return cells
+
+
 def _one_path(entry, key, cell):
     value = entry.get(key)
     value = value[0] if isinstance(value, list) and value else value
@@ -118,7 +126,7 @@ def _one_path(entry, key, cell):
 def build(config_path, output, lef="build/lef", extracted="build/extracted", runs="build/pincap", cores=None):
     config = pincap.read_config(config_path)
     corners = pincap.read_corners(config)
-    cells = pincap.library_cells(config)
+    cells = drawn_cells(config)
 
     sizes, ports = {}, {}
     for cell in cells:
