@@ -9,13 +9,16 @@ PYTHON3 ?= $(shell command -v python3.11 2>/dev/null || command -v python3 2>/de
 VENV := .venv
 HDL21 := .venv-hdl21
 PY := $(VENV)/bin/python
-CELLS := rs4 mr4
+CELLS := rs4 mr4 rs4_trig
+OWN_EXTRACTED := build/extracted_own/rs4_trig.spice
+# a 1 ns edge on vdd fires rs4_trig's pulse trigger, so charge over swing is no pin capacitance there
+NO_LIBERTY := rs4_trig
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=cells/%.spice)
 VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 
-.PHONY: all cells netlists gds views lib commit-views test pytest ring signoff clean python
+.PHONY: all cells netlists gds views extracted-own lib commit-views test pytest ring signoff clean python
 
 all: cells
 
@@ -39,7 +42,7 @@ $(HDL21)/.done: | python
 	if [ -x $(HDL21)/bin/python ]; then touch $@; fi
 
 # CELLS
-cells: cells/template.json netlists gds views
+cells: cells/template.json netlists gds views extracted-own
 
 cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
@@ -67,12 +70,24 @@ views: $(VIEWS)
 build/lef/%.lef build/verilog/%.v build/layout/%.txt: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
 	$(PY) -m duneclamp.views $< --gds build/gds/$*.gds -o build
 
+# OWN EXTRACTION
+# signoff extract refuses a schematic with a diodevss_2kv, which Magic drops, so
+# Magic matches the cell against its schematic without the diodes and the
+# stick file's diodes are added to that netlist
+extracted-own: $(OWN_EXTRACTED)
+
+build/extracted_own/%.spice: cells/%.stick build/gds/%.gds cells/%.spice duneclamp/ownextract.py | $(VENV)/.done
+	$(PY) -m duneclamp.ownextract prepare $* --schematic cells/$*.spice --gds build/gds/$*.gds -o build/extract_own/$*
+	signoff extract build/extract_own/$*/config.toml $*
+	$(PY) -m duneclamp.ownextract join cells/$*.stick --magic build/extracted/$*.spice -o $@
+
 # LIBERTY
 # signoff's extracted netlists, then pin capacitance in ngspice at every corner
 # of the limits file; CORES caps the ngspice runs at once (default: every core)
-lib: netlists gds views | $(VENV)/.done
+lib: netlists gds views extracted-own | $(VENV)/.done
 	signoff extract signoff/dune_clamp.toml
-	$(PY) -m duneclamp.views.liberty signoff/dune_clamp.toml -o build/lib $(if $(CORES),--cores $(CORES))
+	$(PY) -m duneclamp.views.liberty signoff/dune_clamp.toml -o build/lib $(if $(CORES),--cores $(CORES)) \
+	  $(foreach cell,$(NO_LIBERTY),--leave-out $(cell))
 
 # copy the rebuilt views over the committed ones
 commit-views: views lib

@@ -1554,3 +1554,28 @@ out, and the cell's own extracted netlist must add it.
      - The split is built. On the schematic (one instance of m = N) a whole
        tlp_low list takes 7 to 9 s. The minutes come with the extracted
        netlist of the layout.
+
+Own extracted netlist of rs4_trig
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts nothing of the kit's esd PCell, and ``signoff extract``
+refuses a schematic that holds diodevss_2kv. ``make extracted-own`` therefore
+writes the schematic without its diode instances and a signoff configuration
+for that schematic under build/extract_own/rs4_trig/, runs ``signoff
+extract`` on it (Magic matches the 225 clamp devices, the string, Ro and the
+25 trigger PMOS uniquely), and adds one diodevss_2kv instance for every esd
+device of the stick file, with the nets that its PAD, VSS and VDD straps
+reach (duneclamp.ownextract, tests/test_ownextract.py). The netlist keeps all
+of Magic's wiring capacitance. The cell's [[cell]] entry names it as
+``extracted``. A diode whose PAD strap is missing makes the join stop, so a
+cut diode cannot vanish from the netlist. What the netlist still lacks is the
+metal resistance of the straps and rails, and the NWell-to-substrate junction
+of the trigger PMOS, which neither the MOS model nor Magic gives.
+
+In the signoff run of the drawn cell, drc, pex, lef and original pass for
+rs4_trig, and leak_ua, v_rev, v_t1, v_hold and i_latch_ua hold on the own
+netlist (v_rev 0.833, 0.871 and 0.819 V at tt, slow and fast, higher than
+the schematic's 0.689 to 0.770 V). signoff's connectivity check of the cell
+reports two port labels unplaced and two others on one net, which Magic's
+match does not show, so lvs stays open in signoff/pending until it is
+explained.

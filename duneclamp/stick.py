@@ -832,7 +832,9 @@ class Builder:
             if not boxes:
                 raise StickError(self.path, self.stick.lines["ports"], f"port {net} has no Metal3 rail to label")
             for box in boxes:
-                centre = db.Point(round(box.center().x / DBU), round(box.center().y / DBU))
+                # the first pitch's centre, since a joint between pitches can sit under a wide cell's centre
+                middle = box.left + min(box.width(), self.template["pitch"]) / 2
+                centre = db.Point(round(middle / DBU), round(box.center().y / DBU))
                 self.top.shapes(self.layer("Metal3", "pin")).insert(grid_box(box))
                 self.top.shapes(self.layer("Metal3", "label")).insert(db.Text(net, db.Trans(centre)))
 

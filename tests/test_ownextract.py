@@ -46,7 +46,7 @@ def test_netlist_without_ends():
 
 
 def test_missing_netlist_fails(tmp_path):
-    status = ownextract.main([str(CASES / "two_diodes.stick"), "--magic", str(tmp_path / "none.spice"),
+    status = ownextract.main(["join", str(CASES / "two_diodes.stick"), "--magic", str(tmp_path / "none.spice"),
                               "-o", str(tmp_path / "own.spice")])
     assert status == 1
     assert not (tmp_path / "own.spice").exists()
@@ -56,3 +56,17 @@ def test_wrong_cell_fails():
     devices = ownextract.esd_devices(CASES / "two_diodes.stick")
     with pytest.raises(ownextract.ExtractError, match="0 .subckt other lines"):
         ownextract.own_netlist((CASES / "pair.spice").read_text(), "other", devices, "pair.spice")
+
+
+def test_schematic_without_esd(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "cells" / "rs4_trig.spice").read_text()
+    stripped = ownextract.without_esd(text, "rs4_trig.spice")
+    assert "diodevss_2kv" not in stripped and "\nxdr" not in stripped
+    assert stripped.count("npn13G2") == text.count("npn13G2") and stripped.count("sg13_hv_pmos") == 1
+    assert stripped.rstrip().endswith(".ENDS")
+
+
+def test_schematic_without_any_esd_fails():
+    text = (Path(__file__).resolve().parents[1] / "cells" / "rs4.spice").read_text()
+    with pytest.raises(ownextract.ExtractError, match="no esd instance to leave out"):
+        ownextract.without_esd(text, "rs4.spice")

@@ -107,9 +107,13 @@ def _cell_entry(config, cell):
     return entry
 
 
-def drawn_cells(config):
-    """The library's cells that have a layout; a cell given layout = "" has no Liberty yet."""
-    cells = [cell for cell in pincap.library_cells(config) if _cell_entry(config, cell).get("layout") != ""]
+def drawn_cells(config, leave_out=()):
+    """The library's cells that have a layout and are not left out; a cell given layout = "" has no Liberty yet."""
+    unknown = set(leave_out) - set(pincap.library_cells(config))
+    if unknown:
+        raise LibertyError(f"cannot leave out {', '.join(sorted(unknown))}: not a cell of the library")
+    cells = [cell for cell in pincap.library_cells(config)
+             if _cell_entry(config, cell).get("layout") != "" and cell not in leave_out]
     if not cells:
         raise LibertyError("no cell of the library has a layout")
     return cells
@@ -123,20 +127,22 @@ def _one_path(entry, key, cell):
     return Path(value.replace("{cell}", cell))
 
 
-def build(config_path, output, lef="build/lef", extracted="build/extracted", runs="build/pincap", cores=None):
+def build(config_path, output, lef="build/lef", extracted="build/extracted", runs="build/pincap", cores=None,
+          leave_out=()):
     config = pincap.read_config(config_path)
     corners = pincap.read_corners(config)
-    cells = drawn_cells(config)
+    cells = drawn_cells(config, leave_out)
 
-    sizes, ports = {}, {}
+    sizes, ports, netlists = {}, {}, {}
     for cell in cells:
         entry = _cell_entry(config, cell)
         width, height = lef_size(Path(lef) / f"{cell}.lef", cell)
         sizes[cell] = width * height
         ports[cell] = tuple(pincap.subckt_ports(_one_path(entry, "schematic", cell), cell))
-        pincap.check_netlist(Path(extracted) / f"{cell}.spice", cell, ports[cell])
+        netlists[cell] = Path(entry["extracted"]) if entry.get("extracted") else Path(extracted) / f"{cell}.spice"
+        pincap.check_netlist(netlists[cell], cell, ports[cell])
 
-    tasks = [(Path(extracted) / f"{cell}.spice", cell, ports[cell], corner, pin, Path(runs) / corner.name / cell / pin)
+    tasks = [(netlists[cell], cell, ports[cell], corner, pin, Path(runs) / corner.name / cell / pin)
              for corner in corners for cell in cells for pin in ports[cell]]
     found = pincap.measure_all(tasks, cores)
 
@@ -162,9 +168,11 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
     parser.add_argument("--runs", default="build/pincap", help="folder for the ngspice runs")
     parser.add_argument("--cores", type=int, help="ngspice runs at once (default: every core)")
+    parser.add_argument("--leave-out", action="append", default=[], metavar="CELL",
+                        help="a cell that gets no Liberty, with its reason in signoff/pending; repeatable")
     args = parser.parse_args(argv)
     try:
-        written = build(args.config, args.output, args.lef, args.extracted, args.runs, args.cores)
+        written = build(args.config, args.output, args.lef, args.extracted, args.runs, args.cores, args.leave_out)
     except (LibertyError, pincap.PinCapError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
