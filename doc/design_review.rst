@@ -1575,7 +1575,10 @@ of the trigger PMOS, which neither the MOS model nor Magic gives.
 In the signoff run of the drawn cell, drc, pex, lef and original pass for
 rs4_trig, and leak_ua, v_rev, v_t1, v_hold and i_latch_ua hold on the own
 netlist (v_rev 0.833, 0.871 and 0.819 V at tt, slow and fast, higher than
-the schematic's 0.689 to 0.770 V). signoff's connectivity check of the cell
-reports two port labels unplaced and two others on one net, which Magic's
-match does not show, so lvs stays open in signoff/pending until it is
-explained.
+the schematic's 0.689 to 0.770 V). For a cell with its own netlist, signoff
+checks the port labels on the netlist of the kit's KLayout LVS deck, which
+keeps only nets that reach a device. iovss and bias reach no device in
+rs4_trig, so their labels are reported as on no shape, and the two iovdd
+rows show as one net because the diodes' guard rings join them. lvs stays in
+signoff/pending with a 'tool:' reason, and Magic's unique match of ``make
+extracted-own`` stands in for it.
