@@ -1517,7 +1517,7 @@ out, and the cell's own extracted netlist must add it.
        2.068 V with the clamp off.
      - high
      - tlp_low starts at 1.40 V and runs in 50 mV steps to 3.00 V, past the
-       highest step that stays off (2.05 V at fast on the hand netlist).
+       highest step that stays off (2.05 V at fast on the test netlist).
        v_peak is taken over every step up to 1.33 A.
      - tlp_low and the v_peak tests of tests/test_tlp.py, where the highest
        voltage is on a step that stays off.
@@ -1529,7 +1529,7 @@ out, and the cell's own extracted netlist must add it.
        with iovdd open, and a [[fault]] with the diode cut from vdd that must
        fail v_rev. Magic does not extract IHP ESD devices, so rs4_trig is
        signed off on its own extracted netlist.
-     - tlp_neg (built). One diode on the hand netlist read v_rev of 2.29 to
+     - tlp_neg (built). One diode on the test netlist read v_rev of 2.29 to
        2.77 V (doc/benches.md). With 16 the chosen point reads 0.689, 0.770
        and 0.611 V. The fault and the extracted netlist come with the
        rs4_trig layout (signoff/pending).

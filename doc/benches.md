@@ -76,9 +76,9 @@ leak_clamp.sp holds vdd at {vdd} through Vsupply and iovdd at 3.3 V, with bias t
 
 `python -m duneclamp.benchrun NETLIST` runs the benches at the corners of signoff/dune_clamp.limits.toml, with at most three ngspice at once (`--jobs`), and prints each run's ngspice time and figures. `--benches`, `--corners`, `--temp` and `--vdd` narrow or change the runs. Each run has its own folder under build/benches/CORNER_tTEMP_vVDD/BENCH, holding the deck, the kit's .spiceinit with `num_threads=1`, the log and the tables.
 
-## Figures of the hand netlist
+## Figures of the test netlist
 
-tests/cases/benches/rs4_trig_hand.spice is a hand-written rs4_trig with the netlist contract's nets: the rs4 string with Q4's emitter on base, xqc npn13G2 Nx=10 m=180, Ro of 10 kOhm (rppd w 1 um, l 38.65 um at res_typ), an ideal 10 pF from vdd to base and one diodevss_2kv. It has no metal resistance. The figures below come from commit b7c677b with
+tests/cases/benches/rs4_trig_hand.spice is an rs4_trig written directly in SPICE with the netlist contract's nets: the rs4 string with Q4's emitter on base, xqc npn13G2 Nx=10 m=180, Ro of 10 kOhm (rppd w 1 um, l 38.65 um at res_typ), an ideal 10 pF from vdd to base and one diodevss_2kv. It has no metal resistance. The figures below come from commit b7c677b with
 
 ```
 taskset -c 2-7 python -m duneclamp.benchrun tests/cases/benches/rs4_trig_hand.spice --jobs 1 --benches tlp_low,tlp_high,tlp_neg,trigger_clamp
@@ -106,7 +106,7 @@ taskset -c 2-7 python -m duneclamp.benchrun tests/cases/benches/rs4_trig_hand.sp
 
 v_rev misses its limit on every corner, because one diodevss_2kv (about 5.7 ohm in the kit's model) lets vdd fall to about -3.3 V at -1.33 A and pulls the clamp's base below vss.
 
-The clamp on the hand netlist has no sharp turn-on. The trigger capacitor turns it on at the edge and the base then discharges slowly through Ro, so at low steps the current still falls and vdd still rises through the window (at 1.50 V and tt, 3.9 mA to 2.1 mA and 1.31 V to 1.39 V). The mean current grows smoothly with the amplitude, from 1.7 mA at 1.40 V (tt), and amp_off marks where it passes 10 mA.
+The clamp on the test netlist has no sharp turn-on. The trigger capacitor turns it on at the edge and the base then discharges slowly through Ro, so at low steps the current still falls and vdd still rises through the window (at 1.50 V and tt, 3.9 mA to 2.1 mA and 1.31 V to 1.39 V). The mean current grows smoothly with the amplitude, from 1.7 mA at 1.40 V (tt), and amp_off marks where it passes 10 mA.
 
 The fast corner's v_hold at 125 C (1.536 V) is close to the 1.532 V that the design review's deck read for the same design point with an ideal 10 kOhm Ro (180 devices, bcs, 125 C).
 
@@ -120,7 +120,7 @@ Run times of ngspice, one run at a time on cores 2 to 7:
 | trigger_clamp | 0.5 s | 0.6 s | 0.5 s |
 | powerup | 1.0 s | 1.0 s | 1.1 s |
 
-The hand netlist's array is one instance with m=180, so these times say little about the extracted netlist, which the design review timed at about 6 s a TLP step. Each bench's `minutes` is to be set from a timed run on the extracted netlist with a margin of two.
+The test netlist's array is one instance with m=180, so these times say little about the extracted netlist, which the design review timed at about 6 s a TLP step. Each bench's `minutes` is to be set from a timed run on the extracted netlist with a margin of two.
 
 ## Cross-check of v_tlp
 

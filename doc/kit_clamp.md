@@ -57,7 +57,7 @@ TLP and power-up:
 | slow (ss, res wcs, 125 C) | 8.762 V | 8.774 V | -7.282 V | 0.00563 | 0.00563 | 0.053 | 23.0 |
 | fast (ff, res bcs, -40 C) | 6.933 V | 6.896 V | -6.441 V | 4.3e-7 | 4.4e-7 | 0.0065 | 47.6 |
 
-- The floating sub! adds about 0.43 nA at every temperature, which is gmin current from that node to ground. A hand run of the leakage deck at 25 C and 1.2 V with sub! floating and gmin lowered from 1e-12 to 1e-14 read 0.020 nA instead of 0.441 nA (not kept). The floating figures match the 0.44, 1.07 and 13.5 nA of the design review, so the review's kit leakage at 25 and 75 C is mostly this artefact. We quote the tied figures.
+- The floating sub! adds about 0.43 nA at every temperature, which is gmin current from that node to ground. A separate run of the leakage deck at 25 C and 1.2 V with sub! floating and gmin lowered from 1e-12 to 1e-14, outside make kit-bench and not kept, read 0.020 nA instead of 0.441 nA. The floating figures match the 0.44, 1.07 and 13.5 nA of the design review, so the review's kit leakage at 25 and 75 C is mostly this artefact. We quote the tied figures.
 - v_tlp at tt agrees with the 7.82 V of the architecture. v_peak comes from the highest step below 1.33 A, so it moves with the list. Our 74 V step carries 1.324 A and peaks at 7.865 V, and our 72 V step (1.286 A) peaks at 7.76 V, close to the 7.77 V recorded in the architecture.
 - In SPICE the kit's NMOS has no snapback, so every TLP figure here is a model figure, not the kit's silicon rating. The same holds for v_neg, which is carried by the drain junctions of the clamp NMOS alone.
 - Power-up does not latch at any corner. After 20 us the supply current is back at the leakage of the corner (5.6 nA at slow, 125 C, 1.32 V).

@@ -82,7 +82,7 @@ mr4's vdd drives only the base of Q1, so no resistor hangs on it. Its bias pin c
 
 ## Cross-check
 
-tests/test_liberty.py compares one figure of lib/dune_clamp_tt.lib with an AC run on the same extracted netlist, C = Im(Y) / (2 pi f) at 10 MHz, with the pin driven by 1 V AC over its level and every other pin at its level. The bound is 5 %. For mr4 vdd at tt the Liberty states 265.7 fF and the AC run gives 265.8 fF (265.8, 266.2 and 265.4 fF at tt, slow and fast, run by hand with `duneclamp.pincap.measure_ac` on the same netlist), and the test passes.
+tests/test_liberty.py compares one figure of lib/dune_clamp_tt.lib with an AC run on the same extracted netlist, C = Im(Y) / (2 pi f) at 10 MHz, with the pin driven by 1 V AC over its level and every other pin at its level. The bound is 5 %. For mr4 vdd at tt the Liberty states 265.7 fF and the AC run gives 265.8 fF (265.8, 266.2 and 265.4 fF at tt, slow and fast, from `duneclamp.pincap.measure_ac` on the same netlist, outside the tests), and the test passes.
 
 The same comparison on rs4 vdd misses. The Liberty states 343.4 fF and the AC run gives 289.5 fF (-15.7 %), so that test stands as a listed miss (xfail, strict). The AC figure of rs4 depends on the frequency, because its collector node follows vdd through the 1.3 MOhm shunt only below a few MHz, while the 1 us window of the swing lets it settle.
 
