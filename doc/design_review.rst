@@ -1572,7 +1572,8 @@ cut diode cannot vanish from the netlist. What the netlist still lacks is the
 metal resistance of the straps and rails, and the NWell-to-substrate junction
 of the trigger PMOS, which neither the MOS model nor Magic gives.
 
-In the signoff run of the drawn cell, drc, pex, lef and original pass for
+In the signoff run of the CI on a clean clone at commit cedbe4f, drc, pex,
+lef and original pass for
 rs4_trig, and leak_ua, v_rev, v_t1, v_hold and i_latch_ua hold on the own
 netlist (v_rev 0.833, 0.871 and 0.819 V at tt, slow and fast, higher than
 the schematic's 0.689 to 0.770 V). For a cell with its own netlist, signoff

@@ -91,6 +91,16 @@ def test_two_pitches_span_the_whole_width(two):
     assert pins and all((box.left, box.right) == (0, 160) for box in pins)
 
 
+# A label at the centre of a wide cell can sit on a joint between pitches, so
+# every label stays at the first pitch's centre; 79.9 would be off it.
+def test_two_pitches_label_at_the_first_pitch(two):
+    layout = two.layout
+    labels = [shape.text for shape in layout.top_cell().shapes(layout.find_layer(*kit.layer_number("Metal3.text"))).each()
+              if shape.is_text()]
+    assert labels and all(abs(label.x * layout.dbu - 40.0) < 1e-9 for label in labels)
+    assert sorted({label.string for label in labels}) == ["bias", "iovdd", "iovss", "vdd", "vss"]
+
+
 def test_two_pitches_repeat_plugs_and_tabs(two):
     layout = two.layout
     assert two.plugs == [10, 30, 50, 70, 90, 110, 130, 150]

@@ -54,7 +54,7 @@ lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib hold every ce
 
 The build needs Python 3.11, GNU make, patch, git, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2). The Makefile sets PDK=ihp-sg13g2.
 
-The Makefile takes `python3.11` from PATH where it is installed and otherwise `python3`, and stops before making a venv when the one it found is not 3.11 (`make python` prints the choice). A machine whose python3 is another version needs python3.11 installed beside it, or `make PYTHON3=/path/to/python3.11`.
+The Makefile takes `python3.11` from PATH where it is installed and otherwise `python3`, and stops before making a venv when the one it found is not 3.11 (`make python` prints the choice). A machine whose python3 is another version needs python3.11 installed beside it, or PYTHON3 set on the make command line to that interpreter.
 
 The project also needs `signoff`, the sign-off command installed on the build machine. `signoff run signoff/dune_clamp.toml` runs DRC, LVS, extraction, the LEF, Liberty and originality checks, the benches of the specification at every corner, the rebuilt views and the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
