@@ -15,6 +15,7 @@ OWN_EXTRACTED := build/extracted_own/rs4_trig.spice
 NO_LIBERTY := rs4_trig
 
 GDS := $(CELLS:%=build/gds/%.gds)
+METAL := $(CELLS:%=build/metal/%.sp)
 NETLISTS := $(CELLS:%=cells/%.spice)
 VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 
@@ -60,10 +61,11 @@ cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.
 # mr4's and rs4_trig's generators take their resistor table and netlist writer from rs4's
 cells/mr4.spice cells/rs4_trig.spice: cells/rs4.py
 
-gds: $(GDS)
+gds: $(GDS) $(METAL)
 
-build/gds/%.gds: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/kit.py duneclamp/files.py | $(VENV)/.done
-	$(PY) -m duneclamp.stick $< -o $@
+# the generator also writes the cell's metal network, from the kit's high interconnect values
+build/gds/%.gds build/metal/%.sp: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/metal.py duneclamp/kit.py duneclamp/files.py | $(VENV)/.done
+	$(PY) -m duneclamp.stick $< -o build/gds/$*.gds --metal build/metal/$*.sp
 
 views: $(VIEWS)
 
@@ -76,10 +78,10 @@ build/lef/%.lef build/verilog/%.v build/layout/%.txt: cells/%.stick build/gds/%.
 # stick file's diodes are added to that netlist
 extracted-own: $(OWN_EXTRACTED)
 
-build/extracted_own/%.spice: cells/%.stick build/gds/%.gds cells/%.spice duneclamp/ownextract.py | $(VENV)/.done
+build/extracted_own/%.spice: cells/%.stick build/gds/%.gds build/metal/%.sp cells/%.spice duneclamp/ownextract.py duneclamp/metal.py | $(VENV)/.done
 	$(PY) -m duneclamp.ownextract prepare $* --schematic cells/$*.spice --gds build/gds/$*.gds -o build/extract_own/$*
 	signoff extract build/extract_own/$*/config.toml $*
-	$(PY) -m duneclamp.ownextract join cells/$*.stick --magic build/extracted/$*.spice -o $@
+	$(PY) -m duneclamp.ownextract join cells/$*.stick --magic build/extracted/$*.spice --metal build/metal/$*.sp -o $@
 
 # LIBERTY
 # signoff's extracted netlists, then pin capacitance in ngspice at every corner

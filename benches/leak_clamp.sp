@@ -5,7 +5,7 @@ Vsupply vdd 0 {vdd}
 Vio iovdd 0 3.3
 xdut vdd 0 iovdd 0 vdd rs4_trig
 
-.options itl1=200
+.options klu itl1=200
 
 .control
 set num_threads=1

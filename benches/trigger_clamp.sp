@@ -12,7 +12,7 @@ xdut vdd 0 iovdd 0 vdd rs4_trig
 
 * reltol is 1e-4 because at the default 1e-3 the 50 to 90 V steps of the slow
 * corner stopped with "timestep too small" on xq1 after the earlier steps.
-.options method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20
+.options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20
 
 .control
 set num_threads=1

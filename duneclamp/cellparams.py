@@ -149,7 +149,7 @@ def check_grid(name, value):
 # point chosen by make esd-study (doc/esd_study.md).
 @dataclass(frozen=True)
 class Rs4TrigParams:
-    N: int = 225                    # npn13G2 clamp devices
+    N: int = 228                    # npn13G2 clamp devices
     Nx: int = 10                    # clamp emitters
     Ro: float = 1.0e4               # ohm, base to vss
     ro_kind: str = "rppd"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from duneclamp import files, kit
+from duneclamp import files, kit, metal
 
 ROUTING = ("Metal1", "Metal2")
 DBU = 0.001
@@ -96,6 +96,7 @@ class Strap:
     width: float
     to: object  # a track y, or "rail"
     line: int
+    top: object = None  # where a landing on a rail stops, short of the rail's top
 
 
 @dataclass
@@ -107,6 +108,18 @@ class Riser:
     start: float
     line: int
     end: object = "rail"  # a track y, or "rail"
+    top: object = None
+
+
+@dataclass
+class Plate:
+    net: str
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    line: int
 
 
 @dataclass
@@ -135,6 +148,7 @@ class Stick:
     straps: list = field(default_factory=list)
     risers: list = field(default_factory=list)
     rings: list = field(default_factory=list)
+    plates: list = field(default_factory=list)
     wells: list = field(default_factory=list)
     mirror: bool = False
     lines: dict = field(default_factory=dict)
@@ -192,6 +206,14 @@ def _count(text, path, line, what):
 
 def _end(text, path, line, what):
     return text if text == "rail" else _number(text, path, line, what)
+
+
+def _top(options, to, path, line):
+    if "top" not in options:
+        return None
+    if to != "rail":
+        raise StickError(path, line, "top= goes with a landing on a rail")
+    return _number(options["top"], path, line, "top")
 
 
 def read_lines(path):
@@ -295,24 +317,33 @@ def parse(path):
             stick.tracks.append(Track(args[0], args[1], y, width, x0, x1, number))
         elif keyword == "strap":
             if len(args) < 3 or args[0].count(".") != 1:
-                raise StickError(path, number, "strap takes DEVICE.TERMINAL NET LAYER [dx=] [w=] [to=]")
+                raise StickError(path, number, "strap takes DEVICE.TERMINAL NET LAYER [dx=] [w=] [to=] [top=]")
             device, terminal = args[0].split(".")
-            options = _options(args[3:], path, number, {"dx", "w", "to"})
+            options = _options(args[3:], path, number, {"dx", "w", "to", "top"})
             dx = _number(options.get("dx", "0"), path, number, "dx")
             width = _number(options.get("w", "0.3"), path, number, "w")
             to = options.get("to")
             if to is not None:
                 to = _end(to, path, number, "to")
-            stick.straps.append(Strap(device, terminal, args[1], args[2], dx, width, to, number))
+            top = _top(options, to, path, number)
+            stick.straps.append(Strap(device, terminal, args[1], args[2], dx, width, to, number, top))
         elif keyword == "riser":
             if len(args) < 2:
-                raise StickError(path, number, "riser takes NET LAYER x= w= from= [to=]")
-            options = _options(args[2:], path, number, {"x", "w", "from", "to"})
+                raise StickError(path, number, "riser takes NET LAYER x= w= from= [to=] [top=]")
+            options = _options(args[2:], path, number, {"x", "w", "from", "to", "top"})
             x = _need_number(options, "x", path, number)
             width = _need_number(options, "w", path, number)
             start = _need_number(options, "from", path, number)
             end = _end(options.get("to", "rail"), path, number, "to")
-            stick.risers.append(Riser(args[0], args[1], x, width, start, number, end))
+            top = _top(options, end, path, number)
+            stick.risers.append(Riser(args[0], args[1], x, width, start, number, end, top))
+        elif keyword == "plate":
+            if len(args) < 2:
+                raise StickError(path, number, "plate takes NET LAYER x=FROM:TO y=FROM:TO")
+            options = _options(args[2:], path, number, {"x", "y"})
+            x0, x1 = _span(_need(options, "x", path, number), path, number, "x")
+            y0, y1 = _span(_need(options, "y", path, number), path, number, "y")
+            stick.plates.append(Plate(args[0], args[1], x0, y0, x1, y1, number))
         elif keyword == "nwell":
             options = _options(args, path, number, {"x", "y"})
             x0, x1 = _span(_need(options, "x", path, number), path, number, "x")
@@ -393,6 +424,9 @@ class Builder:
         band = template["device_band"]
         self.band = db.DBox(keep, band[0], template["width"] - keep, band[1])
         self.guard = db.DBox(*template["guard"]["metal1"])
+        self.network = metal.Network(stick.cell)
+        self.wire_index = {}  # (net, layer, box) to the network's wire
+        self.plate_lines = set()
 
     def layer(self, name, purpose="drawing"):
         key = (name, purpose)
@@ -409,10 +443,18 @@ class Builder:
         if net is not None:
             self.wires.append((layer, box, net, line))
 
+    def conductor(self, layer, box, net, line, what):
+        """A drawn wire that carries current along its length, for the metal network."""
+        key = (net, layer, tuple(round(value, 4) for value in (box.left, box.bottom, box.right, box.top)))
+        if key not in self.wire_index:
+            self.wire_index[key] = self.network.wire(net, layer, box, line, what)
+        return self.wire_index[key]
+
     def vias(self, lower, upper, box, net=None, line=0):
         """Via stack from metal `lower` to metal `upper` inside box."""
         metals = kit.METALS
         a, b = sorted((metals.index(lower), metals.index(upper)))
+        counts = {}
         for level in range(a, b):
             via = kit.VIAS[level]
             rule = self.via_rules[via]
@@ -424,8 +466,10 @@ class Builder:
                 raise StickError(self.path, line, f"no room for {via} in {describe(box)}")
             for cut in cuts:
                 self.rect(via, cut)
+            counts[via] = len(cuts)
             if 0 < level - a + 1 < b - a:
                 self.rect(metals[level + 1], box, net=net, line=line)
+        return counts
 
     # CHECKS OF STICK STATEMENTS
     def check_layer(self, layer, line):
@@ -498,6 +542,7 @@ class Builder:
         for cut in cuts:
             self.top.shapes(self.layer("Cont")).insert(grid_box(cut))
         self.rect("Metal1", self.guard, net=net)
+        self.conductor("Metal1", self.guard, net, 0, "guard strip")
         track = Track(net, "Metal1", self.guard.center().y, self.guard.height(), self.guard.left, self.guard.right, 0)
         self.tracks.setdefault(net, []).append((track, self.guard))
 
@@ -646,6 +691,7 @@ class Builder:
             box = db.DBox(track.x0, track.y - track.width / 2, track.x1, track.y + track.width / 2)
             self.check_inside(box, track.line, "track")
             self.rect(track.layer, box, net=track.net, line=track.line)
+            self.conductor(track.layer, box, track.net, track.line, "track")
             self.tracks.setdefault(track.net, []).append((track, box))
 
     def draw_wells(self):
@@ -675,6 +721,7 @@ class Builder:
                 box = db.DBox(x0, y - rowtrack.width / 2, x1, y + rowtrack.width / 2)
                 self.check_inside(box, rowtrack.line, f"row {row} track")
                 self.rect(rowtrack.layer, box, net=rowtrack.net, line=rowtrack.line)
+                self.conductor(rowtrack.layer, box, rowtrack.net, rowtrack.line, f"row {row} track")
                 self.tracks.setdefault(rowtrack.net, []).append((track, box))
 
     def draw_rings(self):
@@ -695,6 +742,7 @@ class Builder:
                 # the PCell pulls its Metal1 back from the ends, so the bars
                 # are joined in metal here as well as in the substrate
                 self.rect("Metal1", bar, net=ring.net, line=ring.line)
+                self.conductor("Metal1", bar, ring.net, ring.line, "ring")
             for bar in bars[:2]:
                 track = Track(ring.net, "Metal1", (bar.bottom + bar.top) / 2, w, bar.left, bar.right, ring.line)
                 self.tracks.setdefault(ring.net, []).append((track, bar))
@@ -722,6 +770,49 @@ class Builder:
             raise StickError(self.path, line, f"no {net} Metal3 rail above {what}")
         return min(above, key=lambda box: box.bottom)
 
+    def landing_top(self, rail, top, line):
+        """Top of a via landing on a rail, the rail's own top less 0.5 unless top= stops it lower."""
+        if top is None:
+            return rail.top - 0.5
+        if not rail.bottom + 0.5 < top <= rail.top - 0.5 + 1e-9:
+            raise StickError(self.path, line, f"top {top:g} is not inside the rail at y {rail.bottom:g}:{rail.top:g} "
+                                              f"less 0.5 at each edge")
+        return top
+
+    # A plate is a wide wire outside the device band, clear of the cell's sides,
+    # that takes via blocks to every Metal3 rail of its net under the rail plugs.
+    def draw_plates(self):
+        keep = self.template["keepout"]["side_um"]
+        for plate in self.stick.plates:
+            self.check_net(plate.net, plate.line)
+            self.check_layer(plate.layer, plate.line)
+            box = db.DBox(plate.x0, plate.y0, plate.x1, plate.y1)
+            if box.left < keep - 1e-6 or box.right > self.template["width"] - keep + 1e-6 \
+                    or box.bottom < 0 or box.top > self.template["height"]:
+                raise StickError(self.path, plate.line, f"plate at {describe(box)} is not clear of the cell's "
+                                                        f"sides by {keep:g}")
+            if min(box.width(), box.height()) < self.widths[plate.layer]:
+                raise StickError(self.path, plate.line, f"plate under the {plate.layer} minimum width")
+            self.rect(plate.layer, box, net=plate.net, line=plate.line)
+            wire = self.conductor(plate.layer, box, plate.net, plate.line, "plate")
+            track = Track(plate.net, plate.layer, box.center().y, box.height(), box.left, box.right, plate.line)
+            self.tracks.setdefault(plate.net, []).append((track, box))
+            self.plate_lines.add(plate.line)
+            landed = 0
+            for rail in self.rail_boxes.get(plate.net, {}).get("Metal3", []):
+                y0, y1 = max(rail.bottom + 0.5, box.bottom), min(rail.top - 0.5, box.top)
+                if y1 - y0 < 1.0:
+                    continue
+                for x in self.plugs:
+                    if box.left + PLUG_WIDTH / 2 <= x <= box.right - PLUG_WIDTH / 2:
+                        block = db.DBox(x - PLUG_WIDTH / 2, y0, x + PLUG_WIDTH / 2, y1)
+                        cuts = self.vias(plate.layer, "Metal3", block, net=plate.net, line=plate.line)
+                        self.network.stack(self.network.point(wire, x, block.center().y),
+                                           self.network.rail(plate.net), cuts, plate.line)
+                        landed += 1
+            if not landed:
+                raise StickError(self.path, plate.line, f"plate meets no {plate.net} Metal3 rail")
+
     def strap_devices(self, strap):
         if "*" not in strap.device:
             if strap.device not in self.terminals:
@@ -737,6 +828,9 @@ class Builder:
         for strap in self.stick.straps:
             self.check_net(strap.net, strap.line)
             self.check_layer(strap.layer, strap.line)
+            if strap.width < self.widths[strap.layer] - 1e-9:
+                raise StickError(self.path, strap.line, f"strap width {strap.width:g} under the {strap.layer} "
+                                                        f"minimum of {self.widths[strap.layer]:g}")
             for name in self.strap_devices(strap):
                 self.draw_strap(strap, name)
 
@@ -756,24 +850,37 @@ class Builder:
 
         if strap.to == "rail":
             rail = self.rail_above(strap.net, pin.top, strap.line, name)
-            landing = db.DBox(x - half, rail.bottom + 0.5, x + half, rail.top - 0.5)
+            landing = db.DBox(x - half, rail.bottom + 0.5, x + half, self.landing_top(rail, strap.top, strap.line))
             end = landing
         else:
             track, end = self.find_track(strap.net, strap.to, strap.line, device)
             if end.left > x - half + 1e-6 or end.right < x + half - 1e-6:
                 raise StickError(self.path, strap.line, f"strap from {name} at x {x:g} misses the {strap.net} track")
         box = db.DBox(x - half, min(pin.bottom, end.bottom), x + half, max(pin.top, end.top))
-        inside = db.DBox(box.left, box.bottom, box.right, min(box.top, self.band.top)) if strap.to == "rail" else box
+        above = strap.to == "rail" or track.line in self.plate_lines
+        inside = db.DBox(box.left, box.bottom, box.right, min(box.top, self.band.top)) if above else box
         self.check_inside(inside, strap.line, "strap")
         self.rect(strap.layer, box, net=strap.net, line=strap.line)
+        network = self.network
+        wire = self.conductor(strap.layer, box, strap.net, strap.line, f"strap {name}.{strap.terminal}")
+        middle = pin.center().y
         if metal != strap.layer:
-            self.vias(metal, strap.layer, db.DBox(x - half, pin.bottom, x + half, pin.top),
-                      net=strap.net, line=strap.line)
+            cuts = self.vias(metal, strap.layer, db.DBox(x - half, pin.bottom, x + half, pin.top),
+                             net=strap.net, line=strap.line)
+            terminal = network.new_point()
+            network.stack(terminal, network.point(wire, x, middle), cuts, strap.line)
+        else:
+            terminal = network.point(wire, x, middle)
+        network.terminal(name, strap.terminal, strap.net, terminal)
         if strap.to == "rail":
-            self.vias(strap.layer, "Metal3", landing, net=strap.net, line=strap.line)
+            cuts = self.vias(strap.layer, "Metal3", landing, net=strap.net, line=strap.line)
+            network.stack(network.point(wire, x, landing.center().y), network.rail(strap.net), cuts, strap.line)
         elif track.layer != strap.layer:
-            self.vias(strap.layer, track.layer, db.DBox(x - half, end.bottom, x + half, end.top),
-                      net=strap.net, line=strap.line)
+            cuts = self.vias(strap.layer, track.layer, db.DBox(x - half, end.bottom, x + half, end.top),
+                             net=strap.net, line=strap.line)
+            joint = self.conductor(track.layer, end, strap.net, track.line, "track")
+            network.stack(network.point(wire, x, end.center().y), network.point(joint, x, end.center().y),
+                          cuts, strap.line)
 
     # A riser joins every track of its own net that it crosses on the other
     # routing metal, so that one riser ties the row tracks of an array.
@@ -788,28 +895,38 @@ class Builder:
                 raise StickError(self.path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} track")
             if riser.end == "rail":
                 rail = self.rail_above(riser.net, track.y, riser.line, f"y {track.y:g}")
-                box = db.DBox(x0, start.bottom, x1, rail.top - 0.5)
+                box = db.DBox(x0, start.bottom, x1, self.landing_top(rail, riser.top, riser.line))
                 self.check_inside(db.DBox(x0, box.bottom, x1, self.band.top), riser.line, "riser")
             else:
-                _, end = self.find_track(riser.net, riser.end, riser.line)
+                ending, end = self.find_track(riser.net, riser.end, riser.line)
                 if end.left > x0 + 1e-6 or end.right < x1 - 1e-6:
                     raise StickError(self.path, riser.line, f"riser at x {riser.x:g} misses the {riser.net} "
                                                             f"track at y {riser.end:g}")
                 if end.center().y <= start.center().y:
                     raise StickError(self.path, riser.line, f"riser ends at y {riser.end:g}, not above y {riser.start:g}")
                 box = db.DBox(x0, start.bottom, x1, end.top)
-                self.check_inside(box, riser.line, "riser")
+                if ending.line in self.plate_lines:
+                    self.check_inside(db.DBox(x0, box.bottom, x1, min(box.top, self.band.top)), riser.line, "riser")
+                else:
+                    self.check_inside(box, riser.line, "riser")
             self.rect(riser.layer, box, net=riser.net, line=riser.line)
+            network = self.network
+            wire = self.conductor(riser.layer, box, riser.net, riser.line, "riser")
             for other, crossed in self.tracks.get(riser.net, []):
                 if other.layer == riser.layer or crossed.left > x0 + 1e-6 or crossed.right < x1 - 1e-6:
                     continue
                 if crossed.bottom < box.bottom - 1e-6 or crossed.top > box.top + 1e-6:
                     continue
-                self.vias(other.layer, riser.layer, db.DBox(x0, crossed.bottom, x1, crossed.top),
-                          net=riser.net, line=riser.line)
+                cuts = self.vias(other.layer, riser.layer, db.DBox(x0, crossed.bottom, x1, crossed.top),
+                                 net=riser.net, line=riser.line)
+                y = crossed.center().y
+                joint = self.conductor(other.layer, crossed, riser.net, other.line, "track")
+                network.stack(network.point(wire, riser.x, y), network.point(joint, riser.x, y), cuts, riser.line)
             if riser.end == "rail":
-                self.vias(riser.layer, "Metal3", db.DBox(x0, rail.bottom + 0.5, x1, rail.top - 0.5),
-                          net=riser.net, line=riser.line)
+                landing = db.DBox(x0, rail.bottom + 0.5, x1, box.top)
+                cuts = self.vias(riser.layer, "Metal3", landing, net=riser.net, line=riser.line)
+                network.stack(network.point(wire, riser.x, landing.center().y), network.rail(riser.net), cuts,
+                              riser.line)
 
     def check_shorts(self):
         """Two nets drawn on one metal over each other stop the build."""
@@ -851,9 +968,11 @@ class Builder:
         self.draw_tracks()
         self.draw_rowtracks()
         self.draw_rings()
+        self.draw_plates()
         self.draw_straps()
         self.draw_risers()
         self.check_shorts()
+        self.network.join_overlaps()
         self.check_guard_tied()
         self.labels()
         if self.stick.mirror:
@@ -895,27 +1014,39 @@ def widen(template, pitches):
 
 
 def build(path):
+    return builder(path).layout
+
+
+def builder(path):
+    """The builder after it has drawn the cell, holding the layout and the metal network."""
     stick = parse(path)
     template = load_template(stick)
-    return Builder(stick, template).build()
+    drawn = Builder(stick, template)
+    drawn.build()
+    return drawn
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m duneclamp.stick", description=__doc__)
     parser.add_argument("stick", help="stick file")
     parser.add_argument("-o", "--output", required=True, help="GDS to write")
+    parser.add_argument("--metal", help="metal resistor network to write")
+    parser.add_argument("--variant", default="high", choices=sorted(metal.VARIANTS),
+                        help="the kit's interconnect values (default high, the highest resistance)")
     args = parser.parse_args(argv)
     try:
-        layout = build(args.stick)
+        drawn = builder(args.stick)
+        if args.metal:
+            metal.write(drawn.network, args.metal, args.variant, where=args.stick)
         with files.replacing(args.output) as temporary:
-            layout.write(temporary)
+            drawn.layout.write(temporary)
     except StickError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    except (kit.KitError, files.WriteError) as error:
+    except (kit.KitError, files.WriteError, metal.MetalError) as error:
         print(f"error: {args.stick}:0: {error}", file=sys.stderr)
         return 1
-    print(f"{args.stick}: wrote {args.output}")
+    print(f"{args.stick}: wrote {args.output}" + (f" and {args.metal}" if args.metal else ""))
     return 0
 
 
