@@ -148,26 +148,16 @@ esd-study: build/kit/kit_figures.csv | $(VENV)/.done
 .PHONY: datasheet
 
 SIGNOFF_REPORT := build/signoff/dune_clamp/report.json
-STUDY_SOURCES := duneclamp/esdstudy.py duneclamp/benchrun.py duneclamp/cellparams.py duneclamp/spice.py \
-  duneclamp/pincap.py duneclamp/tlp.py duneclamp/kit.py duneclamp/files.py \
-  $(foreach bench,tlp_low tlp_high tlp_neg trigger_clamp powerup leak_clamp,benches/$(bench).sp benches/$(bench).py) \
-  signoff/dune_clamp.limits.toml
 AVALANCHE_SOURCES := duneclamp/avalanche.py duneclamp/kit.py duneclamp/files.py benches/avalanche.sp cells/rs4.spice
 
-# doc/datasheet.md from signoff's report and values, the study's chosen point, the kit
-# bench, the avalanche run and lib/dune_clamp_tt.lib; a stale signoff report is refused, not rerun
-datasheet: build/esd_study/chosen.json build/kit/kit_figures.csv build/avalanche/rs4.csv | $(VENV)/.done $(SIGNOFF_REPORT)
+# doc/datasheet.md from signoff's report and values, the kit bench, the kit's LEF, the
+# avalanche run and lib/dune_clamp_tt.lib; a stale signoff report is refused, not rerun
+datasheet: build/kit/kit_figures.csv build/avalanche/rs4.csv | $(VENV)/.done $(SIGNOFF_REPORT)
 	$(PY) -m duneclamp.datasheet -o doc/datasheet.md
 
 # signoff empties its folder and takes minutes, so it runs here only when there is no report
 $(SIGNOFF_REPORT):
 	$(MAKE) signoff
-
-# The study exits non-zero when a grid point has a failed run, which leaves the
-# chosen point standing, so its status is ignored here. A study that chose
-# nothing leaves no chosen.json, and the datasheet stops on that.
-build/esd_study/chosen.json: $(STUDY_SOURCES) | $(VENV)/.done
-	-$(MAKE) esd-study
 
 build/avalanche/rs4.csv: $(AVALANCHE_SOURCES) | $(VENV)/.done
 	$(MAKE) avalanche

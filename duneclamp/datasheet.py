@@ -1,4 +1,4 @@
-"""doc/datasheet.md from signoff's run, the rs4_trig study, the kit clamp bench, the avalanche run and the Liberty."""
+"""doc/datasheet.md from signoff's run, the kit clamp bench, the kit's LEF, the avalanche run and the Liberty."""
 
 import argparse
 import csv
@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from duneclamp import cellparams, esdstudy, files, pincap
+from duneclamp import cellparams, esdstudy, files, kit as kitroot, pincap
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m duneclamp.datasheet"
@@ -21,11 +21,11 @@ COMMAND = "make datasheet"
 # SOURCES
 SIGNOFF_CONFIG = "signoff/dune_clamp.toml"
 SIGNOFF_RUN = f"signoff run {SIGNOFF_CONFIG}"
-LIMITS = "signoff/dune_clamp.limits.toml"
 REPORT = "build/signoff/dune_clamp/report.json"
 VALUES = "build/signoff/dune_clamp/spec/values.csv"
-STUDY = "build/esd_study/chosen.json"
 KIT = "build/kit/kit_figures.csv"
+KIT_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+KIT_LEF_NAME = f"$PDK_ROOT/{kitroot.KIT}/{KIT_LEF}"
 AVALANCHE = "build/avalanche/rs4.csv"
 LIBERTY = "lib/dune_clamp_tt.lib"
 TEMPLATE = "cells/template.json"
@@ -33,45 +33,54 @@ OUTPUT = "doc/datasheet.md"
 
 # A source older than any of these files is refused. The Makefile lists the
 # same files as the prerequisites of each source.
-STUDY_CODE = [
-    "duneclamp/esdstudy.py", "duneclamp/benchrun.py", "duneclamp/cellparams.py", "duneclamp/spice.py",
-    "duneclamp/pincap.py", "duneclamp/tlp.py", "duneclamp/kit.py", "duneclamp/files.py",
-    *[f"benches/{bench}.{kind}" for bench in ("tlp_low", "tlp_high", "tlp_neg", "trigger_clamp", "powerup",
-                                              "leak_clamp") for kind in ("sp", "py")],
-    LIMITS,
-]
 KIT_CODE = ["duneclamp/kitbench.py", "duneclamp/kitclamp.py", "duneclamp/kit.py", "duneclamp/files.py",
-            "benches/kit.sp", "benches/kit_tlp.sp", "benches/kit_powerup.sp", LIMITS]
+            "benches/kit.sp", "benches/kit_tlp.sp", "benches/kit_powerup.sp", "signoff/dune_clamp.limits.toml"]
 AVALANCHE_CODE = ["duneclamp/avalanche.py", "duneclamp/kit.py", "duneclamp/files.py", "benches/avalanche.sp",
                   "cells/rs4.spice"]
 
-# FIGURES
+# CELLS
 STRINGS = ("rs4", "mr4")
+CLAMP = "rs4_trig"
+CELLS = (*STRINGS, CLAMP)
+KIT_CELL = "sg13g2_IOPadVdd"
 PINS = ("vdd", "vss", "iovdd", "iovss", "bias")
+
+# FIGURES
 LEAK_TEMPS = (25, 75, 125)
 LEAK_VDD = Decimal("1.32")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 AVALANCHE_COLUMNS = ["cell", "hbt", "res", "temp_c", "vdd_v", "leak_kit_ua", "leak_no_avalanche_ua",
                      "avalanche_share", "zeroed", "zeroed_cards", "model_file"]
-VERDICTS = ("PASS", "OPEN")
+
+# rs4_trig's spec rows in table order: title, unit shown, and the temperature and
+# vdd that values.csv gives with each value (None where it gives only the corner)
+CLAMP_ROWS = {
+    "v_t1": ("v_t1", "V", None, None),
+    "v_hold": ("v_hold at 125 C", "V", 125, None),
+    "v_peak_low": ("v_peak, low list", "V", None, None),
+    "v_peak_high": ("v_peak, high list", "V", None, None),
+    "v_tlp": ("v_tlp at 1.33 A", "V", None, None),
+    "v_rev": ("v_rev at -1.33 A", "V", None, None),
+    "i_latch_ua": ("i_latch at 1.32 V", "nA", None, LEAK_VDD),
+}
+PULSE_ROWS = ("v_tlp", "v_peak_low", "v_peak_high")
+
+# signoff's words
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")
+STANDING = ("pass", "open")
+PASSED = ("pass", "measured", "met")
+GAVE_VALUES = (*PASSED, "missed")
+STRETCH_NOTE = re.compile(r"stretch row (\w+), ([\w ]+?): (.*)", re.S)
+
+# The next extraction writes these words into the netlist's first line.
+METAL_WORDS = "metal network"
+NEGATION = re.compile(r"\b(no|not|without)\b[^,;]*\bmetal network\b")
 
 # HBM sizing: at least 45 npn13G2 of Nx=10 for 2 kV, 1.33 A peak
 HBM_DEVICES = 45
 HBM_KV = 2
 HBM_PEAK_A = Decimal("1.33")
 VCE_RANGE = ("0.4", "2.0")              # V, the npn13G2 model's stated range
-
-# rs4_trig figures of the study, in table order: title, unit, sense of the worst, the
-# temperature and vdd they must be read at (None for the corner's own)
-CLAMP_FIGURES = {
-    "v_t1": ("v_t1", "V", "min", None, None),
-    "v_hold": ("v_hold at 125 C", "V", "min", Decimal("125"), None),
-    "v_peak": ("v_peak", "V", "max", None, None),
-    "v_tlp": ("v_tlp", "V", "max", None, None),
-    "v_tlp_metal": ("v_tlp with the study's metal allowance", "V", "max", None, None),
-    "v_rev": ("v_rev", "V", "max", None, None),
-    "i_latch_ua": ("i_latch at 1.32 V", "nA", "max", None, LEAK_VDD),
-}
 
 
 class DatasheetError(Exception):
@@ -135,6 +144,47 @@ def check_age(path, code, root, make):
             raise DatasheetError(f"{path} is older than {name}; {make} must run again")
 
 
+# CONFIGURATION
+
+def read_config(root):
+    try:
+        config = pincap.read_config(Path(root) / SIGNOFF_CONFIG, root)
+        corners = pincap.read_corners(config)
+    except pincap.PinCapError as error:
+        raise DatasheetError(str(error)) from None
+    return config, corners
+
+
+def read_limits(config):
+    """{spec row: (sense, Decimal, unit)} of the rows with a limit."""
+    limits = {}
+    for entry in config.get("spec", []):
+        for sense in ("min", "max"):
+            if sense in entry:
+                limits[entry["name"]] = (sense, Decimal(str(entry[sense])), entry.get("unit", ""))
+    return limits
+
+
+def own_netlist(config, cell):
+    """The extracted netlist that the configuration hands signoff for a cell."""
+    for entry in config.get("cell", []):
+        if entry.get("name") == cell:
+            if "extracted" not in entry:
+                raise DatasheetError(f"{SIGNOFF_CONFIG}: [[cell]] {cell} names no extracted netlist")
+            return entry["extracted"]
+    raise DatasheetError(f"{SIGNOFF_CONFIG}: no [[cell]] {cell}")
+
+
+def holds_metal(path):
+    """Whether the first line of an extracted netlist says that it holds the cell's metal network."""
+    path = Path(path)
+    lines = read_text(path, "extracted netlist", "make extracted-own").splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise DatasheetError(f"{path}: the first line is no comment, so it cannot say what the netlist holds")
+    header = " ".join(lines[0].lower().split())
+    return METAL_WORDS in header and not NEGATION.search(header)
+
+
 # SIGNOFF
 
 @dataclass
@@ -142,11 +192,16 @@ class Report:
     name: str
     version: str
     verdict: str
+    checks: list        # the checks the run ran, in its order
+    not_run: list
+    inputs: dict        # path: sha256
     areas: dict         # cell: Decimal um2
+    words: dict         # spec row: (signoff's word, its text, whether signoff/pending holds it open)
 
 
-def read_report(path, root):
-    """signoff's report.json, refused unless its verdict stands and every input it hashed is unchanged."""
+def read_report(path, root, located=None):
+    """signoff's report.json, refused unless its spec check ran, every other check it ran passed or is open,
+    and every input it hashed is unchanged. located gives the file of an input kept elsewhere."""
     path = Path(path)
     text = read_text(path, "signoff report", SIGNOFF_RUN)
     try:
@@ -155,33 +210,55 @@ def read_report(path, root):
         raise DatasheetError(f"{path}: unreadable JSON ({error})") from None
     if not isinstance(data, dict):
         raise DatasheetError(f"{path}: not a signoff report")
-    for key in ("name", "version", "verdict", "figures", "inputs"):
+    for key in ("name", "version", "verdict", "figures", "checks", "inputs"):
         if key not in data:
             raise DatasheetError(f"{path}: no {key}")
-    if not isinstance(data["figures"], dict):
-        raise DatasheetError(f"{path}: figures is not a table")
+    if not isinstance(data["figures"], dict) or not isinstance(data["checks"], dict):
+        raise DatasheetError(f"{path}: figures or checks is not a table")
     verdict = data["verdict"]
     if verdict not in VERDICTS:
-        raise DatasheetError(f"{path}: verdict SIGNOFF {verdict}; only a run that ends in "
-                             f"{' or '.join(VERDICTS)} gives a datasheet")
+        raise DatasheetError(f"{path}: verdict SIGNOFF {verdict} is none of {', '.join(VERDICTS)}")
+
+    # CHECKS
+    checks = data["checks"]
+    if "spec" not in checks:
+        raise DatasheetError(f"{path}: the run has no spec check, which gives every figure; "
+                             f"{SIGNOFF_RUN} --only lvs,spec gives one")
+    for name, result in checks.items():
+        if name != "spec" and result.get("status") not in STANDING:
+            raise DatasheetError(f"{path}: check {name} is {result.get('status')}, and the datasheet stands only "
+                                 "on a run whose checks besides spec pass or are open")
+    words = {}
+    for item in checks["spec"].get("items", []):
+        if item["name"] == "run":
+            raise DatasheetError(f"{path}: signoff's spec check could not run ({item['status']}: {item['text']})")
+        words[item["name"]] = (item["status"], item["text"], "pending" in item)
+    for note in checks["spec"].get("notes", []):
+        if match := STRETCH_NOTE.fullmatch(note):
+            words.setdefault(match.group(1), (match.group(2), match.group(3), False))
+
+    # INPUTS
     inputs = data["inputs"]
     if not isinstance(inputs, dict) or not inputs:
         raise DatasheetError(f"{path}: no inputs, so the run cannot be matched to the sources")
+    located = located or {}
     for name, digest in sorted(inputs.items()):
-        source = Path(root) / name
+        source = Path(located.get(name, Path(root) / name))
         try:
             now = hashlib.sha256(source.read_bytes()).hexdigest()
         except OSError:
             raise DatasheetError(f"{path}: input {name} is gone since the run; {SIGNOFF_RUN} must run again") from None
         if now != digest:
             raise DatasheetError(f"{path}: input {name} changed since the run; {SIGNOFF_RUN} must run again")
+
     areas = {}
-    for cell in STRINGS:
+    for cell in CELLS:
         key = f"{cell}.area_um2"
         if key not in data["figures"]:
-            raise DatasheetError(f"{path}: no figure {key}")
+            raise DatasheetError(f"{path}: no figure {key}, which signoff's lvs check gives")
         areas[cell] = number(str(data["figures"][key]), f"{path}: {key}")
-    return Report(data["name"], data["version"], verdict, areas)
+    return Report(data["name"], data["version"], verdict, list(checks), list(data.get("not_run", [])), inputs,
+                  areas, words)
 
 
 WHERE = re.compile(r"(\w+)((?: \w+=\S+)*)")
@@ -225,99 +302,54 @@ def value_of(values, path, row, corner, unit, temp=None, vdd=None):
     return value, netlist
 
 
-def string_figures(values, path, corners):
-    """Leakage at 1.32 V in uA and v_1ma of each string at each corner, and the netlists they came from."""
-    leak, v_1ma, netlists = {}, {}, set()
-    for cell in STRINGS:
-        for corner in corners:
-            for temp in LEAK_TEMPS:
-                value, netlist = value_of(values, path, f"{cell}_leak_ua", corner, "uA", temp, LEAK_VDD)
-                leak[cell, temp, corner] = positive(value, f"{path}: {cell}_leak_ua at {corner} temp={temp}")
-                netlists.add(netlist)
-            v_1ma[cell, corner], netlist = value_of(values, path, f"{cell}_v_1ma", corner, "V")
-            netlists.add(netlist)
-    return leak, v_1ma, netlists
-
-
-# STUDY
-
 @dataclass
-class Study:
-    point: str
-    settings: list
-    command: str
-    commit: str
-    date: str
-    metal_ohm: Decimal
-    figures: dict       # (figure, corner, temp): Decimal; temp only for leak_ua
+class Figure:
+    """One spec row of signoff's run. It has no values when signoff gave none, and its word then says why."""
+    row: str
+    word: str
+    text: str
+    open: bool
+    values: dict        # (corner, temp): Decimal, temp None for a row read at the corner's own
+    netlists: set
 
 
-def read_study(path, corners):
-    path = Path(path)
-    text = read_text(path, "rs4_trig study result", "make esd-study")
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: unreadable JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{path}: not a study result")
-    for key in ("generator", "command", "commit", "date", "point", "settings", "metal_allowance_ohm", "figures"):
-        if key not in data:
-            raise DatasheetError(f"{path}: no {key}")
-    by_name = {corner.name: corner for corner in corners}
-    figures = {}
-    for index, entry in enumerate(data["figures"]):
-        where = f"{path}: figure {index + 1}"
-        try:
-            figure, corner, temp, vdd = entry["figure"], entry["corner"], entry["temp_c"], entry["vdd_v"]
-            value, unit = number(entry["value"], where), entry["unit"]
-        except (KeyError, TypeError):
-            raise DatasheetError(f"{where}: lacks figure, corner, temp_c, vdd_v, value or unit") from None
-        if corner not in by_name:
-            raise DatasheetError(f"{where}: corner {corner} is not in {LIMITS}")
-        temp, vdd = number(str(temp), where), number(str(vdd), where)
-        if figure == "leak_ua":
-            if temp not in LEAK_TEMPS:
-                raise DatasheetError(f"{where}: leak_ua at {temp} C, expected {', '.join(map(str, LEAK_TEMPS))} C")
-            expected = ("uA", temp, LEAK_VDD)
-            key = (figure, corner, temp)
-        elif figure in CLAMP_FIGURES:
-            _, shown, _, at_temp, at_vdd = CLAMP_FIGURES[figure]
-            expected = ("uA" if shown == "nA" else "V", at_temp or Decimal(f"{by_name[corner].temp:g}"),
-                        at_vdd or Decimal(f"{by_name[corner].vdd:g}"))
-            key = (figure, corner, None)
-        else:
-            raise DatasheetError(f"{where}: unknown figure {figure!r}")
-        if (unit, temp, vdd) != expected:
-            raise DatasheetError(f"{where}: {figure} at {corner} read in {unit} at {temp} C and {vdd} V, "
-                                 f"expected {expected[0]} at {expected[1]} C and {expected[2]} V")
-        if key in figures:
-            raise DatasheetError(f"{where}: {figure} at {corner}, {temp} C given twice")
-        if figure.endswith("_ua"):
-            positive(value, where)
-        figures[key] = value
+def spec_figure(values, report, paths, row, corners, unit, temps=(None,), vdd=None):
+    word, text, held = report.words.get(row, (None, "", False))
+    if not any(key[0] == row for key in values):
+        if word is None:
+            raise DatasheetError(f"{paths['values']}: no row {row}, and {paths['report']} does not judge it")
+        if word in GAVE_VALUES:
+            raise DatasheetError(f"{paths['values']}: no row {row}, which {paths['report']} gives as {word}")
+        return Figure(row, word, text, held, {}, set())
+    found, netlists = {}, set()
     for corner in corners:
-        wanted = [("leak_ua", corner.name, Decimal(temp)) for temp in LEAK_TEMPS]
-        wanted += [(figure, corner.name, None) for figure in CLAMP_FIGURES]
-        for key in wanted:
-            if key not in figures:
-                temp = f" at {key[2]} C" if key[2] is not None else ""
-                raise DatasheetError(f"{path}: no {key[0]} at {key[1]}{temp}")
-    study = Study(data["point"], list(data["settings"]), data["command"], data["commit"], data["date"],
-                  number(str(data["metal_allowance_ohm"]), f"{path}: metal_allowance_ohm"), figures)
-    check_point(study, path)
-    return study
+        for temp in temps:
+            value, netlist = value_of(values, paths["values"], row, corner, unit, temp, vdd)
+            if unit == "uA":
+                positive(value, f"{paths['values']}: {row} at {corner}" + (f" temp={temp}" if temp else ""))
+            found[corner, temp] = value
+            netlists.add(netlist)
+    return Figure(row, word or "measured", text, held, found, netlists)
 
 
-def check_point(study, path):
-    """The study's point must be the one that cells/rs4_trig.spice is written at."""
-    try:
-        params = cellparams.with_settings(cellparams.RS4_TRIG, study.settings)
-    except cellparams.CellParamError as error:
-        raise DatasheetError(f"{path}: settings of {study.point} refused ({error})") from None
-    if params != cellparams.RS4_TRIG:
-        raise DatasheetError(f"{path}: the study chose {study.point} ({' '.join(study.settings)}), which is not "
-                             "the point of rs4_trig's generator (duneclamp/cellparams.py)")
+def signoff_figures(values, report, paths, corners):
+    """Every figure that the datasheet takes from signoff, by spec row."""
+    figures = {}
+    for cell in (*STRINGS, CLAMP):
+        row = f"{cell}_leak_ua"
+        figures[row] = spec_figure(values, report, paths, row, corners, "uA", LEAK_TEMPS, LEAK_VDD)
+    for cell in STRINGS:
+        figures[f"{cell}_v_1ma"] = spec_figure(values, report, paths, f"{cell}_v_1ma", corners, "V")
+    for name, (_, shown, temp, vdd) in CLAMP_ROWS.items():
+        row = f"{CLAMP}_{name}"
+        figures[row] = spec_figure(values, report, paths, row, corners, "uA" if shown == "nA" else "V",
+                                   (temp,), vdd)
+    for row in (f"{CLAMP}_leak_ua", *(f"{CLAMP}_{name}" for name in CLAMP_ROWS)):
+        others = figures[row].netlists - {"layout"}
+        if others:
+            raise DatasheetError(f"{paths['values']}: {row} was simulated on the {' and '.join(sorted(others))} "
+                                 f"netlist, not on rs4_trig's own extracted netlist")
+    return figures
 
 
 # KIT, AVALANCHE, LIBERTY, LEF
@@ -341,7 +373,7 @@ def kit_figures(kit, path, corners):
     """The kit clamp's leakage at tt in uA, and its pulse and power-up figures at each corner."""
     tt = next((corner for corner in corners if corner.name == "tt"), None)
     if tt is None:
-        raise DatasheetError(f"{LIMITS}: no corner tt, at which the kit bench reads leakage")
+        raise DatasheetError(f"{SIGNOFF_CONFIG}: no corner tt, at which the kit bench reads leakage")
     found = {("leak_ua", "tt", Decimal(temp)): positive(
         kit_figure(kit, path, "leak_na", "tt", str(temp), f"{LEAK_VDD}") / 1000, f"{path}: leak_na at tt")
         for temp in LEAK_TEMPS}
@@ -408,12 +440,26 @@ def read_liberty(path):
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
-def read_size(path):
+def read_size(path, macro=None, make="make cells and make commit-views"):
+    """(width, height) in um of the one macro of a LEF, or of the named macro of a library LEF."""
     path = Path(path)
-    matches = SIZE.findall(read_text(path, "LEF", "make cells and make commit-views"))
+    text = read_text(path, "LEF", make)
+    if macro:
+        block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
+        if not block:
+            raise DatasheetError(f"{path}: no MACRO {macro}")
+        text = block.group(1)
+    matches = SIZE.findall(text)
     if len(matches) != 1:
-        raise DatasheetError(f"{path}: {len(matches)} SIZE statements, expected one")
+        raise DatasheetError(f"{path}: {len(matches)} SIZE statements{f' in {macro}' if macro else ''}, expected one")
     return tuple(number(value, f"{path}: SIZE") for value in matches[0])
+
+
+def kit_lef():
+    try:
+        return kitroot.kit_root() / KIT_LEF
+    except kitroot.KitError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_pitch(path):
@@ -423,6 +469,13 @@ def read_pitch(path):
     except (json.JSONDecodeError, KeyError, TypeError):
         raise DatasheetError(f"{path}: no width") from None
     return number(str(width), f"{path}: width")
+
+
+def pitches_of(size, pitch, path):
+    pitches = size[0] / pitch
+    if pitches != pitches.to_integral_value():
+        raise DatasheetError(f"{path}: width {size[0]} um is not a whole number of {pitch} um pitches")
+    return pitches
 
 
 # RUN RECORD
@@ -478,16 +531,6 @@ def plain(value):
     return f"{Decimal(value).normalize():f}"
 
 
-def limit_cell(figure):
-    """The study's limit of a figure, a current in nA."""
-    limit = esdstudy.LIMIT_OF.get(figure)
-    if limit is None:
-        return "none"
-    if limit.unit == "uA":
-        return f"{limit.sense} {plain(limit.value * 1000)} nA"
-    return f"{limit.sense} {limit.value} {limit.unit}"
-
-
 def show(value, unit):
     """uA figures are shown in nA."""
     return significant(value * 1000) if unit == "nA" else volts(value)
@@ -501,15 +544,22 @@ def rule(count):
     return "|---" * count + "|"
 
 
+def quoted(text):
+    return text.replace("|", r"\|").strip()
+
+
 # DOCUMENT
 
 @dataclass
 class Sources:
     corners: list
+    limits: dict
     report: Report
-    values: dict
-    study: Study
+    figures: dict       # spec row: Figure
+    netlist: str        # rs4_trig's own extracted netlist, as the configuration names it
+    metal: bool         # whether that netlist holds the cell's metal network
     kit: dict
+    kit_size: tuple     # (width, height) um of the kit cell
     avalanche: dict
     capacitance: dict
     sizes: dict         # cell: (width, height) um
@@ -522,13 +572,47 @@ class Record:
     liberty: str        # commit that last changed the Liberty file
 
 
+def sense_of(sources, row):
+    return sources.limits[row][0] if row in sources.limits else "max"
+
+
+def limit_text(sources, row, unit):
+    if row not in sources.limits:
+        return "none"
+    sense, value, limit_unit = sources.limits[row]
+    if unit == "nA" and limit_unit == "uA":
+        return f"{sense} {plain(value * 1000)} nA"
+    return f"{sense} {value} {limit_unit}"
+
+
+def at_corner(figure, corner, unit, temp=None):
+    """A figure at one corner, or signoff's word where it gave no value."""
+    if not figure.values:
+        return figure.word
+    return show(figure.values[corner, temp], unit)
+
+
+def worst_text(sources, figure, unit, temp=None, corners=None):
+    """The worst of a figure over the corners with its corner, or signoff's word where it gave no value."""
+    if not figure.values:
+        return figure.word
+    corners = corners or [corner.name for corner in sources.corners]
+    corner, value = worst([(corner, figure.values[corner, temp]) for corner in corners],
+                          sense_of(sources, figure.row))
+    return f"{show(value, unit)} ({corner})"
+
+
+def signoff_run(report, record):
+    only = f" --only {','.join(report.checks)}" if report.not_run else ""
+    return (f"`{SIGNOFF_RUN}{only}` (signoff {report.version}, SIGNOFF {report.verdict} {report.name}) "
+            f"with every input as at commit {record.tree}")
+
+
 def strings_section(sources, record):
     corners = [corner.name for corner in sources.corners]
-    leak, v_1ma, netlists = string_figures(sources.values, VALUES, corners)
-    report = sources.report
-    run = (f"`{SIGNOFF_RUN}` (signoff {report.version}, SIGNOFF {report.verdict} {report.name}) "
-           f"with every input as at commit {record.tree}")
-    netlist = " and ".join(sorted(netlists))
+    report, figures = sources.report, sources.figures
+    netlists = set().union(*(figures[f"{cell}_leak_ua"].netlists for cell in STRINGS))
+    netlist = f" on the {' and '.join(sorted(netlists))} netlist" if netlists else ""
     lines = [
         "## Diode strings rs4 and mr4",
         "",
@@ -536,19 +620,19 @@ def strings_section(sources, record):
         "by 0.9 um, so a string carries milliamperes, not an ESD pulse. The ESD current is "
         "carried by the clamp array of a rail-entry cell such as rs4_trig.",
         "",
-        f"The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of {run} "
-        f"on the {netlist} netlist. The limit is 1 uA at every temperature and corner, and the worst is the "
-        "highest of the three corners.",
+        f"The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of "
+        f"{signoff_run(report, record)}{netlist}. The limit is 1 uA at "
+        "every temperature and corner, and the worst is the highest of the three corners. The signoff column "
+        "gives signoff's word for the row.",
         "",
-        row(["cell", "temp", *corners, "worst"]),
-        rule(3 + len(corners)),
+        row(["cell", "temp", *corners, "worst", "signoff"]),
+        rule(4 + len(corners)),
     ]
     for cell in STRINGS:
+        figure = figures[f"{cell}_leak_ua"]
         for temp in LEAK_TEMPS:
-            pairs = [(corner, leak[cell, temp, corner]) for corner in corners]
-            corner, value = worst(pairs, "max")
-            lines.append(row([cell, f"{temp} C", *(show(value, "nA") for _, value in pairs),
-                              f"{show(value, 'nA')} ({corner})"]))
+            lines.append(row([cell, f"{temp} C", *(at_corner(figure, corner, "nA", Decimal(temp)) for corner in corners),
+                              worst_text(sources, figure, "nA", Decimal(temp)), figure.word]))
     lines += [
         "",
         "v_1ma is the supply at which the string draws 1 mA, from a DC sweep of vdd in 10 mV steps on the "
@@ -558,7 +642,9 @@ def strings_section(sources, record):
         rule(1 + len(corners)),
     ]
     for cell in STRINGS:
-        lines.append(row([cell, *(f"{volts(v_1ma[cell, corner])} V" for corner in corners)]))
+        figure = figures[f"{cell}_v_1ma"]
+        lines.append(row([cell, *(f"{at_corner(figure, corner, 'V')} V" if figure.values else figure.word
+                                  for corner in corners)]))
 
     lines += [
         "",
@@ -571,15 +657,9 @@ def strings_section(sources, record):
         rule(4 + len(PINS)),
     ]
     for cell in STRINGS:
-        width, height = sources.sizes[cell]
-        area = report.areas[cell]
-        if abs(width * height - area) > Decimal("0.01"):
-            raise DatasheetError(f"lef/{cell}.lef: {width} by {height} um is not signoff's area of {area} um2")
-        pitches = width / sources.pitch
-        if pitches != pitches.to_integral_value():
-            raise DatasheetError(f"lef/{cell}.lef: width {width} um is not a whole number of "
-                                 f"{sources.pitch} um pitches")
-        lines.append(row([cell, f"{area.normalize():f} um2", f"{width.normalize():f} um", f"{pitches.normalize():f}",
+        width, _ = sources.sizes[cell]
+        lines.append(row([cell, f"{plain(report.areas[cell])} um2", f"{plain(width)} um",
+                          plain(width / sources.pitch),
                           *(f"{significant(sources.capacitance[cell][pin], 4)} fF" for pin in PINS)]))
 
     avalanche = sources.avalanche
@@ -596,79 +676,165 @@ def strings_section(sources, record):
     return lines
 
 
+def clamp_figure(sources, name):
+    return sources.figures[f"{CLAMP}_{name}"]
+
+
+def metal_label(sources):
+    return "with the cell's metal" if sources.metal else "without the cell's metal"
+
+
+def hbm_rating(sources):
+    """(rated, sentences) of the array's HBM rating."""
+    pulses = [clamp_figure(sources, name) for name in PULSE_ROWS]
+    broken = [figure for figure in pulses if figure.word != "pass"]
+    if broken:
+        words = {}
+        for figure in broken:
+            words.setdefault(figure.word, []).append(figure.row)
+        named = " and ".join(f"{' and '.join(rows)} as {word}" for word, rows in words.items())
+        return False, f"The array has no HBM rating yet, since signoff gives {named}."
+    corners = [corner.name for corner in sources.corners]
+    v_tlp = worst([(corner, pulses[0].values[corner, None]) for corner in corners], "max")
+    v_peak = worst([(corner, max(figure.values[corner, None] for figure in pulses[1:])) for corner in corners], "max")
+    sense, limit, unit = sources.limits[pulses[0].row]
+    held = (f"signoff holds vdd at {volts(v_tlp[1])} V or less at {HBM_PEAK_A} A (worst at {v_tlp[0]}), and v_peak "
+            f"stays at {volts(v_peak[1])} V or less (worst at {v_peak[0]}), inside {limit} {unit} at every corner")
+    if sources.metal:
+        return True, f"With the cell's metal {held}. We therefore rate the array at {HBM_KV} kV HBM."
+    return False, (f"Without the cell's metal {held}. We rate the array only when these hold with its metal, "
+                   "so it has no HBM rating yet.")
+
+
+def beside_kit_section(sources, record):
+    corners = [corner.name for corner in sources.corners]
+    kit, report = sources.kit, sources.report
+    leak = {cell: sources.figures[f"{cell}_leak_ua"] for cell in ("rs4", CLAMP)}
+    rated, _ = hbm_rating(sources)
+    sizes = {**sources.sizes, KIT_CELL: sources.kit_size}
+    areas = {"rs4": f"{plain(report.areas['rs4'])} um2", CLAMP: f"{plain(report.areas[CLAMP])} um2",
+             KIT_CELL: f"{plain(sources.kit_size[0] * sources.kit_size[1])} um2"}
+
+    def width(cell):
+        count = plain(sizes[cell][0] / sources.pitch)
+        return f"{count} {'pitch' if count == '1' else 'pitches'} ({plain(sizes[cell][0])} um)"
+
+    def kit_worst(figure):
+        corner, value = worst([(corner, kit[figure, corner, None]) for corner in corners], "max")
+        return f"{volts(value)} ({corner})"
+
+    def clamp_worst(name):
+        figure = clamp_figure(sources, name)
+        shown = worst_text(sources, figure, CLAMP_ROWS[name][1], CLAMP_ROWS[name][2] and Decimal(CLAMP_ROWS[name][2]))
+        return shown if figure.word in PASSED or not figure.values else f"{shown}, {figure.word}"
+
+    lines = [
+        f"### Beside {KIT_CELL}",
+        "",
+        f"The signoff run is {signoff_run(report, record)}. The kit bench is `make kit-bench` ({KIT}, with its "
+        f"sources as at commit {record.tree}), and the kit cell's size is its LEF's ({KIT_LEF_NAME}). A pulse "
+        "figure is the worst of the three corners, and a figure that signoff gave no value for shows signoff's "
+        "word.",
+        "",
+        row(["figure", "limit", "rs4", CLAMP, KIT_CELL]),
+        rule(5),
+        row(["run", "", "signoff", "signoff", "kit bench"]),
+    ]
+    for temp in LEAK_TEMPS:
+        key = Decimal(temp)
+        lines.append(row([f"leakage at {temp} C, tt, in nA", limit_text(sources, f"{CLAMP}_leak_ua", "nA"),
+                          *(at_corner(leak[cell], "tt", "nA", key) for cell in ("rs4", CLAMP)),
+                          show(kit["leak_ua", "tt", key], "nA")]))
+    lines.append(row(["leakage at 125 C, worst corner, in nA", limit_text(sources, f"{CLAMP}_leak_ua", "nA"),
+                      *(worst_text(sources, leak[cell], "nA", Decimal(125)) for cell in ("rs4", CLAMP)),
+                      "tt only"]))
+    for name in ("v_t1", "v_hold", "v_tlp", "v_peak_low", "v_peak_high", "v_rev"):
+        title, unit = CLAMP_ROWS[name][:2]
+        if name in PULSE_ROWS:
+            title = f"{title}, {metal_label(sources)}"
+        theirs = {"v_tlp": kit_worst("v_tlp"), "v_peak_high": kit_worst("v_peak")}.get(name, "n/a")
+        lines.append(row([f"{title}, in {unit}", limit_text(sources, f"{CLAMP}_{name}", unit), "n/a",
+                          clamp_worst(name), theirs]))
+    lines += [
+        row(["area", "none", *(areas[cell] for cell in ("rs4", CLAMP, KIT_CELL))]),
+        row(["width", "none", *(width(cell) for cell in ("rs4", CLAMP, KIT_CELL))]),
+        row(["HBM rating", "none", "none, a trigger string", f"{HBM_KV} kV" if rated else "none yet",
+             "not judged here"]),
+        "",
+        "rs4 carries milliamperes, so it has no pulse figures. The kit bench has one list of TLP steps from "
+        "1.4 V to 80 V, and its v_peak over the steps up to 1.33 A stands in the high list's row.",
+    ]
+    return lines
+
+
 def clamp_section(sources, record):
     corners = [corner.name for corner in sources.corners]
-    study, kit = sources.study, sources.kit
+    kit = sources.kit
     params = cellparams.RS4_TRIG
     width, length, _, trigger_m = params.trigger_size
+    size = sources.sizes[CLAMP]
     lines = [
-        "## Rail clamp rs4_trig beside the kit's sg13g2_IOPadVdd",
+        f"## Rail clamp rs4_trig beside rs4 and the kit's {KIT_CELL}",
         "",
         f"rs4_trig is the rail-entry cell. The rs4 string feeds the common base of {params.N} npn13G2 of "
         f"Nx={params.Nx} (collector on vdd, emitter on vss), Ro of {params.Ro / 1e3:g} kOhm {params.ro_kind} "
         f"holds that base to vss, an {params.trigger} of {plain(width)} um by {plain(length)} um with m={trigger_m} "
         f"couples a fast edge on vdd into it, and {params.K} diodevss_2kv carry a negative zap from vss to vdd.",
         "",
-        "rs4_trig is not drawn yet, so it has no area, width or Liberty view, and none is given here. Every "
-        f"figure of it is a schematic figure without the cell's metal, from design point {study.point} of "
-        f"`{study.command}` at commit {study.commit} ({STUDY}). The kit's figures come from `make kit-bench` "
-        f"({KIT}, with its sources as at commit {record.tree}) on benches of the same method.",
+        f"rs4_trig is drawn {plain(size[0])} um by {plain(size[1])} um, {plain(size[0] / sources.pitch)} pitches "
+        f"wide. Magic drops the kit's diodevss_2kv, so signoff simulates the cell on its own extracted netlist "
+        f"({sources.netlist}), Magic's extraction with the stick file's diodes added (`make extracted-own`). "
+        "The cell has no Liberty view, since a 1 ns edge on vdd fires its pulse trigger and charge over swing is "
+        "then no pin capacitance.",
         "",
-        f"Leakage from vdd at 1.32 V with bias on vdd, in nA. The limit is 1 uA at 125 C, and the kit bench reads "
-        "its clamp at tt only.",
+        *beside_kit_section(sources, record),
         "",
-        row(["temp", *(f"rs4_trig {corner}" for corner in corners), "rs4_trig worst", "kit tt"]),
-        rule(3 + len(corners)),
+        "### Every corner",
+        "",
+        "The rs4_trig columns come from the signoff run and the kit columns from the kit bench, as above. "
+        "Leakage is the current from vdd at 1.32 V with bias on vdd and iovdd at 3.3 V, in nA. The limit is 1 uA "
+        "at every temperature, and the kit bench reads its clamp at tt only.",
+        "",
+        row(["temp", *(f"{CLAMP} {corner}" for corner in corners), f"{CLAMP} worst", "signoff", "kit tt"]),
+        rule(4 + len(corners)),
     ]
+    leak = clamp_figure(sources, "leak_ua")
     for temp in LEAK_TEMPS:
-        pairs = [(corner, study.figures["leak_ua", corner, Decimal(temp)]) for corner in corners]
-        corner, value = worst(pairs, "max")
-        lines.append(row([f"{temp} C", *(show(value, "nA") for _, value in pairs), f"{show(value, 'nA')} ({corner})",
-                          show(kit["leak_ua", "tt", Decimal(temp)], "nA")]))
+        key = Decimal(temp)
+        lines.append(row([f"{temp} C", *(at_corner(leak, corner, "nA", key) for corner in corners),
+                          worst_text(sources, leak, "nA", key), leak.word,
+                          show(kit["leak_ua", "tt", key], "nA")]))
 
     names = [f"{corner.name} ({corner.temp:g} C, {corner.vdd:g} V)" for corner in sources.corners]
     lines += [
         "",
         "Pulse and DC figures at each corner's temperature and vdd unless the row says otherwise. TLP is a 50 ohm "
-        "line with 100 ns pulses, and i_latch is the supply current 20 us after a ramp to 1.32 V (the larger of "
-        "1 us and 100 ns), in nA.",
+        "line with 100 ns pulses, the low list runs from 1.40 V to 3.00 V in 50 mV and the high list up to the "
+        "first step that reaches 1.33 A. i_latch is the supply current 20 us after a ramp to 1.32 V (the larger "
+        "of 1 us and 100 ns), in nA.",
         "",
-        row(["figure", "limit", *names, "worst", *(f"kit {corner}" for corner in corners)]),
-        rule(3 + 2 * len(corners)),
+        row(["figure", "limit", *names, "worst", "signoff", *(f"kit {corner}" for corner in corners)]),
+        rule(4 + 2 * len(corners)),
     ]
-    for figure, (title, unit, sense, _, _) in CLAMP_FIGURES.items():
-        pairs = [(corner, study.figures[figure, corner, None]) for corner in corners]
-        corner, value = worst(pairs, sense)
-        if figure in ("v_tlp", "v_peak", "i_latch_ua"):
-            theirs = [show(kit[figure, name, None], unit) for name in corners]
+    kit_rows = {"v_peak_high": "v_peak", "v_tlp": "v_tlp", "i_latch_ua": "i_latch_ua"}
+    for name, (title, unit, temp, _) in CLAMP_ROWS.items():
+        figure = clamp_figure(sources, name)
+        temp = temp and Decimal(temp)
+        if name in PULSE_ROWS:
+            title = f"{title}, {metal_label(sources)}"
+        if name in kit_rows:
+            theirs = [show(kit[kit_rows[name], corner, None], unit) for corner in corners]
         else:
             theirs = ["n/a"] * len(corners)
-        lines.append(row([title, limit_cell(figure), *(show(value, unit) for _, value in pairs),
-                          f"{show(value, unit)} ({corner})", *theirs]))
-    lines.append(row(["vdd at -1.33 A", "none", *(["n/a"] * len(corners)), "n/a",
-                      *(volts(kit["v_neg", name, None]) for name in corners)]))
+        lines.append(row([title, limit_text(sources, figure.row, unit),
+                          *(at_corner(figure, corner, unit, temp) for corner in corners),
+                          worst_text(sources, figure, unit, temp), figure.word, *theirs]))
+    lines.append(row(["vdd at -1.33 A", "none", *(["n/a"] * len(corners)), "n/a", "n/a",
+                      *(volts(kit["v_neg", corner, None]) for corner in corners)]))
 
-    def worst_of(figure):
-        return worst([(corner, study.figures[figure, corner, None]) for corner in corners],
-                     CLAMP_FIGURES[figure][2])
-
-    low, high = VCE_RANGE
-    trigger = worst_of("v_t1")
-    v_t1 = max(study.figures["v_t1", corner, None] for corner in corners)
-    if v_t1 > Decimal(high):
-        beyond = f"v_t1 reaches {volts(v_t1)} V, above the top of that range"
-    else:
-        beyond = f"v_t1 reads {volts(trigger[1])} to {volts(v_t1)} V"
+    lines += ["", *clamp_notes(sources)]
+    rated, rating = hbm_rating(sources)
     lines += [
-        "",
-        f"- v_tlp and v_peak leave the cell's metal out until its metal network is in its netlist. The study adds "
-        f"{plain(study.metal_ohm * 1000)} mOhm for the array's straps and rail connections, so the row with the "
-        "allowance is the one judged, and the drawn cell must keep its metal within that.",
-        f"- The clamp works outside the model's stated VCE range ({low} to {high} V) on its way to snapback. "
-        f"It triggers through its own avalanche, helped by the string, and {beyond}.",
-        "- The kit cell holds no npn13G2, so it has no v_rev, and its bench has no forced-current sweep, so it "
-        "has no v_t1 or v_hold. Its vdd at -1.33 A is given instead. In SPICE the kit's NMOS has no snapback, so "
-        "its TLP figures are model figures, not the kit's silicon rating.",
         "",
         "### HBM rating",
         "",
@@ -676,36 +842,70 @@ def clamp_section(sources, record):
         f"peak). rs4_trig holds {params.N}, {significant(Decimal(params.N) / HBM_DEVICES, 2)} times that count, "
         f"because the array is sized by v_tlp at {HBM_PEAK_A} A with metal, not by the count.",
         "",
+        rating,
     ]
-    clamped, peak = worst_of("v_tlp_metal"), worst_of("v_peak")
-    limits = esdstudy.LIMIT_OF["v_tlp_metal"].value, esdstudy.LIMIT_OF["v_peak"].value
-    if clamped[1] <= limits[0] and peak[1] <= limits[1]:
-        lines.append(
-            f"With the study's metal allowance the schematic holds vdd at {volts(clamped[1])} V or less at "
-            f"{HBM_PEAK_A} A (worst at {clamped[0]}), and v_peak stays at {volts(peak[1])} V or less (worst at "
-            f"{peak[0]}), inside {limits[0]} V at every corner. We therefore rate the array at {HBM_KV} kV HBM on "
-            "the schematic. The drawn cell is rated only when v_tlp with its own metal holds.")
-    else:
-        lines.append(
-            f"With the study's metal allowance the schematic reads {volts(clamped[1])} V at {HBM_PEAK_A} A "
-            f"(worst at {clamped[0]}) and v_peak {volts(peak[1])} V (worst at {peak[0]}) against "
-            f"{limits[0]} V, so the array has no HBM rating yet.")
     return lines
 
 
+def clamp_notes(sources):
+    # Rows that share signoff's word and text, as the figures of one stopped run do, share a note.
+    unmet = {}
+    for name in CLAMP_ROWS:
+        figure = clamp_figure(sources, name)
+        if figure.word not in PASSED:
+            unmet.setdefault((bool(figure.values), figure.word, figure.text, figure.open), []).append(figure.row)
+    notes = []
+    for (measured, word, text, held), rows in unmet.items():
+        named = " and ".join(rows)
+        if measured:
+            line = f"- signoff gives {named} as {word}, reading \"{quoted(text)}\"."
+        else:
+            line = (f"- signoff gives {named} no value at any corner, and its word is {word}. Its text reads "
+                    f"\"{quoted(text)}\".")
+        if held:
+            line += f" signoff/pending holds {'the row' if len(rows) == 1 else 'these rows'} open."
+        notes.append(line)
+    allowance = esdstudy.METAL * 1000
+    if sources.metal:
+        notes.append(f"- signoff simulated rs4_trig on {sources.netlist}, whose first line says that it holds the "
+                     "cell's metal network, so its v_tlp and v_peak include the cell's metal resistance.")
+    else:
+        notes.append(f"- signoff simulated rs4_trig on {sources.netlist}, whose first line does not say that it "
+                     "holds the cell's metal network, so its v_tlp and v_peak leave the cell's metal out. The "
+                     f"schematic design study (doc/esd_study.md) allowed {plain(allowance)} mOhm for the array's "
+                     f"straps and rail connections, which adds {significant(HBM_PEAK_A * allowance)} mV at "
+                     f"{HBM_PEAK_A} A.")
+    v_t1 = clamp_figure(sources, "v_t1")
+    low, high = VCE_RANGE
+    if v_t1.values:
+        least, most = min(v_t1.values.values()), max(v_t1.values.values())
+        if most > Decimal(high):
+            beyond = f"v_t1 reaches {volts(most)} V, above the top of that range"
+        else:
+            beyond = f"v_t1 reads {volts(least)} to {volts(most)} V"
+        notes.append(f"- The clamp works outside the model's stated VCE range ({low} to {high} V) on its way to "
+                     f"snapback. It triggers through its own avalanche, helped by the string, and {beyond}.")
+    notes.append("- The kit cell holds no npn13G2, so it has no v_rev, and its bench has no forced-current sweep, "
+                 "so it has no v_t1 or v_hold. Its vdd at -1.33 A is given instead. In SPICE the kit's NMOS has no "
+                 "snapback, so its TLP figures are model figures, not the kit's silicon rating.")
+    return notes
+
+
 def runs_section(sources, record):
-    study = sources.study
     report = sources.report
+    checks = " and ".join(report.checks)
+    only = f" --only {','.join(report.checks)}" if report.not_run else ""
     return [
         "## Runs",
         "",
         row(["source", "command", "run"]),
         rule(3),
-        row([f"{REPORT}, {VALUES}", f"`{SIGNOFF_RUN}`",
-             f"signoff {report.version}, SIGNOFF {report.verdict} {report.name}, every input as at commit "
-             f"{record.tree}"]),
-        row([STUDY, f"`{study.command}`", f"commit {study.commit}, {study.date}"]),
+        row([f"{REPORT}, {VALUES}", f"`{SIGNOFF_RUN}{only}`",
+             f"signoff {report.version}, checks {checks}, SIGNOFF {report.verdict} {report.name}, every input "
+             f"as at commit {record.tree}"]),
+        row([sources.netlist, "`make extracted-own`", f"the netlist that run hashed, as at commit {record.tree}"]),
         row([KIT, "`make kit-bench`", f"newer than its sources, as at commit {record.tree}"]),
+        row([KIT_LEF_NAME, "none", "the kit's LEF as installed"]),
         row([AVALANCHE, "`make avalanche`", f"newer than its sources, as at commit {record.tree}"]),
         row([LIBERTY, "`make lib`, `make commit-views`", f"commit {record.liberty}"]),
         row([OUTPUT, f"`{COMMAND}`", f"commit {record.tree}"]),
@@ -730,22 +930,22 @@ def render(sources, record):
     return "\n".join(lines) + "\n"
 
 
-SOURCES = {"report": REPORT, "values": VALUES, "study": STUDY, "kit": KIT, "avalanche": AVALANCHE,
-           "liberty": LIBERTY}
+SOURCES = {"report": REPORT, "values": VALUES, "kit": KIT, "avalanche": AVALANCHE, "liberty": LIBERTY}
 
 
 def gather(root=REPOSITORY, paths=None):
-    """Every source, read and checked. paths replaces entries of SOURCES; the rest sit under root."""
+    """Every source, read and checked. paths replaces entries of SOURCES and may give the netlist and the
+    kit's LEF; the rest sit under root."""
     root = Path(root)
+    config, corners = read_config(root)
+    netlist = own_netlist(config, CLAMP)
+    defaults = SOURCES | {"netlist": netlist}
     paths = {name: Path(path) if Path(path).is_absolute() else root / path
-             for name, path in (SOURCES | (paths or {})).items()}
-    try:
-        corners = pincap.read_corners(pincap.read_config(root / LIMITS))
-    except pincap.PinCapError as error:
-        raise DatasheetError(str(error)) from None
+             for name, path in (defaults | (paths or {})).items()}
+    if "kit_lef" not in paths:
+        paths["kit_lef"] = kit_lef()
 
     # AGES
-    check_age(paths["study"], STUDY_CODE, root, "make esd-study")
     check_age(paths["kit"], KIT_CODE, root, "make kit-bench")
     check_age(paths["avalanche"], AVALANCHE_CODE, root, "make avalanche")
     for name in ("values", "report"):
@@ -755,19 +955,40 @@ def gather(root=REPOSITORY, paths=None):
         raise DatasheetError(f"{paths['values']} is newer than {paths['report']}, so it is not from that "
                              f"run (signoff sim rewrites it); {SIGNOFF_RUN} must run again")
 
-    sources = Sources(
+    # SIGNOFF
+    report = read_report(paths["report"], root, {netlist: paths["netlist"]})
+    if netlist not in report.inputs:
+        raise DatasheetError(f"{paths['report']}: the run did not read {netlist}, the netlist that "
+                             f"{SIGNOFF_CONFIG} gives rs4_trig, so its figures are of another netlist")
+    names = [corner.name for corner in corners]
+    figures = signoff_figures(read_values(paths["values"]), report, paths, names)
+
+    # SIZES
+    pitch = read_pitch(root / TEMPLATE)
+    sizes = {cell: read_size(root / f"lef/{cell}.lef") for cell in CELLS}
+    for cell in CELLS:
+        width, height = sizes[cell]
+        if abs(width * height - report.areas[cell]) > Decimal("0.01"):
+            raise DatasheetError(f"lef/{cell}.lef: {width} by {height} um is not signoff's area of "
+                                 f"{report.areas[cell]} um2")
+        pitches_of(sizes[cell], pitch, f"lef/{cell}.lef")
+    kit_size = read_size(paths["kit_lef"], KIT_CELL, "the kit")
+    pitches_of(kit_size, pitch, paths["kit_lef"])
+
+    return Sources(
         corners=corners,
-        report=read_report(paths["report"], root),
-        values=read_values(paths["values"]),
-        study=read_study(paths["study"], corners),
+        limits=read_limits(config),
+        report=report,
+        figures=figures,
+        netlist=netlist,
+        metal=holds_metal(paths["netlist"]),
         kit=kit_figures(read_kit(paths["kit"]), paths["kit"], corners),
+        kit_size=kit_size,
         avalanche=read_avalanche(paths["avalanche"]),
         capacitance=read_liberty(paths["liberty"]),
-        sizes={cell: read_size(root / f"lef/{cell}.lef") for cell in STRINGS},
-        pitch=read_pitch(root / TEMPLATE),
+        sizes=sizes,
+        pitch=pitch,
     )
-    string_figures(sources.values, paths["values"], [corner.name for corner in corners])
-    return sources
 
 
 def main(argv=None):

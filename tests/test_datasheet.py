@@ -15,23 +15,41 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/datasheet"
 RECORD = Record("abc1234 (clean)", "def5678")
 HASHED = ["signoff/dune_clamp.limits.toml", "cells/rs4.spice"]
+NETLIST = "build/extracted_own/rs4_trig.spice"
+BINDING = ["rs4_leak_ua", "mr4_leak_ua", "rs4_trig_leak_ua", "rs4_trig_v_tlp", "rs4_trig_v_peak_low",
+           "rs4_trig_v_peak_high", "rs4_trig_v_rev", "rs4_trig_v_t1", "rs4_trig_v_hold", "rs4_trig_i_latch_ua"]
+SLOW_STOP = ("1 of 3 runs gave no value: at slow, ngspice stopped before the measures (timestep too small); "
+             "see build/signoff/dune_clamp/spec/tlp_high/slow/log.txt")
 
 
-def report_data(verdict="PASS"):
+def report_data(verdict="PASS", netlist="rs4_trig_devices.spice", words=None, checks=None):
+    """A report of a run of lvs and spec. words replaces the (status, text) of spec items, None drops one."""
     inputs = {name: hashlib.sha256((ROOT / name).read_bytes()).hexdigest() for name in HASHED}
-    return {"version": "1.6c", "name": "dune_clamp", "verdict": verdict, "release": False, "not_run": [],
-            "figures": {"rs4.area_um2": 14400.0, "mr4.area_um2": 14400.0}, "checks": {}, "inputs": inputs}
+    inputs[NETLIST] = hashlib.sha256((CASES / netlist).read_bytes()).hexdigest()
+    items = []
+    for name in BINDING:
+        status, text = (words or {}).get(name, ("pass", "within its limit"))
+        if status:
+            items.append({"name": name, "status": status, "text": text})
+    notes = ["stretch row rs4_v_1ma, measured: 2.910 V (no limit) at slow",
+             "stretch row mr4_v_1ma, measured: 3.761 V (no limit) at slow"]
+    spec = {"status": "pass", "items": items, "notes": notes}
+    lvs = {"status": "open", "items": [], "notes": []}
+    return {"version": "1.6c", "name": "dune_clamp", "verdict": verdict, "release": False,
+            "not_run": ["drc", "pex", "lef"],
+            "figures": {"rs4.area_um2": 14400.0, "mr4.area_um2": 14400.0, "rs4_trig.area_um2": 115200.0},
+            "checks": checks or {"lvs": lvs, "spec": spec}, "inputs": inputs}
 
 
-def sources(tmp_path, values="values.csv", report=None, drop=None):
+def sources(tmp_path, values="values.csv", report=None, drop=None, netlist="rs4_trig_devices.spice"):
     """Case files copied into tmp_path, so that each is newer than the code that would write it."""
     paths = {}
-    for name, case in (("values", values), ("study", "chosen.json"), ("kit", "kit_figures.csv"),
-                       ("avalanche", "avalanche.csv"), ("liberty", "liberty.lib")):
+    for name, case in (("values", values), ("kit", "kit_figures.csv"), ("avalanche", "avalanche.csv"),
+                       ("liberty", "liberty.lib"), ("netlist", netlist), ("kit_lef", "kit_io.lef")):
         paths[name] = tmp_path / f"{name}_{case}"
         shutil.copy(CASES / case, paths[name])
     paths["report"] = tmp_path / "report.json"
-    paths["report"].write_text(json.dumps(report or report_data()))
+    paths["report"].write_text(json.dumps(report or report_data(netlist=netlist)))
     if drop:
         paths[drop].unlink()
     return paths
@@ -57,19 +75,32 @@ def test_first_line_names_the_generator(tmp_path):
 
 def test_figures_and_runs_are_named(tmp_path):
     text = sheet(tmp_path)
-    assert table_row(text, "rs4", "125 C") == ["rs4", "125 C", "451", "321", "653", "653 (fast)"]
-    assert table_row(text, "mr4", "25 C") == ["mr4", "25 C", "0.119", "0.0881", "0.153", "0.153 (fast)"]
+    assert table_row(text, "rs4", "125 C") == ["rs4", "125 C", "451", "321", "653", "653 (fast)", "pass"]
+    assert table_row(text, "mr4", "25 C") == ["mr4", "25 C", "0.119", "0.0881", "0.153", "0.153 (fast)", "pass"]
     assert table_row(text, "rs4", "14400 um2")[2:4] == ["80 um", "1"]
-    assert table_row(text, "v_hold at 125 C")[2:6] == ["1.610", "1.700", "1.530", "1.530 (fast)"]
-    assert table_row(text, "i_latch at 1.32 V")[5:] == ["413 (slow)", "0.0158", "5.63", "0.000444"]
-    assert table_row(text, "125 C") == ["125 C", "552", "422", "751", "751 (fast)", "13.3"]
-    assert "SIGNOFF PASS dune_clamp" in text and "commit abc1234 (clean)" in text
-    assert "`make esd-study` at commit abc1234" in text
-    assert "leave the cell's metal out until its metal network is in its netlist" in text
-    assert "outside the model's stated VCE range (0.4 to 2.0 V)" in text
+    assert table_row(text, "v_hold at 125 C")[2:7] == ["1.610", "1.700", "1.530", "1.530 (fast)", "pass"]
+    assert table_row(text, "i_latch at 1.32 V")[5:] == ["413 (slow)", "pass", "0.0158", "5.63", "0.000444"]
+    assert table_row(text, "125 C") == ["125 C", "552", "422", "751", "751 (fast)", "pass", "13.3"]
+    assert "`signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PASS dune_clamp) " \
+           "with every input as at commit abc1234 (clean)" in text
     assert "0.07 um by 0.9 um" in text and "not an ESD pulse" in text
     assert "rs4_trig holds 225, 5.0 times that count" in text
-    assert "not drawn yet, so it has no area, width or Liberty view" in text
+    assert "chosen.json" not in text and "not drawn" not in text
+
+
+def test_clamp_beside_the_kit(tmp_path):
+    text = sheet(tmp_path)
+    assert table_row(text, "run") == ["run", "", "signoff", "signoff", "kit bench"]
+    assert table_row(text, "leakage at 125 C, tt, in nA") == [
+        "leakage at 125 C, tt, in nA", "max 1000 nA", "451", "552", "13.3"]
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, in V")[2:] == ["n/a", "1.930 (slow)",
+                                                                                      "8.760 (slow)"]
+    assert table_row(text, "v_peak, low list, without the cell's metal, in V")[2:] == ["n/a", "1.710 (fast)", "n/a"]
+    assert table_row(text, "v_t1, in V")[1:4] == ["min 1.5 V", "n/a", "2.600 (slow)"]
+    assert table_row(text, "area") == ["area", "none", "14400 um2", "115200 um2", "14400 um2"]
+    assert table_row(text, "width") == ["width", "none", "1 pitch (80 um)", "8 pitches (640 um)",
+                                        "1 pitch (80 um)"]
+    assert table_row(text, "HBM rating")[2:] == ["none, a trigger string", "none yet", "not judged here"]
 
 
 def test_corners_in_either_order_give_the_same_document(tmp_path):
@@ -79,6 +110,78 @@ def test_corners_in_either_order_give_the_same_document(tmp_path):
         folder.mkdir()
         texts.append(sheet(folder, values=values))
     assert texts[0] == texts[1]
+
+
+# SIGNOFF'S WORD
+
+def test_error_row_shows_as_an_error(tmp_path):
+    report = report_data(words={"rs4_trig_v_tlp": ("error", SLOW_STOP)})
+    text = sheet(tmp_path, values="values_tlp_error.csv", report=report)
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal")[2:10] == ["error"] * 5 + ["7.820", "8.760", "6.930"]
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, in V")[3] == "error"
+    assert "signoff gives rs4_trig_v_tlp no value at any corner, and its word is error" in text
+    assert "at slow, ngspice stopped before the measures" in text
+    assert "The array has no HBM rating yet, since signoff gives rs4_trig_v_tlp as error." in text
+
+
+def test_missed_row_keeps_its_numbers_beside_signoffs_word(tmp_path):
+    paths = sources(tmp_path, report=report_data(words={"rs4_trig_v_peak_high": ("fail", "2.05 V (max 2) at fast")}))
+    paths["values"].write_text(paths["values"].read_text().replace("rs4_trig_v_peak_high,fast,1.97",
+                                                                   "rs4_trig_v_peak_high,fast,2.05"))
+    os.utime(paths["report"])
+    text = datasheet.render(datasheet.gather(ROOT, paths), RECORD)
+    assert table_row(text, "v_peak, high list, without the cell's metal")[2:7] == [
+        "1.860", "1.940", "2.050", "2.050 (fast)", "fail"]
+    assert table_row(text, "v_peak, high list, without the cell's metal, in V")[3] == "2.050 (fast), fail"
+
+
+def test_row_held_open_keeps_signoffs_word(tmp_path):
+    report = report_data("PARTIAL", words={"rs4_trig_v_tlp": ("error", SLOW_STOP)})
+    next(item for item in report["checks"]["spec"]["items"] if item["name"] == "rs4_trig_v_tlp")["pending"] = "tool"
+    text = sheet(tmp_path, values="values_tlp_error.csv", report=report)
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal")[2:7] == ["error"] * 5
+    assert "see build/signoff/dune_clamp/spec/tlp_high/slow/log.txt\". signoff/pending holds the row open." in text
+
+
+# METAL
+
+@pytest.mark.parametrize("netlist, says", [
+    ("rs4_trig_devices.spice", "does not say that it holds the cell's metal network, so its v_tlp and v_peak "
+                               "leave the cell's metal out"),
+    ("rs4_trig_metal.spice", "says that it holds the cell's metal network, so its v_tlp and v_peak include the "
+                             "cell's metal resistance"),
+    ("rs4_trig_no_metal.spice", "does not say that it holds the cell's metal network"),
+])
+def test_metal_statement_follows_the_netlist_header(tmp_path, netlist, says):
+    text = sheet(tmp_path, netlist=netlist)
+    assert f"signoff simulated rs4_trig on {NETLIST}, whose first line {says}" in text
+    label = "with the cell's metal" if netlist == "rs4_trig_metal.spice" else "without the cell's metal"
+    for title in ("v_tlp at 1.33 A", "v_peak, low list", "v_peak, high list"):
+        assert table_row(text, f"{title}, {label}")
+
+
+def test_hbm_rating_needs_the_cell_metal(tmp_path):
+    assert "no HBM rating yet" in sheet(tmp_path)
+    folder = tmp_path / "metal"
+    folder.mkdir()
+    text = sheet(folder, netlist="rs4_trig_metal.spice")
+    assert "With the cell's metal signoff holds vdd at 1.930 V or less at 1.33 A (worst at slow)" in text
+    assert "v_peak stays at 1.970 V or less (worst at fast)" in text
+    assert "We therefore rate the array at 2 kV HBM." in text
+    assert table_row(text, "HBM rating")[3] == "2 kV"
+
+
+def test_netlist_changed_since_the_run_fails(tmp_path):
+    report = report_data(netlist="rs4_trig_metal.spice")
+    with pytest.raises(DatasheetError, match=f"input {NETLIST} changed since the run"):
+        datasheet.gather(ROOT, sources(tmp_path, report=report))
+
+
+def test_run_that_did_not_read_the_netlist_fails(tmp_path):
+    data = report_data()
+    del data["inputs"][NETLIST]
+    with pytest.raises(DatasheetError, match=f"the run did not read {NETLIST}"):
+        datasheet.gather(ROOT, sources(tmp_path, report=data))
 
 
 # WORST
@@ -97,7 +200,7 @@ def test_worst_of_a_min_figure_in_either_order(pairs):
 
 def test_worst_moves_with_the_values(tmp_path):
     text = sheet(tmp_path, values="values_tt_worst.csv")
-    assert table_row(text, "rs4", "125 C") == ["rs4", "125 C", "853", "321", "653", "853 (tt)"]
+    assert table_row(text, "rs4", "125 C") == ["rs4", "125 C", "853", "321", "653", "853 (tt)", "pass"]
 
 
 def test_worst_of_nothing_fails():
@@ -112,6 +215,27 @@ def test_values_row_missing_fails(tmp_path):
         sheet(tmp_path, values="values_row_missing.csv")
 
 
+def test_clamp_row_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"values_clamp_row_missing.csv: no row rs4_trig_v_t1, which "
+                                             r".*report.json gives as pass"):
+        sheet(tmp_path, values="values_clamp_row_missing.csv")
+
+
+def test_clamp_row_that_signoff_never_judged_fails(tmp_path):
+    report = report_data(words={"rs4_trig_v_t1": (None, "")})
+    with pytest.raises(DatasheetError, match=r"no row rs4_trig_v_t1, and .*report.json does not judge it"):
+        sheet(tmp_path, values="values_clamp_row_missing.csv", report=report)
+
+
+def test_clamp_row_on_the_schematic_fails(tmp_path):
+    paths = sources(tmp_path)
+    paths["values"].write_text(paths["values"].read_text().replace("rs4_trig_v_rev,slow,0.770,V,layout",
+                                                                   "rs4_trig_v_rev,slow,0.770,V,schematic"))
+    os.utime(paths["report"])
+    with pytest.raises(DatasheetError, match="rs4_trig_v_rev was simulated on the schematic netlist"):
+        datasheet.gather(ROOT, paths)
+
+
 def test_values_garbled_number_fails(tmp_path):
     with pytest.raises(DatasheetError, match=r"values_garbled.csv: line 10: '0.6.53' is not a number"):
         sheet(tmp_path, values="values_garbled.csv")
@@ -122,7 +246,7 @@ def test_values_row_twice_fails(tmp_path):
     with paths["values"].open("a") as stream:
         stream.write("rs4_v_1ma,tt,2.911,V,layout\n")
     os.utime(paths["report"])
-    with pytest.raises(DatasheetError, match="line 26: rs4_v_1ma at tt given twice"):
+    with pytest.raises(DatasheetError, match="line 56: rs4_v_1ma at tt given twice"):
         datasheet.gather(ROOT, paths)
 
 
@@ -150,10 +274,36 @@ def test_changed_input_of_the_run_fails(tmp_path):
         datasheet.gather(ROOT, sources(tmp_path, report=data))
 
 
-@pytest.mark.parametrize("verdict", ["FAIL", "PARTIAL", "ERROR"])
-def test_run_that_did_not_pass_fails(tmp_path, verdict):
-    with pytest.raises(DatasheetError, match=f"verdict SIGNOFF {verdict}"):
-        datasheet.gather(ROOT, sources(tmp_path, report=report_data(verdict)))
+def test_run_that_failed_only_in_spec_gives_a_datasheet(tmp_path):
+    report = report_data("FAIL", words={"rs4_trig_v_tlp": ("error", SLOW_STOP)})
+    text = sheet(tmp_path, values="values_tlp_error.csv", report=report)
+    assert "SIGNOFF FAIL dune_clamp" in text
+
+
+def test_run_whose_other_check_failed_fails(tmp_path):
+    data = report_data("FAIL")
+    data["checks"]["lvs"]["status"] = "fail"
+    with pytest.raises(DatasheetError, match="check lvs is fail"):
+        datasheet.gather(ROOT, sources(tmp_path, report=data))
+
+
+def test_run_without_spec_fails(tmp_path):
+    data = report_data()
+    del data["checks"]["spec"]
+    with pytest.raises(DatasheetError, match="the run has no spec check"):
+        datasheet.gather(ROOT, sources(tmp_path, report=data))
+
+
+def test_run_without_area_fails(tmp_path):
+    data = report_data()
+    del data["figures"]["rs4_trig.area_um2"]
+    with pytest.raises(DatasheetError, match="no figure rs4_trig.area_um2, which signoff's lvs check gives"):
+        datasheet.gather(ROOT, sources(tmp_path, report=data))
+
+
+def test_unknown_verdict_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="verdict SIGNOFF ERROR"):
+        datasheet.gather(ROOT, sources(tmp_path, report=report_data("ERROR")))
 
 
 def test_report_without_inputs_fails(tmp_path):
@@ -165,16 +315,15 @@ def test_report_without_inputs_fails(tmp_path):
 
 # OTHER SOURCES
 
-@pytest.mark.parametrize("drop, name", [("kit", "kit_figures.csv"), ("study", "chosen.json"),
-                                        ("avalanche", "avalanche.csv"), ("liberty", "liberty.lib"),
-                                        ("report", "report.json"), ("values", "values.csv")])
+@pytest.mark.parametrize("drop, name", [("kit", "kit_figures.csv"), ("avalanche", "avalanche.csv"),
+                                        ("liberty", "liberty.lib"), ("report", "report.json"),
+                                        ("values", "values.csv"), ("kit_lef", "kit_io.lef")])
 def test_missing_source_fails_with_its_name(tmp_path, drop, name):
     with pytest.raises(DatasheetError, match=rf"{re.escape(name)}: no "):
         sheet(tmp_path, drop=drop)
 
 
-@pytest.mark.parametrize("name, make", [("kit", "make kit-bench"), ("study", "make esd-study"),
-                                        ("avalanche", "make avalanche")])
+@pytest.mark.parametrize("name, make", [("kit", "make kit-bench"), ("avalanche", "make avalanche")])
 def test_source_older_than_its_code_fails(tmp_path, name, make):
     paths = sources(tmp_path)
     os.utime(paths[name], (0, 0))
@@ -182,58 +331,17 @@ def test_source_older_than_its_code_fails(tmp_path, name, make):
         datasheet.gather(ROOT, paths)
 
 
-def edit_study(tmp_path, change):
-    paths = sources(tmp_path)
-    data = json.loads(paths["study"].read_text())
-    change(data)
-    paths["study"].write_text(json.dumps(data))
-    return paths
-
-
-def test_study_figure_missing_fails(tmp_path):
-    def drop(data):
-        data["figures"] = [entry for entry in data["figures"]
-                           if (entry["figure"], entry["corner"]) != ("v_rev", "fast")]
-    with pytest.raises(DatasheetError, match="chosen.json: no v_rev at fast"):
-        datasheet.gather(ROOT, edit_study(tmp_path, drop))
-
-
-def test_study_leakage_at_75_c_missing_fails(tmp_path):
-    def drop(data):
-        data["figures"] = [entry for entry in data["figures"]
-                           if (entry["figure"], entry["corner"], entry["temp_c"]) != ("leak_ua", "slow", 75.0)]
-    with pytest.raises(DatasheetError, match="chosen.json: no leak_ua at slow at 75 C"):
-        datasheet.gather(ROOT, edit_study(tmp_path, drop))
-
-
-def test_study_figure_read_at_another_temperature_fails(tmp_path):
-    def move(data):
-        for entry in data["figures"]:
-            if (entry["figure"], entry["corner"]) == ("v_hold", "tt"):
-                entry["temp_c"] = 25.0
-    with pytest.raises(DatasheetError, match="v_hold at tt read in V at 25.0 C"):
-        datasheet.gather(ROOT, edit_study(tmp_path, move))
-
-
-def test_study_garbled_figure_fails(tmp_path):
-    def garble(data):
-        data["figures"][0]["value"] = "3.1.5"
-    with pytest.raises(DatasheetError, match="figure 1: '3.1.5' is not a number"):
-        datasheet.gather(ROOT, edit_study(tmp_path, garble))
-
-
-def test_study_point_other_than_the_generators_fails(tmp_path):
-    def other(data):
-        data["point"] = "n270_ro10k_pmos25"
-        data["settings"] = [setting.replace("N=225", "N=270") for setting in data["settings"]]
-    with pytest.raises(DatasheetError, match="not the point of rs4_trig's generator"):
-        datasheet.gather(ROOT, edit_study(tmp_path, other))
-
-
 def test_kit_figure_missing_fails(tmp_path):
     paths = sources(tmp_path)
     paths["kit"].write_text(paths["kit"].read_text().replace("v_peak,slow,125,,8.77,V\n", ""))
     with pytest.raises(DatasheetError, match="kit_figures.csv: no v_peak at slow, 125 C"):
+        datasheet.gather(ROOT, paths)
+
+
+def test_kit_lef_without_the_cell_fails(tmp_path):
+    paths = sources(tmp_path)
+    paths["kit_lef"].write_text(paths["kit_lef"].read_text().replace("sg13g2_IOPadVdd", "sg13g2_IOPadVss"))
+    with pytest.raises(DatasheetError, match="kit_io.lef: no MACRO sg13g2_IOPadVdd"):
         datasheet.gather(ROOT, paths)
 
 
@@ -257,14 +365,8 @@ def test_makefile_prerequisites_are_the_checked_code():
     text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
 
     def listed(name):
-        line = re.search(rf"^{name} := (.*)$", text, re.M).group(1)
-        loop = re.search(r"\$\(foreach bench,([^,]*),benches/\$\(bench\)\.sp benches/\$\(bench\)\.py\)", line)
-        words = line.replace(loop.group(0), "").split() if loop else line.split()
-        if loop:
-            words += [f"benches/{bench}.{kind}" for bench in loop.group(1).split() for kind in ("sp", "py")]
-        return sorted(words)
+        return sorted(re.search(rf"^{name} := (.*)$", text, re.M).group(1).split())
 
-    assert listed("STUDY_SOURCES") == sorted(datasheet.STUDY_CODE)
     assert listed("KIT_SOURCES") == sorted(datasheet.KIT_CODE)
     assert listed("AVALANCHE_SOURCES") == sorted(datasheet.AVALANCHE_CODE)
 
@@ -273,27 +375,3 @@ def test_makefile_prerequisites_are_the_checked_code():
                                          (Decimal("13.28"), "13.3"), (Decimal("0.000444"), "0.000444")])
 def test_three_significant_figures(value, text):
     assert datasheet.significant(value) == text
-
-
-# RATING
-
-def set_figure(figure, corner, value):
-    def change(data):
-        for entry in data["figures"]:
-            if (entry["figure"], entry["corner"]) == (figure, corner):
-                entry["value"] = value
-    return change
-
-
-@pytest.mark.parametrize("value, rated", [("2.000", True), ("2.001", False)])
-def test_hbm_rating_just_at_and_past_the_limit(tmp_path, value, rated):
-    paths = edit_study(tmp_path, set_figure("v_tlp_metal", "slow", value))
-    text = datasheet.render(datasheet.gather(ROOT, paths), RECORD)
-    assert ("rate the array at 2 kV HBM on the schematic" in text) == rated
-    assert ("has no HBM rating yet" in text) == (not rated)
-
-
-def test_hbm_rating_needs_v_peak_too(tmp_path):
-    paths = edit_study(tmp_path, set_figure("v_peak", "fast", "2.001"))
-    text = datasheet.render(datasheet.gather(ROOT, paths), RECORD)
-    assert "v_peak 2.001 V (worst at fast) against 2.0 V, so the array has no HBM rating yet" in text

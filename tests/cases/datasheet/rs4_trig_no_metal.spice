@@ -1,0 +1,4 @@
+* rs4_trig, extracted by Magic without its metal network, with 16 esd devices from the stick file added by duneclamp.ownextract
+.subckt rs4_trig vdd vss iovdd iovss bias
+Xd1 iovdd vdd vss diodevss_2kv
+.ends rs4_trig

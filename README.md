@@ -116,7 +116,7 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 
 ## Datasheet
 
-`make datasheet` writes doc/datasheet.md with `python -m duneclamp.datasheet`. It reads signoff's build/signoff/dune_clamp/report.json and spec/values.csv, build/esd_study/chosen.json, build/kit/kit_figures.csv, build/avalanche/rs4.csv, lib/dune_clamp_tt.lib and the LEF sizes, and names the command and commit of each. make remakes a stale study, kit or avalanche result first, and runs `signoff run` only when there is no report. The generator stops, naming the file, when a source is missing, garbled or lacks a figure, when a study, kit or avalanche result is older than the code that writes it, when an input that signoff hashed has changed since its run, and when the run's verdict is not PASS or OPEN. The datasheet is generated and never edited.
+`make datasheet` writes doc/datasheet.md with `python -m duneclamp.datasheet`. It reads signoff's build/signoff/dune_clamp/report.json and spec/values.csv from a run that holds the lvs and spec checks (`signoff run signoff/dune_clamp.toml --only lvs,spec` is enough), the first line of rs4_trig's own extracted netlist, build/kit/kit_figures.csv, the kit's sg13g2_io LEF, build/avalanche/rs4.csv, lib/dune_clamp_tt.lib and the LEF sizes, and names the command and commit of each. Every figure of rs4, mr4 and rs4_trig is signoff's. A spec row that signoff gives as an error or a fail shows signoff's word, and rs4_trig's v_tlp and v_peak say whether they include the cell's metal, as the first line of the netlist that signoff simulated tells. make remakes a stale kit or avalanche result first, and runs `signoff run` only when there is no report. The generator stops, naming the file, when a source is missing, garbled or lacks a figure, when a kit or avalanche result is older than the code that writes it, when an input that signoff hashed has changed since its run, when the run has no spec check, and when another check of the run neither passed nor is open. The datasheet is generated and never edited.
 
 ## Repository
 
