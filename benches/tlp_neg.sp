@@ -12,6 +12,8 @@ xdut vdd 0 iovdd 0 vdd rs4_trig
 
 * reltol is 1e-4 because at the default 1e-3 the 50 to 90 V steps of the slow
 * corner stopped with "timestep too small" on xq1 after the earlier steps.
+* KLU and a largest step of 0.5 ns keep the extracted array with its metal
+* network fast. Against 0.1 ns the figures moved by 1 mV or less.
 .options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20
 
 .control
@@ -27,7 +29,7 @@ echo $amplitudes > tlp_neg_list.txt
 foreach amplitude $amplitudes
   alterparam amplitude=$amplitude
   reset
-  tran 0.1n 120n 0 0.1n
+  tran 0.1n 120n 0 0.5n
   let itlp = -i(Vtlp)
   wrdata tlp_neg_{$amplitude}.txt v(vdd) itlp v(xdut.base) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.col)
   destroy all

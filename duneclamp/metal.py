@@ -204,20 +204,25 @@ class Network:
     def join_overlaps(self):
         """Wires of one net on one layer that overlap are one piece of metal."""
         self.merge_collinear()
-        for i, a in enumerate(self.wires):
-            if i in self.dropped:
-                continue
-            for j in range(i + 1, len(self.wires)):
-                b = self.wires[j]
-                if j in self.dropped or a.net != b.net or a.layer != b.layer:
-                    continue
-                x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
-                y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
-                if x1 < x0 - 1e-6 or y1 < y0 - 1e-6:
-                    continue
-                x, y = (x0 + x1) / 2, (y0 + y1) / 2
-                self.join(self.point(i, *self.entry(a, x, y, y0, y1, x0, x1)),
-                          self.point(j, *self.entry(b, x, y, y0, y1, x0, x1)))
+        groups = {}
+        for index, wire in enumerate(self.wires):
+            if index not in self.dropped:
+                groups.setdefault((wire.net, wire.layer), []).append(index)
+        for members in groups.values():
+            members.sort(key=lambda index: self.wires[index].x0)
+            for position, i in enumerate(members):
+                a = self.wires[i]
+                for j in members[position + 1:]:
+                    b = self.wires[j]
+                    if b.x0 > a.x1 + 1e-6:
+                        break
+                    x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+                    y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+                    if x1 < x0 - 1e-6 or y1 < y0 - 1e-6:
+                        continue
+                    x, y = (x0 + x1) / 2, (y0 + y1) / 2
+                    self.join(self.point(i, *self.entry(a, x, y, y0, y1, x0, x1)),
+                              self.point(j, *self.entry(b, x, y, y0, y1, x0, x1)))
 
     @staticmethod
     def entry(wire, x, y, y0, y1, x0, x1):
@@ -415,7 +420,9 @@ def path_resistance(network, rail, nodes, limit=None):
     z = [r[i] / diagonal[i] for i in range(size)]
     p = list(z)
     rz = sum(r[i] * z[i] for i in range(size))
-    limit = limit or 20 * size
+    limit = 20 * size if limit is None else limit
+    if limit < 1:
+        raise MetalError(f"an iteration limit of {limit} allows no solve")
     for _ in range(limit):
         q = apply(p)
         alpha = rz / sum(p[i] * q[i] for i in range(size))

@@ -236,10 +236,8 @@ def test_too_few_iterations_stop():
         metal.path_resistance(network_of(*CHAIN), "vdd", ["n0"], limit=1)
 
 
-@pytest.mark.xfail(strict=True, reason="path_resistance reads limit=0 as no limit given (limit or 20 * size), "
-                                       "so a limit of 0 solves and returns a number instead of failing")
 def test_no_iterations_stop():
-    with pytest.raises(metal.MetalError, match="did not settle in 0 iterations"):
+    with pytest.raises(metal.MetalError, match="limit of 0 allows no solve"):
         metal.path_resistance(network_of(*CHAIN), "vdd", ["n0"], limit=0)
 
 

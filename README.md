@@ -10,7 +10,7 @@ Every cell is built from two sources that are written apart: a Hdl21 schematic (
 |---|---|---|---|
 | rs4 | four npn13G2 B-E junctions in series from vdd to vss, every collector on one node, shunt of four rhigh (w 0.5 um, l 101.47 um each) from that node to vdd | vdd vss iovdd iovss bias | drawn, signed off |
 | mr4 | the same string with collectors chained: Q1's fed from bias through 600 kOhm, Q2's and Q3's from Q1's through another 600 kOhm, Q4's on its emitter (two rhigh of w 0.5 um, l 101.47 um a resistor) | vdd vss iovdd iovss bias | drawn, signed off |
-| rs4_trig | rail-entry clamp: the rs4 string into the base of 225 npn13G2 of Nx=10 (collector vdd, emitter vss), Ro of 10 kOhm rppd from base to vss, 25 sg13_hv_pmos of 10 um by 10 um from vdd into the base as the pulse trigger, and 16 diodevss_2kv from vss to vdd with their guard ring on iovdd; 8 pitches (640 um) | vdd vss iovdd iovss bias | drawn, in sign-off on its own extracted netlist; open rows in signoff/pending |
+| rs4_trig | rail-entry clamp: the rs4 string into the base of 228 npn13G2 of Nx=10 (collector vdd, emitter vss), Ro of 10 kOhm rppd from base to vss, 25 sg13_hv_pmos of 10 um by 10 um from vdd into the base as the pulse trigger, and 16 diodevss_2kv from vss to vdd with their guard ring on iovdd; 12 pitches (960 um) | vdd vss iovdd iovss bias | drawn, in sign-off on its own extracted netlist; open rows in signoff/pending |
 | mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
 
 Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2, and nothing below Metal3 comes within 2.5 um of a side edge except the guard strip. That strip (Metal1 over an ntap1 in NWell at y 6 to 7, on iovdd, tied to the iovdd rail inside every cell) continues the lower guard band of the kit's pad cells. Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring"). The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse.
@@ -83,7 +83,7 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 | rs4_trig_v_hold | rs4_trig | min 1.5 V at 125 C, lowest vdd after that peak |
 | rs4_trig_i_latch_ua | rs4_trig | max 1 uA, supply current 20 us after a ramp to 1.32 V |
 
-Magic drops the kit's esd PCell, so rs4_trig is signed off on its own extracted netlist, build/extracted_own/rs4_trig.spice (`make extracted-own`): `python -m duneclamp.ownextract prepare` writes the schematic without its diodes and a signoff configuration for it under build/extract_own/, `signoff extract` matches the layout against it with Magic, and `python -m duneclamp.ownextract join` adds the 16 diodes with the nets of their straps in the stick file. The rows that stay open are in signoff/pending, so the run ends in SIGNOFF OPEN.
+Magic drops the kit's esd PCell, so rs4_trig is signed off on its own extracted netlist, build/extracted_own/rs4_trig.spice (`make extracted-own`): `python -m duneclamp.ownextract prepare` writes the schematic without its diodes and a signoff configuration for it under build/extract_own/, `signoff extract` matches the layout against it with Magic, and `python -m duneclamp.ownextract join` adds the 16 diodes with the nets of their straps in the stick file and puts every strapped device terminal behind the cell's own metal network. `signoff extract` gives no resistance in the wires to an npn13G2, so the stick generator writes that network (build/metal/CELL.sp, from the drawn boxes and the kit's Magic extraction values, doc/stick.md), and the clamp's v_tlp, v_peak and v_rev are judged with it. The rows that stay open are in signoff/pending, so the run ends in SIGNOFF OPEN.
 
 ## Avalanche share
 

@@ -25,8 +25,9 @@ One statement a line. A `#` starts a comment. Lengths are in um, and a PCell par
 | `array NAME PCELL x=X y=Y rows=R columns=C dx=DX dy=DY [PARAM=VALUE ...]` | R by C devices named NAME_ROW_COLUMN (from 1), at (X + (COLUMN - 1) DX, Y + (ROW - 1) DY) |
 | `track NET LAYER y=Y w=W x=X0:X1` | a horizontal wire on Metal1 or Metal2 |
 | `rowtrack ARRAY NET LAYER dy=DY w=W` | one track of NET for each row of the array, at the row's y + DY, across the outlines of the row |
-| `strap DEVICE.TERMINAL NET LAYER [dx=DX] [w=W] [to=Y\|rail]` | a vertical wire from a terminal to the net's track (at y=Y where the net has several) or up to its Metal3 rail |
-| `riser NET LAYER x=X w=W from=Y [to=Y2]` | a vertical wire from the net's track at y=Y up to its Metal3 rail, or to its track at y=Y2 |
+| `strap DEVICE.TERMINAL NET LAYER [dx=DX] [w=W] [to=Y\|rail] [top=T]` | a vertical wire from a terminal to the net's track (at y=Y where the net has several) or up to its Metal3 rail |
+| `riser NET LAYER x=X w=W from=Y [to=Y2] [top=T]` | a vertical wire from the net's track at y=Y up to its Metal3 rail, or to its track at y=Y2 |
+| `plate NET LAYER x=X0:X1 y=Y0:Y1` | a wide Metal1 or Metal2 box outside the device band, with via blocks to every Metal3 rail of NET that it covers |
 | `nwell x=X0:X1 y=Y0:Y1` | a drawn NWell box, to join the well of a device to its tap |
 | `ring NET x=X0:X1 y=Y0:Y1 w=W` | four ptap1 bars tied to NET; the bottom and top bars act as tracks of NET |
 | `mirror x` | mirror the whole cell about its vertical centre line (leg_n from leg_p) |
@@ -45,7 +46,15 @@ Terminals are read from the pin shapes that each PCell draws:
 
 The pmosHV PCell draws no gate contact, so the generator extends the gate poly past the top of the Activ and puts a row of contacts on it, at Cnt.e from the Activ, under a Metal1 head 0.4 um tall. The head is the G terminal, and it stays inside the PCell's outline. The PCell draws the pins of its first finger alone, so pmosHV takes ng=1, and its NWell, which has no contact of its own, is tied with an ntap1 device. The tap's Activ must keep 0.27 um (TGO.b) from the pmosHV's ThickGateOx, which the PCell draws over its whole NWell, so the two wells cannot touch. An `nwell` box over both joins them, and it must reach about 1.5 um past the tap, so that the nBuLay of the ntap1 lies inside the one that the kit's deck derives under a wide NWell (NBL.b). tests/cases/stick/trig_parts.stick shows the arrangement, which passes the kit's DRC. An esd of another model has no terminals.
 
-A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail. A riser also takes a via at every track of its own net on the other metal that it crosses, so one riser joins the row tracks of an array.
+A strap takes a via where its layer differs from the terminal's or the track's, and a strap or riser that reaches a rail gets a Via2 block inside the rail, from 0.5 um above the rail's bottom to 0.5 um below its top. With `top=T` the block and the wire stop at T instead, so that a vss strap can land on the lower part of the vss rail and leave the Metal2 above it to a vdd plate. A riser also takes a via at every track of its own net on the other metal that it crosses, so one riser joins the row tracks of an array. A strap narrower than its layer's minimum width is refused.
+
+A plate is a wide wire for the rail clamp, which has to carry amperes from the device band to the core rails. It must stay clear of the cell's sides by the template's keep-out, it acts as a track of its net at its centre y, so risers and straps end on it with `to=`, and it takes a via block under each rail plug (x 10, 30, 50 and 70 of every pitch) in each Metal3 rail of its net that it covers. A plate that covers no such rail is refused. Note that Slt.c.M2 allows no Metal2 wider than 30 um without a slit, so a Metal2 plate is at most 30 um across in its narrow direction.
+
+## Metal network
+
+With `--metal PATH` the generator also writes the series resistance of the cell's own wiring as a SPICE resistor network (`make gds` writes build/metal/CELL.sp for every cell). Every strap, track, row track, riser, ring bar, plate and the guard strip is a wire, and every via block a stack. A wire's resistance between two neighbouring points is its length over its width in squares, times the sheet resistance of its metal. A stack's is the resistance of one cut over the number of cuts, summed over its via levels. The points of a wire are the terminals, joints and via blocks on it. Wires of one net on one metal that overlap are one piece of metal. Collinear ones of the same width become one wire, and others join at their overlap, at the edge where a narrow wire ends inside a wide one. Sheet and cut values come from the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech), section by section: `typ` reads the `()` section, `high` the `(hrhc)` one and `low` the `(lrlc)` one. The build uses `high` (Metal1 0.135, Metal2 to Metal5 0.103 ohm per square, 20 ohm per cut of Via1 to Via4), the highest resistance, for every corner. A rail is taken as one ideal node with the port's name, a terminal node is named NET.DEVICE.TERMINAL, and comment lines `*@ terminal DEVICE TERMINAL NODE` list them.
+
+`python -m duneclamp.metal build/metal/rs4_trig.sp collectors=vdd:Q_*_*.C` gives the path resistance of a set of terminals to a rail: the mean and the largest terminal voltage when 1 A is shared equally among them. A plate is a wire along its length, so the resistance across a plate, from where a riser enters it to the via blocks, is left out.
 
 ## Arrays
 
