@@ -37,7 +37,7 @@ def report_data(verdict="PASS", netlist="rs4_trig_devices.spice", words=None, ch
     lvs = {"status": "open", "items": [], "notes": []}
     return {"version": "1.6c", "name": "dune_clamp", "verdict": verdict, "release": False,
             "not_run": ["drc", "pex", "lef"],
-            "figures": {"rs4.area_um2": 14400.0, "mr4.area_um2": 14400.0, "rs4_trig.area_um2": 115200.0},
+            "figures": {"rs4.area_um2": 14400.0, "mr4.area_um2": 14400.0, "rs4_trig.area_um2": 172800.0},
             "checks": checks or {"lvs": lvs, "spec": spec}, "inputs": inputs}
 
 
@@ -84,7 +84,7 @@ def test_figures_and_runs_are_named(tmp_path):
     assert "`signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PASS dune_clamp) " \
            "with every input as at commit abc1234 (clean)" in text
     assert "0.07 um by 0.9 um" in text and "not an ESD pulse" in text
-    assert "rs4_trig holds 225, 5.0 times that count" in text
+    assert "rs4_trig holds 228, 5.1 times that count" in text
     assert "chosen.json" not in text and "not drawn" not in text
 
 
@@ -97,8 +97,8 @@ def test_clamp_beside_the_kit(tmp_path):
                                                                                       "8.760 (slow)"]
     assert table_row(text, "v_peak, low list, without the cell's metal, in V")[2:] == ["n/a", "1.710 (fast)", "n/a"]
     assert table_row(text, "v_t1, in V")[1:4] == ["min 1.5 V", "n/a", "2.600 (slow)"]
-    assert table_row(text, "area") == ["area", "none", "14400 um2", "115200 um2", "14400 um2"]
-    assert table_row(text, "width") == ["width", "none", "1 pitch (80 um)", "8 pitches (640 um)",
+    assert table_row(text, "area") == ["area", "none", "14400 um2", "172800 um2", "14400 um2"]
+    assert table_row(text, "width") == ["width", "none", "1 pitch (80 um)", "12 pitches (960 um)",
                                         "1 pitch (80 um)"]
     assert table_row(text, "HBM rating")[2:] == ["none, a trigger string", "none yet", "not judged here"]
 

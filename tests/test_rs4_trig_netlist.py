@@ -115,7 +115,7 @@ def test_contract_names_at_default():
         assert values[f"xr{index}"] == {"w": "0.5u", "l": "101.47u", "m": "1"}
 
     assert nodes["xqc"] == ["vdd", "base", "vss", "vss"]
-    assert kinds["xqc"] == "npn13G2" and values["xqc"] == {"Nx": "10", "Ny": "1", "m": "225"}
+    assert kinds["xqc"] == "npn13G2" and values["xqc"] == {"Nx": "10", "Ny": "1", "m": "228"}
     assert nodes["xro1"] == ["base", "vss", "vss"] and kinds["xro1"] == "rppd"
     assert nodes["xct"] == ["base", "vdd", "base", "base"] and kinds["xct"] == "sg13_hv_pmos"
     assert values["xct"] == {"w": "10u", "l": "10u", "ng": "1", "m": "25"}
