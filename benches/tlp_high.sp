@@ -14,7 +14,10 @@ xdut vdd 0 iovdd 0 vdd rs4_trig
 * corner stopped with "timestep too small" on xq1 after the earlier steps.
 * KLU and a largest step of 0.5 ns keep the extracted array with its metal
 * network fast. Against 0.1 ns the figures moved by 1 mV or less.
-.options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20
+* trtol is 1, not the default 7, because on the extracted cell at the slow
+* corner a long step into the fast dip of n1 near 0.8 V on the rising edge
+* stopped the 50 V step with "timestep too small" on the array.
+.options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20 trtol=1
 
 .control
 set num_threads=1

@@ -305,7 +305,7 @@ def test_post_script_fails(folder):
 # DECKS
 
 def test_decks_share_solver_settings():
-    options = set()
+    options = {}
     for bench in BENCHES:
         text = Path(f"benches/{bench}.sp").read_text()
         lines = text.splitlines()
@@ -313,14 +313,16 @@ def test_decks_share_solver_settings():
         assert lines[0].startswith("* ") and len(lines[0]) > 10, bench
         assert not re.search(r"^\s*\.(lib|include|temp)\b", text, re.I | re.M), bench
         assert "xdut vdd 0 iovdd 0 vdd rs4_trig" in lines, bench
-        options |= set(re.findall(r"^\.options .*$", text, re.M))
+        options[bench] = re.findall(r"^\.options .*$", text, re.M)
         steps = re.findall(r"^\s*tran (\S+) (\S+) 0 (\S+)\s*$", text, re.M)
         if bench.startswith("tlp_"):
             assert steps and {(first, largest) for first, _, largest in steps} == {("0.1n", "0.5n")}, bench
         for found in steps:
             assert found[2], bench
         assert "tran" in text or "dc Vfrac 0 1 0.005" in text, bench
-    assert options == {".options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20"}
+    shared = ".options klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20"
+    # tlp_high alone tightens trtol, for the slow corner of the extracted cell.
+    assert options == {bench: [shared + (" trtol=1" if bench == "tlp_high" else "")] for bench in BENCHES}
 
 
 def test_low_list():

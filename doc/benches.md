@@ -6,12 +6,12 @@ The decks hold no model, temperature or cell lines. signoff puts its own in fron
 
 ## Solver settings
 
-Every bench uses the same settings, to be proved again on the extracted netlist at every corner.
+Every bench uses the settings below, to be proved again on the extracted netlist at every corner. tlp_high adds `trtol=1` to them, because at the slow corner the extracted cell stopped its 50 V step with "Timestep too small" on the rising edge under the default of 7.
 
 | setting | value |
 |---|---|
-| options | `method=gear itl1=200 itl2=200 itl4=20` |
-| TLP step | `tran 0.1n 120n 0 0.1n` (fixed 0.1 ns maximum step) |
+| options | `klu method=gear reltol=1e-4 itl1=200 itl2=200 itl4=20` |
+| TLP step | `tran 0.1n 120n 0 0.5n` (0.5 ns largest step) |
 | power-up step | `tran 10n ... 0 10n` |
 | DC sweep | 201 points of frac from 0 to 1 |
 | threads | `set num_threads=1` |
