@@ -1685,3 +1685,12 @@ A 9 by 25 array at 30 um with the plate reads 0.033 and 0.010 ohm but
 needs 13 to 14 pitches with the diodes in one row. The 12-pitch cell is 960 by 180 um
 (172800 um2), against 640 by 180 um before. The array grew from 225 to 228
 devices (Rs4TrigParams.N), because 225 has no factor that fits 12 rows.
+
+The kit's deck also holds a recommended rule, npn13G2.bR, of at most 4000
+npn13G2 emitters in a chip. rs4_trig holds 228 devices of Nx=10, 2280
+emitters, so a chip stays within the recommendation with one rs4_trig and
+not with two. ``make ring`` found it: a row with three rs4_trig gave one
+npn13G2.bR marker, so the ring's rows now hold rs4_trig once, unflipped,
+and its mirrored joint is not checked there. The rule is open in
+signoff/pending (review:E1) for the architecture, which plans rs4_trig and
+mr4_trig on the same rail.

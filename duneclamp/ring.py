@@ -25,8 +25,11 @@ ROWS = (
     ("~sg13g2_IOPadVss", "rs4", "sg13g2_IOPadIOVss", "~rs4", "sg13g2_IOPadIOVdd"),
     ("sg13g2_Filler200", "~rs4", "sg13g2_Filler10000", "rs4", "~sg13g2_IOPadIn"),
     ("sg13g2_IOPadVss", "mr4", "rs4", "~mr4", "mr4", "sg13g2_Filler200", "~mr4", "~sg13g2_IOPadVdd"),
-    ("sg13g2_IOPadVdd", "rs4_trig", "sg13g2_IOPadVss", "~rs4_trig", "rs4", "sg13g2_Filler200", "rs4_trig"),
+    ("sg13g2_IOPadVdd", "rs4_trig", "sg13g2_IOPadVss", "rs4"),
 )
+
+# One rs4_trig holds 2280 npn13G2 emitters, and the deck's npn13G2.bR
+# recommends at most 4000 in a chip, so the rows hold it once and unflipped.
 
 
 class RingError(Exception):
