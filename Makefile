@@ -163,3 +163,16 @@ $(SIGNOFF_REPORT):
 
 build/avalanche/rs4.csv: $(AVALANCHE_SOURCES) | $(VENV)/.done
 	$(MAKE) avalanche
+
+# NPN FIGURES
+.PHONY: npn-op
+
+NPN_OP_SOURCES := benches/npn_op.sp benches/npn_op.py duneclamp/npnop.py duneclamp/pincap.py duneclamp/tlp.py duneclamp/files.py
+
+# beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from 1 pA to 1 mA at 25, 75 and 125 C,
+# at hbt_typ, hbt_bcs and hbt_wcs, for the analytic model of the strings
+npn-op: build/npn_op.csv
+
+build/npn_op.csv: $(NPN_OP_SOURCES) | $(VENV)/.done
+	$(PY) -m duneclamp.npnop -o build/npn_op
+	$(PY) benches/npn_op.py build/npn_op -o $@

@@ -102,6 +102,22 @@ The point is hbt_bcs with res_bcs (the pairing of the fast corner in signoff/dun
 
 The run stops without writing the CSV when the kit, its .spiceinit, a corner section or a model file is missing, when an npn card lacks either avalanche parameter, when ngspice prints an error or any line the reader does not know, and when I is not positive or I0 is not below I.
 
+## Transistor figures of the string device
+
+`make npn-op` writes build/npn_op.csv, the figures of one npn13G2 of Nx=1 that the analytic model of the strings takes at each stage's own current. `python -m duneclamp.npnop` runs benches/npn_op.sp at hbt_typ, hbt_bcs and hbt_wcs into build/npn_op/hbt_CORNER/, one run after the other. At 25, 75 and 125 C the deck sweeps one device from 0 to 1 V in 2 mV steps at VBC = 0 V (base and collector on one node through separate 0 V sources, so IC and IB are read apart), and another at VBE = 0 V with its B-C junction forward. The substrate sits on the collector node in both, so no collector-substrate leakage enters IC. `python3 benches/npn_op.py` takes the figures at 91 collector currents from 1 pA to 1 mA, ten a decade, by interpolation in log current.
+
+| column | holds |
+|---|---|
+| temp_c, corner | temperature and the kit's HBT section |
+| ic_a | collector current |
+| vbe_v | VBE at that current in the forward sweep |
+| beta | IC / IB in the forward sweep |
+| is_a | IC / (exp(VBE / VT) - 1), with VT = kT/q at temp_c |
+| alpha_f | IC / IE in the forward sweep |
+| alpha_r | IE / IC in the reverse sweep, where the current out of the collector is ic_a |
+
+The script stops without writing the CSV when a run folder lacks a file or a temperature, when a line does not parse, and when a sweep does not cover 1 pA to 1 mA with a rising collector current. `make npn-op` took 2.2 s.
+
 ## Rail-clamp benches
 
 rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback), powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold) and leak_clamp.sp (the DC current from vdd). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of an rs4_trig written directly in SPICE for the tests (tests/cases/benches/rs4_trig_hand.spice).
@@ -121,9 +137,9 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py npnop.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
-benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
+benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp npn_op.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
 lef/ verilog/ layout/ lib/ doc/
 tests/       cases/ (inputs we write) faults/ (patches of the planted faults)
