@@ -33,7 +33,7 @@ python:
 $(VENV)/.done: pyproject.toml | python
 	$(PYTHON3) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
-	$(VENV)/bin/pip install -q "klayout>=0.30" psutil "pytest>=7"
+	$(VENV)/bin/pip install -q "klayout>=0.30" psutil matplotlib "pytest>=7"
 	touch $@
 
 # ihp-hdl21 lives apart because it pins its own hdl21 and pydantic

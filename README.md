@@ -30,7 +30,7 @@ make test    # make cells, make lib, pytest, make ring, the committed files agai
 
 `make ring` places every cell beside the kit's pad cells and fillers, beside itself and mirrored, in four rows, and runs the kit's DRC deck (run_drc.py, all tables but density) on them. It fails on any violation, because a cell that is clean alone can still break a rule at a joint.
 
-Both make their own Python environments: .venv (klayout, psutil, pytest from PyPI) and .venv-hdl21 (ihp-hdl21 7.0.0 from PyPI, which pins its own hdl21 and pydantic). If .venv-hdl21 cannot be made, `make cells` says so and the fallback writer `python -m duneclamp.spice` writes the same netlists. The test that compares the two writers fails when Hdl21 cannot be imported.
+Both make their own Python environments: .venv (klayout, psutil, matplotlib, pytest from PyPI) and .venv-hdl21 (ihp-hdl21 7.0.0 from PyPI, which pins its own hdl21 and pydantic). If .venv-hdl21 cannot be made, `make cells` says so and the fallback writer `python -m duneclamp.spice` writes the same netlists. The test that compares the two writers fails when Hdl21 cannot be imported.
 
 Single steps:
 
@@ -118,6 +118,23 @@ The run stops without writing the CSV when the kit, its .spiceinit, a corner sec
 
 The script stops without writing the CSV when a run folder lacks a file or a temperature, when a line does not parse, and when a sweep does not cover 1 pA to 1 mA with a rising collector current. `make npn-op` took 2.2 s.
 
+## Leakage sweep
+
+`python -m duneclamp.sweep CELL --r FROM:TO` solves the DC operating point of rs4, mr4 or rs4_trig at `--points` values (default 9) of the string's shunt or bias resistor R, spaced in equal ratios from FROM to TO (ohm, with k or M, at most 10 MOhm). R is Rs4Params.R for rs4, each of the two bias resistors (Mr4Params.R) for mr4 and `string.R` for rs4_trig. Every point is run at each temperature of `--temp` (default 125 C) and each corner of `--corner` (default typ):
+
+| corner | HBT section | resistor section |
+|---|---|---|
+| typ | hbt_typ | res_typ |
+| slow | hbt_wcs | res_wcs |
+| fast | hbt_bcs | res_bcs |
+| HBT/RES, such as bcs/typ | hbt_HBT | res_RES |
+
+MOS devices and diodes stay at tt. The hookup is that of the leak benches: vdd and bias on one source at `--vdd` (default 1.32 V), iovdd at 3.3 V, vss and iovss at 0 V, so the current of mr4 includes its bias chain. The netlist of each R comes from the cell's writer with R drawn in one segment, since four segments of 2 kOhm would be shorter than the rhigh minimum length. With `--extracted` it is the extracted netlist (build/extracted/CELL.spice, or build/extracted_own/rs4_trig.spice) with the l of the swept rhigh devices, found between the nets at the ends of the chain, scaled by R over the drawn R. Each run has its own folder build/sweep/CELL/POINT/ with one ngspice thread, and `--jobs` runs go at once (default one a core).
+
+build/sweep/CELL.csv holds one row per point (cell, corner, hbt, res, temp_c, vdd_v, r_ohm, i_a, state) and build/sweep/CELL.png the current against R on log axes, one curve per corner and temperature. A point above 1 mA is "clamp on", because rs4_trig has a second, conducting DC state. It is left off the plot, named in the legend, and left out of the minimum finder (duneclamp/finder.py), whose result for each curve is printed beside the minimum of the paper (section V, Fig. 14) for rs4 and mr4. A run that does not converge within its iteration limits, or prints no current, is "failed", and the command exits non-zero after writing what it has.
+
+From 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and slow, each of rs4 and mr4 took 12 s with `--jobs 3`, and every curve has its least current at 10 MOhm, at 1.32 V as at 1.8 V. rs4_trig at 1.8 V and 125 C from 2 kOhm to 40 kOhm lands in the conducting state (3.23 A) at the lowest three points at fast and the lowest two at bcs/typ.
+
 ## Rail-clamp benches
 
 rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback), powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold) and leak_clamp.sp (the DC current from vdd). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of an rs4_trig written directly in SPICE for the tests (tests/cases/benches/rs4_trig_hand.spice).
@@ -137,7 +154,7 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py npnop.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py npnop.py finder.py sweep.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp npn_op.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
