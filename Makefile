@@ -98,6 +98,11 @@ commit-views: views lib
 	done
 	mkdir -p lib && cp build/lib/*.lib lib/
 
+# sweep time per point against bare ngspice runs of its decks, outside make test
+.PHONY: sweep-benchmark
+sweep-benchmark: netlists | $(VENV)/.done
+	$(PY) -m duneclamp.sweepbench rs4 --temp 75,125 --corner typ,slow
+
 # TESTS
 pytest: | $(VENV)/.done $(HDL21)/.done
 	$(PY) -m pytest -q -rx tests

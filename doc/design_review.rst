@@ -207,8 +207,15 @@ carried over from it.
      - medium
      - v_hold row, min 1.5 V at 125 C. Sweep points above 1 mA are reported
        as "clamp on".
-     - Comes with rs4_trig (v_hold row, see case 3 below) and with
-       duneclamp.sweep (a sweep case that lands in the on state).
+     - rs4_trig's v_hold row (spec rs4_trig_v_hold, built). ``python -m
+       duneclamp.sweep rs4_trig --r 2k:40k --vdd 1.8 --temp 125 --corner
+       fast,bcs/typ`` lands in the conducting state at 2, 2.9 and 4.2 kOhm
+       at fast and at 2 and 2.9 kOhm at bcs/typ, 3.23 A each, and those
+       points print as "clamp on" and stay out of the finder; a recorded
+       point of that run is the test case in tests/test_sweep.py (built).
+       The operating point found there is 3.23 A, not 85.8 mA, and at
+       default tolerances 4 kOhm read as leakage and 20 kOhm as on, so
+       which state a point lands in follows the solver's path.
    * - 7
      - Leakage read after a supply ramp has not settled. 10 us after a 10 us
        ramp at 25 C, rs4 reads 1.6 times and mr4 2.0 times the DC value, and
@@ -277,10 +284,13 @@ carried over from it.
        1.32 V, and the leak bench gates it (built). mr4's 600 kOhm was chosen
        from a sweep of 2 kOhm to 10 MOhm at typ, bcs and wcs, which falls
        with R at every point (``benches/review/mr4_bias_r.sp``, built). The
-       finder tests
-       (flat with noise, edge at either end, unequal sweeps in both orders)
-       come with duneclamp.finder, and the rs4 sweep to 10 MOhm in the
-       datasheet comes with duneclamp.sweep.
+       finder tests (tests/test_finder.py: flat with noise, edge at either
+       end, unequal sweeps in both orders, each side of the 1 % margin) are
+       built with duneclamp.finder. ``python -m duneclamp.sweep`` of rs4
+       and mr4 from 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and
+       slow, 1.32 V, gives "at edge" at 10 MOhm on all eight curves (rs4 at
+       typ and 125 C falls from 26.3 uA to 131 nA, mr4 is nearly flat to
+       about 100 kOhm), and so does the same sweep at 1.8 V.
    * - 13
      - The first plan's clamp (m=8, Nx=10) is valid to 240 mA, 18 % of the
        1.33 A peak of 2 kV HBM, and ngspice finds no solution at 1.33 A.

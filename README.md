@@ -129,11 +129,13 @@ The script stops without writing the CSV when a run folder lacks a file or a tem
 | fast | hbt_bcs | res_bcs |
 | HBT/RES, such as bcs/typ | hbt_HBT | res_RES |
 
-MOS devices and diodes stay at tt. The hookup is that of the leak benches: vdd and bias on one source at `--vdd` (default 1.32 V), iovdd at 3.3 V, vss and iovss at 0 V, so the current of mr4 includes its bias chain. The netlist of each R comes from the cell's writer with R drawn in one segment, since four segments of 2 kOhm would be shorter than the rhigh minimum length. With `--extracted` it is the extracted netlist (build/extracted/CELL.spice, or build/extracted_own/rs4_trig.spice) with the l of the swept rhigh devices, found between the nets at the ends of the chain, scaled by R over the drawn R. Each run has its own folder build/sweep/CELL/POINT/ with one ngspice thread, and `--jobs` runs go at once (default one a core).
+MOS devices and diodes stay at tt. The hookup is that of the leak benches: vdd and bias on one source at `--vdd` (default 1.32 V), iovdd at 3.3 V, vss and iovss at 0 V, so the current of mr4 includes its bias chain. The netlist of each R comes from the fallback writer (duneclamp.spice, run in the sweep's own process) with R drawn in one segment, since four segments of 2 kOhm would be shorter than the rhigh minimum length. With `--extracted` it is the extracted netlist (build/extracted/CELL.spice, or build/extracted_own/rs4_trig.spice) with the l of the swept rhigh devices, found between the nets at the ends of the chain, scaled by R over the drawn R. Each run has its own folder build/sweep/CELL/POINT/ with one ngspice thread, and `--jobs` runs go at once (default one a core).
 
 build/sweep/CELL.csv holds one row per point (cell, corner, hbt, res, temp_c, vdd_v, r_ohm, i_a, state) and build/sweep/CELL.png the current against R on log axes, one curve per corner and temperature. A point above 1 mA is "clamp on", because rs4_trig has a second, conducting DC state. It is left off the plot, named in the legend, and left out of the minimum finder (duneclamp/finder.py), whose result for each curve is printed beside the minimum of the paper (section V, Fig. 14) for rs4 and mr4. A run that does not converge within its iteration limits, or prints no current, is "failed", and the command exits non-zero after writing what it has.
 
 From 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and slow, each of rs4 and mr4 took about 12 s with `--jobs 3`, and every curve has its least current at 10 MOhm, at 1.32 V as at 1.8 V. rs4_trig at 1.8 V and 125 C from 2 kOhm to 40 kOhm lands in the conducting state (3.23 A) at the lowest three points at fast and the lowest two at bcs/typ.
+
+`make sweep-benchmark` (`python -m duneclamp.sweepbench`) times a sweep with one run at a time against bare `ngspice -b` runs of the decks that it wrote, one after the other, and prints the time per point of each and their ratio. doc/benchmarks.md gives the figures.
 
 ## Rail-clamp benches
 
