@@ -480,17 +480,19 @@ def pitches_of(size, pitch, path):
 
 # RUN RECORD
 
-def git(root, *arguments):
+def git(root, *arguments, strip=True):
     result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
     if result.returncode:
         raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
+    return result.stdout.strip() if strip else result.stdout
 
 
 def tree_state(root, output):
     """The commit of the tree, marked when tracked files other than the datasheet differ from it."""
     commit = git(root, "rev-parse", "--short", "HEAD")
-    changed = [line[3:] for line in git(root, "status", "--porcelain", "--untracked-files=no").splitlines()]
+    # The status columns lead each line, so the output is read unstripped.
+    status = git(root, "status", "--porcelain", "--untracked-files=no", strip=False)
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
     changed = [path for path in changed if path != output]
     return f"{commit} (clean)" if not changed else f"{commit} with uncommitted changes in {', '.join(changed)}"
 
@@ -783,7 +785,7 @@ def clamp_section(sources, record):
         "",
         f"rs4_trig is drawn {plain(size[0])} um by {plain(size[1])} um, {plain(size[0] / sources.pitch)} pitches "
         f"wide. Magic drops the kit's diodevss_2kv, so signoff simulates the cell on its own extracted netlist "
-        f"({sources.netlist}), Magic's extraction with the stick file's diodes added (`make extracted-own`). "
+        f"({sources.netlist}), Magic's extraction with the stick file's diodes added and every strapped terminal behind the metal network of the stick generator (`make extracted-own`). "
         "The cell has no Liberty view, since a 1 ns edge on vdd fires its pulse trigger and charge over swing is "
         "then no pin capacitance.",
         "",

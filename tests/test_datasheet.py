@@ -375,3 +375,19 @@ def test_makefile_prerequisites_are_the_checked_code():
                                          (Decimal("13.28"), "13.3"), (Decimal("0.000444"), "0.000444")])
 def test_three_significant_figures(value, text):
     assert datasheet.significant(value) == text
+
+
+# RUN RECORD
+def test_tree_state_names_a_file_changed_in_the_work_tree(tmp_path):
+    import subprocess
+    run = lambda *words: subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
+    run("init", "-q")
+    run("config", "user.email", "ci@example.invalid")
+    run("config", "user.name", "ci")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("first\n")
+    run("add", ".")
+    run("commit", "-qm", "first")
+    assert datasheet.tree_state(tmp_path, "doc/datasheet.md").endswith("(clean)")
+    (tmp_path / "signoff" / "pending").write_text("second\n")
+    assert datasheet.tree_state(tmp_path, "doc/datasheet.md").endswith("uncommitted changes in signoff/pending")
