@@ -7,7 +7,7 @@ dune-clamp holds ESD cells for the 1.2 V core rail of a radar chip in IHP SG13G2
 
 rs4 and mr4 are drawn. They are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string carries milliamperes, not an ESD pulse. The ESD current is carried by the clamp array of a rail-entry cell such as rs4_trig.
 
-The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit 7006934 (clean) on the layout netlist. The limit is 1 uA at every temperature and corner, and the worst is the highest of the three corners. The signoff column gives signoff's word for the row.
+The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit f93ae0c (clean) on the layout netlist. The limit is 1 uA at every temperature and corner, and the worst is the highest of the three corners. The signoff column gives signoff's word for the row.
 
 | cell | temp | tt | slow | fast | worst | signoff |
 |---|---|---|---|---|---|---|
@@ -32,34 +32,34 @@ Area is signoff's figure of the same run and width is the LEF SIZE, in pitches o
 | rs4 | 14400 um2 | 80 um | 1 | 343.4 fF | 545.3 fF | 136.4 fF | 152.7 fF | 28.65 fF |
 | mr4 | 14400 um2 | 80 um | 1 | 265.7 fF | 543.0 fF | 136.5 fF | 153.6 fF | 82.38 fF |
 
-The kit's npn13G2 model has weak avalanche (avc1 and avc2), and its headroom against BVCEO is least at hbt_bcs and 125 C. There, at 1.32 V with res_bcs, rs4 draws 653.3 nA with the kit's model and 653.0 nA with avc1 and avc2 set to 0, so avalanche carries 0.044 % of its leakage (`make avalanche`, build/avalanche/rs4.csv, with its sources as at commit 7006934 (clean)). The avalanche bench holds rs4 only, so mr4 has no such figure yet.
+The kit's npn13G2 model has weak avalanche (avc1 and avc2), and its headroom against BVCEO is least at hbt_bcs and 125 C. There, at 1.32 V with res_bcs, rs4 draws 653.3 nA with the kit's model and 653.0 nA with avc1 and avc2 set to 0, so avalanche carries 0.044 % of its leakage (`make avalanche`, build/avalanche/rs4.csv, with its sources as at commit f93ae0c (clean)). The avalanche bench holds rs4 only, so mr4 has no such figure yet.
 
 ## Rail clamp rs4_trig beside rs4 and the kit's sg13g2_IOPadVdd
 
-rs4_trig is the rail-entry cell. The rs4 string feeds the common base of 225 npn13G2 of Nx=10 (collector on vdd, emitter on vss), Ro of 10 kOhm rppd holds that base to vss, an sg13_hv_pmos of 10 um by 10 um with m=25 couples a fast edge on vdd into it, and 16 diodevss_2kv carry a negative zap from vss to vdd.
+rs4_trig is the rail-entry cell. The rs4 string feeds the common base of 228 npn13G2 of Nx=10 (collector on vdd, emitter on vss), Ro of 10 kOhm rppd holds that base to vss, an sg13_hv_pmos of 10 um by 10 um with m=25 couples a fast edge on vdd into it, and 16 diodevss_2kv carry a negative zap from vss to vdd.
 
-rs4_trig is drawn 640 um by 180 um, 8 pitches wide. Magic drops the kit's diodevss_2kv, so signoff simulates the cell on its own extracted netlist (build/extracted_own/rs4_trig.spice), Magic's extraction with the stick file's diodes added (`make extracted-own`). The cell has no Liberty view, since a 1 ns edge on vdd fires its pulse trigger and charge over swing is then no pin capacitance.
+rs4_trig is drawn 960 um by 180 um, 12 pitches wide. Magic drops the kit's diodevss_2kv, so signoff simulates the cell on its own extracted netlist (build/extracted_own/rs4_trig.spice), Magic's extraction with the stick file's diodes added and every strapped terminal behind the metal network of the stick generator (`make extracted-own`). The cell has no Liberty view, since a 1 ns edge on vdd fires its pulse trigger and charge over swing is then no pin capacitance.
 
 ### Beside sg13g2_IOPadVdd
 
-The signoff run is `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit 7006934 (clean). The kit bench is `make kit-bench` (build/kit/kit_figures.csv, with its sources as at commit 7006934 (clean)), and the kit cell's size is its LEF's ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef). A pulse figure is the worst of the three corners, and a figure that signoff gave no value for shows signoff's word.
+The signoff run is `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit f93ae0c (clean). The kit bench is `make kit-bench` (build/kit/kit_figures.csv, with its sources as at commit f93ae0c (clean)), and the kit cell's size is its LEF's ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef). A pulse figure is the worst of the three corners, and a figure that signoff gave no value for shows signoff's word.
 
 | figure | limit | rs4 | rs4_trig | sg13g2_IOPadVdd |
 |---|---|---|---|---|
 | run |  | signoff | signoff | kit bench |
 | leakage at 25 C, tt, in nA | max 1000 nA | 28.8 | 29.6 | 0.0157 |
 | leakage at 75 C, tt, in nA | max 1000 nA | 200 | 201 | 0.655 |
-| leakage at 125 C, tt, in nA | max 1000 nA | 451 | 553 | 13.3 |
-| leakage at 125 C, worst corner, in nA | max 1000 nA | 653 (fast) | 752 (fast) | tt only |
-| v_t1, in V | min 1.5 V | n/a | 2.598 (slow) | n/a |
-| v_hold at 125 C, in V | min 1.5 V | n/a | 1.526 (fast) | n/a |
-| v_tlp at 1.33 A, without the cell's metal, in V | max 2.0 V | n/a | error | 8.762 (slow) |
-| v_peak, low list, without the cell's metal, in V | max 2.0 V | n/a | 1.941 (fast) | n/a |
-| v_peak, high list, without the cell's metal, in V | max 2.0 V | n/a | error | 8.774 (slow) |
-| v_rev at -1.33 A, in V | max 1.0 V | n/a | 0.871 (slow) | n/a |
-| area | none | 14400 um2 | 115200 um2 | 14400 um2 |
-| width | none | 1 pitch (80 um) | 8 pitches (640 um) | 1 pitch (80 um) |
-| HBM rating | none | none, a trigger string | none yet | not judged here |
+| leakage at 125 C, tt, in nA | max 1000 nA | 451 | 554 | 13.3 |
+| leakage at 125 C, worst corner, in nA | max 1000 nA | 653 (fast) | 753 (fast) | tt only |
+| v_t1, in V | min 1.5 V | n/a | 2.597 (slow) | n/a |
+| v_hold at 125 C, in V | min 1.5 V | n/a | 1.533 (fast) | n/a |
+| v_tlp at 1.33 A, with the cell's metal, in V | max 2.0 V | n/a | 1.957 (slow) | 8.762 (slow) |
+| v_peak, low list, with the cell's metal, in V | max 2.0 V | n/a | 1.942 (fast) | n/a |
+| v_peak, high list, with the cell's metal, in V | max 2.0 V | n/a | 1.963 (slow) | 8.774 (slow) |
+| v_rev at -1.33 A, in V | max 1.0 V | n/a | 0.956 (slow) | n/a |
+| area | none | 14400 um2 | 172800 um2 | 14400 um2 |
+| width | none | 1 pitch (80 um) | 12 pitches (960 um) | 1 pitch (80 um) |
+| HBM rating | none | none, a trigger string | 2 kV | not judged here |
 
 rs4 carries milliamperes, so it has no pulse figures. The kit bench has one list of TLP steps from 1.4 V to 80 V, and its v_peak over the steps up to 1.33 A stands in the high list's row.
 
@@ -71,40 +71,39 @@ The rs4_trig columns come from the signoff run and the kit columns from the kit 
 |---|---|---|---|---|---|---|
 | 25 C | 29.6 | 13.7 | 61.0 | 61.0 (fast) | pass | 0.0157 |
 | 75 C | 201 | 135 | 301 | 301 (fast) | pass | 0.655 |
-| 125 C | 553 | 423 | 752 | 752 (fast) | pass | 13.3 |
+| 125 C | 554 | 425 | 753 | 753 (fast) | pass | 13.3 |
 
 Pulse and DC figures at each corner's temperature and vdd unless the row says otherwise. TLP is a 50 ohm line with 100 ns pulses, the low list runs from 1.40 V to 3.00 V in 50 mV and the high list up to the first step that reaches 1.33 A. i_latch is the supply current 20 us after a ramp to 1.32 V (the larger of 1 us and 100 ns), in nA.
 
 | figure | limit | tt (25 C, 1.2 V) | slow (125 C, 1.08 V) | fast (-40 C, 1.32 V) | worst | signoff | kit tt | kit slow | kit fast |
 |---|---|---|---|---|---|---|---|---|---|
-| v_t1 | min 1.5 V | 3.155 | 2.598 | 3.225 | 2.598 (slow) | pass | n/a | n/a | n/a |
-| v_hold at 125 C | min 1.5 V | 1.608 | 1.704 | 1.526 | 1.526 (fast) | pass | n/a | n/a | n/a |
-| v_peak, low list, without the cell's metal | max 2.0 V | 1.806 | 1.710 | 1.941 | 1.941 (fast) | pass | n/a | n/a | n/a |
-| v_peak, high list, without the cell's metal | max 2.0 V | error | error | error | error | error | 7.865 | 8.774 | 6.896 |
-| v_tlp at 1.33 A, without the cell's metal | max 2.0 V | error | error | error | error | error | 7.816 | 8.762 | 6.933 |
-| v_rev at -1.33 A | max 1.0 V | 0.833 | 0.871 | 0.819 | 0.871 (slow) | pass | n/a | n/a | n/a |
-| i_latch at 1.32 V | max 1000 nA | 0.965 | 407 | 0.926 | 407 (slow) | pass | 0.0157 | 5.63 | 0.000444 |
+| v_t1 | min 1.5 V | 3.157 | 2.597 | 3.229 | 2.597 (slow) | pass | n/a | n/a | n/a |
+| v_hold at 125 C | min 1.5 V | 1.613 | 1.706 | 1.533 | 1.533 (fast) | pass | n/a | n/a | n/a |
+| v_peak, low list, with the cell's metal | max 2.0 V | 1.806 | 1.710 | 1.942 | 1.942 (fast) | pass | n/a | n/a | n/a |
+| v_peak, high list, with the cell's metal | max 2.0 V | 1.883 | 1.963 | 1.924 | 1.963 (slow) | pass | 7.865 | 8.774 | 6.896 |
+| v_tlp at 1.33 A, with the cell's metal | max 2.0 V | 1.878 | 1.957 | 1.748 | 1.957 (slow) | pass | 7.816 | 8.762 | 6.933 |
+| v_rev at -1.33 A | max 1.0 V | 0.917 | 0.956 | 0.880 | 0.956 (slow) | pass | n/a | n/a | n/a |
+| i_latch at 1.32 V | max 1000 nA | 0.977 | 409 | 0.937 | 409 (slow) | pass | 0.0157 | 5.63 | 0.000444 |
 | vdd at -1.33 A | none | n/a | n/a | n/a | n/a | n/a | -6.844 | -7.282 | -6.440 |
 
-- signoff gives rs4_trig_v_peak_high and rs4_trig_v_tlp no value at any corner, and its word is error. Its text reads "1 of 3 runs gave no value: at slow, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.77567e-10, timestep = 1.25e-22: trouble with xdut.x30:npn13g2_nx_vbic-instance q.xdut.x30.qnpn13g2, tran simulation(s) aborted; see build/signoff/dune_clamp/spec/tlp_high/slow/run.log". signoff/pending holds these rows open.
-- signoff simulated rs4_trig on build/extracted_own/rs4_trig.spice, whose first line does not say that it holds the cell's metal network, so its v_tlp and v_peak leave the cell's metal out. The schematic design study (doc/esd_study.md) allowed 59 mOhm for the array's straps and rail connections, which adds 78.5 mV at 1.33 A.
-- The clamp works outside the model's stated VCE range (0.4 to 2.0 V) on its way to snapback. It triggers through its own avalanche, helped by the string, and v_t1 reaches 3.225 V, above the top of that range.
+- signoff simulated rs4_trig on build/extracted_own/rs4_trig.spice, whose first line says that it holds the cell's metal network, so its v_tlp and v_peak include the cell's metal resistance.
+- The clamp works outside the model's stated VCE range (0.4 to 2.0 V) on its way to snapback. It triggers through its own avalanche, helped by the string, and v_t1 reaches 3.229 V, above the top of that range.
 - The kit cell holds no npn13G2, so it has no v_rev, and its bench has no forced-current sweep, so it has no v_t1 or v_hold. Its vdd at -1.33 A is given instead. In SPICE the kit's NMOS has no snapback, so its TLP figures are model figures, not the kit's silicon rating.
 
 ### HBM rating
 
-The plan sizes the array at 45 npn13G2 of Nx=10 or more for 2 kV HBM (1.33 A peak). rs4_trig holds 225, 5.0 times that count, because the array is sized by v_tlp at 1.33 A with metal, not by the count.
+The plan sizes the array at 45 npn13G2 of Nx=10 or more for 2 kV HBM (1.33 A peak). rs4_trig holds 228, 5.1 times that count, because the array is sized by v_tlp at 1.33 A with metal, not by the count.
 
-The array has no HBM rating yet, since signoff gives rs4_trig_v_tlp and rs4_trig_v_peak_high as error.
+With the cell's metal signoff holds vdd at 1.957 V or less at 1.33 A (worst at slow), and v_peak stays at 1.963 V or less (worst at slow), inside 2.0 V at every corner. We therefore rate the array at 2 kV HBM.
 
 ## Runs
 
 | source | command | run |
 |---|---|---|
-| build/signoff/dune_clamp/report.json, build/signoff/dune_clamp/spec/values.csv | `signoff run signoff/dune_clamp.toml --only lvs,spec` | signoff 1.6c, checks lvs and spec, SIGNOFF PARTIAL dune_clamp, every input as at commit 7006934 (clean) |
-| build/extracted_own/rs4_trig.spice | `make extracted-own` | the netlist that run hashed, as at commit 7006934 (clean) |
-| build/kit/kit_figures.csv | `make kit-bench` | newer than its sources, as at commit 7006934 (clean) |
+| build/signoff/dune_clamp/report.json, build/signoff/dune_clamp/spec/values.csv | `signoff run signoff/dune_clamp.toml --only lvs,spec` | signoff 1.6c, checks lvs and spec, SIGNOFF PARTIAL dune_clamp, every input as at commit f93ae0c (clean) |
+| build/extracted_own/rs4_trig.spice | `make extracted-own` | the netlist that run hashed, as at commit f93ae0c (clean) |
+| build/kit/kit_figures.csv | `make kit-bench` | newer than its sources, as at commit f93ae0c (clean) |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef | none | the kit's LEF as installed |
-| build/avalanche/rs4.csv | `make avalanche` | newer than its sources, as at commit 7006934 (clean) |
+| build/avalanche/rs4.csv | `make avalanche` | newer than its sources, as at commit f93ae0c (clean) |
 | lib/dune_clamp_tt.lib | `make lib`, `make commit-views` | commit a802f10 |
-| doc/datasheet.md | `make datasheet` | commit 7006934 (clean) |
+| doc/datasheet.md | `make datasheet` | commit f93ae0c (clean) |
