@@ -1578,9 +1578,10 @@ device of the stick file, with the nets that its PAD, VSS and VDD straps
 reach (duneclamp.ownextract, tests/test_ownextract.py). The netlist keeps all
 of Magic's wiring capacitance. The cell's [[cell]] entry names it as
 ``extracted``. A diode whose PAD strap is missing makes the join stop, so a
-cut diode cannot vanish from the netlist. What the netlist still lacks is the
-metal resistance of the straps and rails, and the NWell-to-substrate junction
-of the trigger PMOS, which neither the MOS model nor Magic gives.
+cut diode cannot vanish from the netlist. The metal resistance of the straps,
+tracks and risers is added from the stick generator's network (next
+section). The NWell-to-substrate junction of the trigger PMOS, which neither
+the MOS model nor Magic gives, is still missing.
 
 In the signoff run of the CI on a clean clone at commit cedbe4f, drc, pex,
 lef and original pass for
@@ -1704,3 +1705,14 @@ npn13G2.bR marker, so the ring's rows now hold rs4_trig once, unflipped,
 and its mirrored joint is not checked there. The rule is open in
 signoff/pending (review:E1) for the architecture, which plans rs4_trig and
 mr4_trig on the same rail.
+
+The CI on a clean clone at commit 86f091f (``bash .ci/run`` on six cores)
+ran the 12-pitch cell through signoff. drc, pex, lef, original, rebuilt and
+spec pass, with all eight rows of rs4_trig at every corner on the netlist
+with its metal (v_tlp 1.878, 1.957 and 1.748 V, v_peak of the high list
+1.883, 1.963 and 1.925 V, v_rev 0.917, 0.956 and 0.880 V at tt, slow and
+fast), and the [[fault]] rs4_trig_reverse_diode_cut is caught by spec
+rs4_trig_v_rev. The fault cuts the diodes from vdd in the stick file and in
+both schematic writers alike, with each PAD on an open net, because signoff
+refused a netlist whose diodes differed from the schematic's as no
+extraction of the cell. lvs of rs4_trig stays open with its 'tool:' reason.
