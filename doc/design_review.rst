@@ -1710,7 +1710,7 @@ The CI on a clean clone at commit 86f091f (``bash .ci/run`` on six cores)
 ran the 12-pitch cell through signoff. drc, pex, lef, original, rebuilt and
 spec pass, with all eight rows of rs4_trig at every corner on the netlist
 with its metal (v_tlp 1.878, 1.957 and 1.748 V, v_peak of the high list
-1.883, 1.963 and 1.925 V, v_rev 0.917, 0.956 and 0.880 V at tt, slow and
+1.883, 1.963 and 1.924 V, v_rev 0.917, 0.956 and 0.880 V at tt, slow and
 fast), and the [[fault]] rs4_trig_reverse_diode_cut is caught by spec
 rs4_trig_v_rev. The fault cuts the diodes from vdd in the stick file and in
 both schematic writers alike, with each PAD on an open net, because signoff
