@@ -603,6 +603,8 @@ def plot(cell, form, vdd, results, path):
         label = f"model, {corner}, {temp:g} C" + (f" ({refused} of {len(group)} refused)" if refused else "")
         if modelled:
             axes.loglog(*zip(*modelled), color=colour, marker="x", label=label)
+        else:
+            axes.plot([], [], color=colour, marker="x", label=label)
         if simulated:
             axes.loglog(*zip(*simulated), color=colour, linestyle="none", marker="o",
                         label=f"ngspice, {corner}, {temp:g} C")
