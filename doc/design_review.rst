@@ -108,6 +108,8 @@ apply:
   corner and compared by signoff's liberty and rebuilt checks, and the
   pin-capacitance cross-check in tests/test_liberty.py
 - ``make avalanche``, the avalanche share of rs4 at one point
+- ``python -m duneclamp.model``, the analytic leakage of rs4 and mr4 against
+  R beside ngspice (doc/model.md)
 - the rs4_trig schematic (cells/rs4_trig.py) at the point of ``make
   esd-study``, held by signoff to its eight rows at every corner (each row's
   schematic item) until the cell is drawn; the layout's own items stand in
@@ -310,8 +312,20 @@ carried over from it.
      - medium
      - Corrected recursion IE(n) = (1 + beta(n)) IE(n-1), with beta taken at
        each stage's own current, and a tolerance of 1.2.
-     - Comes with duneclamp.model: the model-against-sweep test at rs4,
-       10 kOhm, 125 C, 1.2 V, typ.
+     - ``python -m duneclamp.model`` with the three corrections and their
+       counterparts in (21) to (40) (built, doc/model.md), and
+       tests/test_model.py (built). At rs4, 10 kOhm, 125 C, 1.2 V, typ the
+       corrected model reads 6.84 uA against 7.36 uA from ngspice (0.929,
+       within 1.2), where avalanche adds 2.5 %. The review's 7.07 uA was read
+       with an ideal 10 kOhm in place of the rhigh segment. The printed
+       recursion reads 6.81 uA (0.925), inside 1.2 as well, because the
+       table's betas at the stage currents are 96.8, 335 and 460 and (6)
+       holds the last stage to the supply. The test keeps the review's
+       arithmetic as a check of the recursion (1.705 at betas of 1.47, 67.9
+       and 479 with IE1 held). mr4 at 2.4 MOhm, 125 C reads 23.4 nA against
+       24.8 nA (0.944, tolerance 1.2). The table's 1 pA floor refuses rs4
+       below about 4 kOhm at 125 C and mr4 below about 1.2 MOhm at 125 C and
+       at every R at 75 C.
    * - 15
      - The CI budget was derived from DRC time (32 s a cell on two cores),
        which is not the bottleneck, and left out benches that can stall.

@@ -50,7 +50,8 @@ def within(ratio, factor):
 # The model has no avalanche term, so it is compared only where avalanche
 # adds under 5 % to the kit's leakage. At 125 C that share is measured at the
 # point itself. rs4's share is 1.2 % at hbt_bcs and 75 C and 23 % at 25 C,
-# and at 25 and 75 C the first stages carry less than the table's 1 pA.
+# and at 25 C and at most R at 75 C the first stages carry less than the
+# table's 1 pA.
 
 def test_rs4_against_ngspice(table, tmp_path):
     typical = curve(table, 125.0)

@@ -137,6 +137,12 @@ From 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and slow, each of rs4 a
 
 `make sweep-benchmark` (`python -m duneclamp.sweepbench`) times a sweep with one run at a time against bare `ngspice -b` runs of the decks that it wrote, one after the other, and prints the time per point of each and their ratio. doc/benchmarks.md gives the figures.
 
+## Analytic leakage model
+
+`python -m duneclamp.model CELL --beta-from build/npn_op.csv` evaluates the leakage of rs4 from equations (1) to (14) or of mr4 from (21) to (40) of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process" (sections III.A and IV.A) at the resistances of `--r` and `--points`, spaced as the sweep spaces them (default 2 kOhm to 10 MOhm in 9 points). Each stage takes beta, IS, alpha_F and alpha_R from the table of `make npn-op` at its own current, and the stage currents are solved again until none changes by more than 1e-9 of itself, in at most `--passes` (default 200) passes. `--temp` takes temperatures of the table (default 125 C), `--corner` the corners of the sweep, of which the model reads the HBT section, and `--vdd` defaults to 1.2 V with bias on the same supply. `--printed` takes equations (10) to (14) of rs4 as printed. The equations as implemented, the corrections of review finding 14 and the model against ngspice are in doc/model.md.
+
+The command prints a table and writes build/model/CELL.csv and build/model/CELL.png (CELL_printed with `--printed`), the model beside ngspice operating points of the same cell at the same points. Those are read from build/sweep/CELL.csv when it holds a leak row for every point, and otherwise run in the command's own process through duneclamp.sweep into build/model/CELL/, with `--jobs` runs at once. The table names the source. A point whose stage current settles outside the table's 1 pA to 1 mA, or that does not settle, is refused with its reason, and the command then exits non-zero after writing what it has. A missing, empty or garbled table stops the command before any run.
+
 ## Rail-clamp benches
 
 rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_neg.sp (a 50 ohm TLP line with fixed amplitude lists), trigger_clamp.sp (forced current from 1 uA to 1.33 A through the snapback), powerup.sp (a 1 us and a 100 ns ramp, then 20 us of hold) and leak_clamp.sp (the DC current from vdd). Each deck's post script prints the figures through `duneclamp.tlp`, which uses the standard library only. `python -m duneclamp.benchrun NETLIST` runs them outside signoff at the corners of the limits file. doc/benches.md gives the lists, windows, figure definitions and the figures of an rs4_trig written directly in SPICE for the tests (tests/cases/benches/rs4_trig_hand.spice).
@@ -156,7 +162,7 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py npnop.py finder.py sweep.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
+duneclamp/   template.py kitbands.py stick.py spice.py cellparams.py kit.py files.py ring.py avalanche.py pincap.py tlp.py benchrun.py npnop.py finder.py sweep.py model.py kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     leak.sp trigger.sp tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp npn_op.sp (with their post scripts NAME.py) kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending

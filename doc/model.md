@@ -1,0 +1,117 @@
+# Analytic leakage model of the strings
+
+`python -m duneclamp.model CELL` evaluates the leakage of rs4 and mr4 against their resistor R from the equations of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process", equations (1) to (14) of section III.A for the RS string and (21) to (40) of section IV.A for the MR string. Each stage takes beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from build/npn_op.csv (`make npn-op`) at its own current, and the command sets the result beside ngspice operating points of the same cell. We use it to see which part of the strings' leakage the paper's equations explain, and the design review holds it to ngspice at one point of each cell (finding 14).
+
+## Circuits
+
+| cell | string | resistors | leakage |
+|---|---|---|---|
+| rs4 | four B-E junctions from vdd to vss, every collector on col | R from vdd to col | current from vdd |
+| mr4 | the same junctions, Q4's collector on its emitter | Ra = R from bias to Q1's collector, Rb = R from there to the shared collector of Q2 and Q3 | current from vdd and bias together, which sit on one supply |
+
+In rs4, Q1 is saturated and Q2 to Q4 are forward active, as section III.A designs them. In mr4, Q1, Q2 and Q4 are saturated and Q3 is forward active (section IV.A). The supply defaults to 1.2 V (`--vdd`). R is the nominal value that duneclamp.sweep writes into the netlist, drawn in one segment. The kit's rhigh model does not read it exactly, and the model takes R as given.
+
+## Equations as implemented
+
+VT is kT/q at the temperature of the table's rows. Every stage n has its own beta(n), IS(n), alpha_F(n) and alpha_R(n), and beta_R = alpha_R / (1 - alpha_R). (2) and (3) are the Ebers-Moll currents of each stage:
+
+```
+(2)  IE = (IS/alpha_F) (exp(VBE/VT) - 1) - IS (exp(VBC/VT) - 1)
+(3)  IC = IS (exp(VBE/VT) - 1) - (IS/alpha_R) (exp(VBC/VT) - 1)
+```
+
+The RS string (rs4):
+
+```
+(4)      VBC1 = R I1
+(5)      VBE(n) = VT ln(IE(n)/IS + 1),  n = 2 to 4
+(9)      IE1 and IC1 from (2) and (3) at VBE1 and VBC1
+(10-12)  IC(n) = beta(n) IE(n-1),  IE(n) = (1 + beta(n)) IE(n-1),  n = 2 to 4
+(13)     I1 = IC1 + IC2 + IC3 + IC4
+(6)      VDD = VBE1 + VBE2 + VBE3 + VBE4
+(1, 14)  I = I1 + IB1 = IE1 + IC2 + IC3 + IC4 = IE4
+```
+
+I2 of (1) is the base current of Q1, as (14) shows. The MR string (mr4):
+
+```
+(29)      VBC1 = R I1, and VBE1, IC1 from (2) and (3) at IE1
+(32)      VBC2 = R (I1 + I2) - VBE1
+(34, 35)  exp(VBE2/VT) - 1 = beta(2) (IE1/IS - (exp(VBC2/VT) - 1)/beta_R), so that IB2 = IE1, then IE2 and IC2 from (2) and (3)
+(36)      IC3 = beta(3) IE2,  IE3 = (1 + beta(3)) IE2,  VBE3 from (28)
+(37, 38)  VBC4 = VBE4, and IE3 = IE4 - IC4 = IS (1/alpha_F + 1/alpha_R - 2) (exp(VBE4/VT) - 1)
+(25, 26)  I1 = IC1 + I2,  I2 = IC2 + IC3
+          VDD = VBE1 + VBE2 + VBE3 + VBE4
+(21, 39)  I = I1 + IB1 = IE1 + IC2 + IC3 = IE3
+```
+
+With the figures held, the sum of the VBE is solved for log IE1 by Brent's method, and inside it the resistor currents (I1, and I2 of mr4) are solved as the branches' own roots. Each stage then takes its figures again at IS (exp(VBE/VT) - 1), the collector current that the table's device has at the same VBE with VBC = 0. For a forward stage this is its own current. For a saturated one it is the current of its B-E junction alone, since its collector current falls to zero and below. The passes repeat until no stage current changes by more than 1e-9 of itself, 8 to 15 passes on the runs below. A point that has not settled after `--passes` (200) is refused. So is a point whose settled stage current lies outside the table's 1 pA to 1 mA, because beta, IS and the alphas are taken only from rows that bracket the current.
+
+## Corrections
+
+The three corrections of design review finding 14, and their counterparts in section IV.A:
+
+| equation | as printed | as implemented | why |
+|---|---|---|---|
+| (5), (28) | VBE = VT [ln(IE + 1) - ln(IS)] | VBE = VT ln(IE/IS + 1) | The printed form adds a current to a dimensionless 1 and puts every stage near VT ln(1 A / IS), about 1 V. |
+| (9) | IE1 = [(1 - IS)/alpha_F - IS (exp(R I1/VT) - 1)] / (1 - 1/alpha_F) | IE1 and IC1 from (2) and (3) at Q1's own VBE1 and VBC1 = R I1, with VBE1 closed by (6) | (9) solves (7), which puts (5) into (2). As printed it gives about -1/(1 - alpha_F) amperes. With (5) corrected, (7) solves to IE1 = beta_F IS (exp(R I1/VT) - 1), which does not depend on VDD, because (5) holds at VBC = 0 and Q1 is saturated. |
+| (10) to (14) | IC3 = beta2 beta3 IE1, IC4 = beta2 beta3 beta4 IE1, I = (1 + beta2 + beta2 beta3 + beta2 beta3 beta4) IE1 | IE(n) = (1 + beta(n)) IE(n-1), I = IE4 | Each base is fed by the emitter current of the stage above. The printed form feeds it the collector current and drops the base current that flows on down the string. |
+| (30), (31), (34), (35), (37), (38) | (2) and (3) with exp(VBE/VT) from (28) as printed | (2) and (3) at each stage's own VBE, Q2's base fed by IE1 and Q4's by IE3 | These are the counterparts of (7) to (9). Each puts (28) into (2) for a saturated stage and so becomes an identity in its own emitter current. |
+| (32) | R (I1 + I2) - VT ln((IE1 + 1)/IS) in its second form | R (I1 + I2) - VBE1 | The first form of (32), with VBE1 from (2) at Q1's own VBC1, because (28) holds at VBC = 0. |
+
+(36) feeds Q3's base from IE2 and (39) counts the currents by KCL, so the slip of (10) to (14) does not occur in the MR string. `--printed` therefore applies to rs4 only, where it takes (10) to (14) as printed. (5) and (9) as printed give no current, so they stay corrected in that form too.
+
+## Against ngspice
+
+Made at commit 8c90f55 by
+
+```
+python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2
+python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2 --printed
+python -m duneclamp.model mr4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2
+```
+
+at 1.2 V, hbt_typ and res_typ, with ngspice run by the command itself (no build/sweep CSV held these points). The three runs took 4.6 s, 4.9 s and 12.6 s. Currents are in nA, and "off" marks a point refused because the named stage settled below the table's 1 pA.
+
+rs4:
+
+| R | 75 C model | 75 C ngspice | 125 C model | 125 C printed | 125 C ngspice | model / ngspice | beta2, beta3, beta4 at 125 C |
+|---|---|---|---|---|---|---|---|
+| 2 kOhm | off (Q1) | 354.7 | off (Q1) | off (Q1) | 10580 | | |
+| 4.067 kOhm | off (Q1) | 353.3 | 8740 | 8699 | 9443 | 0.926 | 104, 343, 463 |
+| 8.27 kOhm | off (Q1) | 350.5 | 7301 | 7273 | 7847 | 0.930 | 99, 337, 461 |
+| 16.82 kOhm | off (Q1) | 345.0 | 5514 | 5496 | 5980 | 0.922 | 91, 328, 458 |
+| 34.2 kOhm | off (Q1) | 334.6 | 3829 | 3819 | 4198 | 0.912 | 82, 315, 453 |
+| 69.55 kOhm | off (Q1) | 315.9 | 2501 | 2494 | 2766 | 0.904 | 73, 299, 447 |
+| 141.4 kOhm | off (Q1) | 285.6 | 1561 | 1557 | 1739 | 0.898 | 64, 281, 440 |
+| 287.6 kOhm | off (Q1) | 241.9 | 939.8 | 937.7 | 1055 | 0.891 | 57, 260, 432 |
+| 584.8 kOhm | off (Q1) | 186.6 | 550.5 | 549.3 | 622.4 | 0.885 | 50, 237, 423 |
+| 1.189 MOhm | off (Q1) | 128.1 | 315.5 | 314.8 | 359.1 | 0.879 | 44, 212, 413 |
+| 2.418 MOhm | 76.92 (0.958) | 80.30 | 178.1 | 177.7 | 203.9 | 0.874 | 39, 187, 402 |
+| 4.918 MOhm | off (Q2) | 48.04 | 101.0 | 100.8 | 116.4 | 0.868 | 36, 164, 389 |
+| 10 MOhm | off (Q2) | 27.99 | 61.49 | 61.25 | 72.00 | 0.854 | 33, 144, 377 |
+
+mr4:
+
+| R | 75 C model | 75 C ngspice | 125 C model | 125 C ngspice | model / ngspice |
+|---|---|---|---|---|---|
+| 2 kOhm to 584.8 kOhm | off (Q1) | 1.265 to 1.259 | off (Q1) | 38.95 to 33.47 | |
+| 1.189 MOhm | off (Q1) | 1.253 | 27.78 | 29.71 | 0.935 |
+| 2.418 MOhm | off (Q1) | 1.241 | 23.38 | 24.78 | 0.944 |
+| 4.918 MOhm | off (Q1) | 1.217 | 17.81 | 19.26 | 0.925 |
+| 10 MOhm | off (Q1) | 1.173 | 12.33 | 13.77 | 0.895 |
+
+Where the table reaches every stage, the corrected model reads 0.85 to 0.96 of ngspice and follows its slope over R. It reads low throughout, and more so at high R. We have not separated the causes, and the likely ones are the figures taken at VBC = 0 for stages near saturation and R at its nominal value. The printed recursion of (10) to (14) moves rs4 by 0.2 % to 0.6 %, because the betas of the table are 23 or more at every stage and (6) holds IE4 to the supply whichever way the base currents are counted.
+
+The table's 1 pA floor decides where the model can be used. Q1 of rs4 carries under 1 pA below about 4 kOhm at 125 C and below about 2 MOhm at 75 C, and at 75 C Q2 falls under 1 pA from about 5 MOhm. Q1 of mr4 stays under 1 pA below about 1.2 MOhm at 125 C and at every R at 75 C, so mr4's drawn 600 kOhm lies just outside. Neither string is modelled at 25 C, where the avalanche share of rs4 is 23 % (README, "Avalanche share") and its stage currents are lower still.
+
+## Test point
+
+tests/test_model.py makes its own table at hbt_typ and compares the model with one ngspice operating point through duneclamp.sweep's `run_point`, and with the avalanche share of the kit's model at that point from duneclamp.avalanche. The whole file takes about 2 s.
+
+| cell | point | corrected | printed | ngspice | avalanche share | tolerance |
+|---|---|---|---|---|---|---|
+| rs4 | 10 kOhm, 125 C, 1.2 V, typ | 6.84 uA (0.929) | 6.81 uA (0.925) | 7.36 uA | 2.5 % | 1.2 |
+| mr4 | 2.4 MOhm, 125 C, 1.2 V, typ | 23.4 nA (0.944) | | 24.8 nA | 0.001 % | 1.2 |
+
+The review found 4.14 uA against 7.07 uA for the printed form at rs4's point, with stage betas of 1.47, 67.9 and 479, an IE1 held fixed and an ideal 10 kOhm resistor. The test keeps that arithmetic as a check of the recursion (1.705 between the two forms at those betas). With the table's betas at the stage currents (97, 335 and 460) and the string closed by (6), the printed form lands inside 1.2 as well, 0.4 % below the corrected one, so at this point the tolerance of 1.2 cannot tell the two forms apart. mr4 is held to the same 1.2, because it shares rs4's sources of error (figures at VBC = 0 for stages near saturation, one IS for both junctions of a saturated stage, R at its nominal value), and from 1.2 to 10 MOhm at 125 C it reads 0.895 to 0.944 of ngspice.
