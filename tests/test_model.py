@@ -63,12 +63,21 @@ def test_rs4_against_ngspice(table, tmp_path):
     # Recorded: 6.84 uA corrected, 6.81 uA printed, 7.36 uA from ngspice, 2.5 % avalanche share.
     assert within(corrected.total / spice, 1.2), (corrected.total, spice)
 
-    # The review expected the printed form outside 1.2 (4.14 uA against
-    # 7.07 uA). With the table's betas at the stage currents (97, 335 and 460
-    # for Q2 to Q4) and the string closed by (6), it reads 0.925 of ngspice,
-    # 0.4 % below the corrected form, and is inside 1.2 as well.
-    assert within(printed.total / spice, 1.2)
+    # With the table's betas at the stage currents (97, 335 and 460 for Q2
+    # to Q4) and the string closed by (6), the printed form reads 0.4 % below
+    # the corrected one.
     assert 0.99 < printed.total / corrected.total < 1
+
+
+@pytest.mark.xfail(strict=True, reason="the review found the printed form at 4.14 uA against 7.07 uA (1.71 times); "
+                                       "here it reads 6.81 uA against 7.36 uA from ngspice (0.925), inside 1.2, "
+                                       "because the table's stage betas (97, 335, 460) and (6) leave the printed "
+                                       "recursion 0.4 % below the corrected one")
+def test_printed_form_misses_ngspice(table, tmp_path):
+    printed = model.leakage("rs4", curve(table, 125.0), 1e4, 1.2, printed=True)
+    spice, share = spice_and_share("rs4", 1e4, 125.0, 1.2, tmp_path)
+    assert share < 0.05
+    assert not within(printed.total / spice, 1.2), (printed.total, spice)
 
 
 def test_review_recursion():
