@@ -320,7 +320,9 @@ carried over from it.
        with an ideal 10 kOhm in place of the rhigh segment. The printed
        recursion reads 6.81 uA (0.925), inside 1.2 as well, because the
        table's betas at the stage currents are 96.8, 335 and 460 and (6)
-       holds the last stage to the supply. The test keeps the review's
+       holds the last stage to the supply. The issue's case that the printed
+       form lies outside 1.2 stays in tests/test_model.py as a listed miss
+       (xfail). The test keeps the review's
        arithmetic as a check of the recursion (1.705 at betas of 1.47, 67.9
        and 479 with IE1 held). mr4 at 2.4 MOhm, 125 C reads 23.4 nA against
        24.8 nA (0.944, tolerance 1.2). The table's 1 pA floor refuses rs4
