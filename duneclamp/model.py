@@ -609,15 +609,7 @@ def plot(cell, form, vdd, results, path):
             axes.loglog(*zip(*simulated), color=colour, linestyle="none", marker="o",
                         label=f"ngspice, {corner}, {temp:g} C")
 
-    source = "vdd and bias" if cell == "mr4" else "vdd"
-    axes.set_xlabel("R (ohm)")
-    axes.set_ylabel(f"current from {source} (A)")
-    axes.set_title(f"{cell} at {vdd:g} V, {form} equations (lines) and ngspice (points)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize="small")
-    figure.tight_layout()
-    with files.replacing(path) as temporary:
-        figure.savefig(temporary, format="png", dpi=120)
+    sweep.save_plot(figure, axes, cell, f"{cell} at {vdd:g} V, {form} equations (lines) and ngspice (points)", path)
     pyplot.close(figure)
 
 

@@ -461,16 +461,21 @@ def plot(cell, vdd, outcomes, path):
                 label += f"\n  {state} at {', '.join(ohms_text(ohms) for ohms in left)}"
         axes.loglog([ohms for ohms, _ in leak], [amps for _, amps in leak], marker="o", label=label)
 
+    save_plot(figure, axes, cell, f"{cell} leakage at {vdd:g} V, clamp-on points left off", path)
+    pyplot.close(figure)
+
+
+def save_plot(figure, axes, cell, title, path):
+    """Axes, title and legend of a leakage plot against R, written as a PNG."""
     source = "vdd and bias" if cell == "mr4" else "vdd"
     axes.set_xlabel("R (ohm)")
     axes.set_ylabel(f"current from {source} (A)")
-    axes.set_title(f"{cell} leakage at {vdd:g} V, clamp-on points left off")
+    axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
     figure.tight_layout()
     with files.replacing(path) as temporary:
         figure.savefig(temporary, format="png", dpi=120)
-    pyplot.close(figure)
 
 
 def finish(cell, vdd, outcomes, output, name):
