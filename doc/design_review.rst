@@ -1732,3 +1732,12 @@ rs4_trig_v_rev. The fault cuts the diodes from vdd in the stick file and in
 both schematic writers alike, with each PAD on an open net, because signoff
 refused a netlist whose diodes differed from the schematic's as no
 extraction of the cell. lvs of rs4_trig stays open with its 'tool:' reason.
+
+The same 12-pitch cell without the network (``duneclamp.ownextract join``
+without ``--metal``, tlp_high through ``python -m duneclamp.benchrun`` at
+commit d83633d) reads v_tlp 1.802, 1.882 and 1.671 V and v_peak of the high
+list 1.805, 1.886 and 1.928 V at tt, slow and fast. The metal adds 76 mV at
+tt and slow and 77 mV at fast at 1.33 A, that is 57 to 58 mOhm, against
+0.058 ohm from the sum of the network's collector and emitter path
+resistances (0.0397 and 0.0181 ohm). At fast the high list's peak falls on a
+step below 1.33 A, where the metal lowers it.
