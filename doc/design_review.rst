@@ -1739,5 +1739,5 @@ commit d83633d) reads v_tlp 1.802, 1.882 and 1.671 V and v_peak of the high
 list 1.805, 1.886 and 1.928 V at tt, slow and fast. The metal adds 76 mV at
 tt and slow and 77 mV at fast at 1.33 A, that is 57 to 58 mOhm, against
 0.058 ohm from the sum of the network's collector and emitter path
-resistances (0.0397 and 0.0181 ohm). At fast the high list's peak falls on a
-step below 1.33 A, where the metal lowers it.
+resistances (0.0397 and 0.0181 ohm). At fast the high list's peak reads
+3.6 mV lower with the metal than without it.
