@@ -149,7 +149,7 @@ rs4_trig is judged on six benches of its own: tlp_low.sp, tlp_high.sp and tlp_ne
 
 ## Design study of rs4_trig
 
-`make esd-study` settles rs4_trig on the schematic. `python -m duneclamp.esdstudy` writes each of 27 design points (N of 180, 225 and 270 clamp devices, Ro of 5, 10 and 20 kOhm, no trigger or a 10 um by 10 um sg13_hv_pmos with m of 25 or 36, 16 diodevss_2kv) with the fallback writer into build/esd_study/POINT/rs4_trig.spice. It runs the rail-clamp benches on every point at every corner, 540 ngspice runs with one run a core, and judges the figures against the specification. The rule that picks a point, the figures of every point, the chosen point beside the kit's sg13g2_IOPadVdd and the run that made them are in doc/esd_study.md, which the study writes. A run that fails shows as failed there, and the study then exits with a non-zero status. build/esd_study/figures.csv holds every figure of every point, and build/esd_study/chosen.json the chosen point's settings and figures with the temperature and vdd of each, its leakage at 25 and 75 C from six more leak_clamp runs, and the run's command and commit. A study that stops or chooses no point leaves no chosen.json. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources.
+`make esd-study` settles rs4_trig on the schematic. `python -m duneclamp.esdstudy` writes each of 27 design points (N of 180, 225 and 270 clamp devices, Ro of 5, 10 and 20 kOhm, no trigger or a 10 um by 10 um sg13_hv_pmos with m of 25 or 36, 16 diodevss_2kv) with the fallback writer into build/esd_study/POINT/rs4_trig.spice. It runs the rail-clamp benches on every point at every corner, 540 ngspice runs with one run a core, and judges the figures against the specification. The rule that picks a point, the figures of every point, the chosen point beside the kit's sg13g2_IOPadVdd and the run that made them are in doc/esd_study.md, which the study writes. A run that fails shows as failed there, and the study then exits with a non-zero status. build/esd_study/figures.csv holds every figure of every point, and build/esd_study/chosen.json the chosen point's settings and figures with the temperature and vdd of each, its leakage at 25 and 75 C from six more leak_clamp runs, and the run's command and commit. A study that stops or chooses no point leaves no chosen.json. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources. The study chose 225 devices; the drawn cell holds 228, 12 rows of 19, to keep every device close to the core rails (doc/design_review.rst, "Metal network of rs4_trig").
 
 ## Kit rail clamp
 
