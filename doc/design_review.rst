@@ -1638,8 +1638,10 @@ generator therefore writes the series resistance of the cell's own wiring
   terminal that reaches neither stops the join.
 - Every node that no device or capacitor names and that has three links or
   fewer is folded into its neighbours exactly (series, star to delta), which
-  leaves about 2000 resistors. ``signoff run`` reads them as wiring
-  resistors (pex: 1979 resistors of wiring) and accepts the netlist as an
+  leaves 1969 resistors. ``signoff run`` reads them as wiring resistors
+  (pex in the CI run at commit d83633d: 1974 resistors of wiring, the
+  network's 1969 and the five of Magic's that hold open nets at 1e15 ohm)
+  and accepts the netlist as an
   extraction of the cell.
 
 The network uses the kit's high interconnect values at every corner
