@@ -1653,16 +1653,21 @@ The first netlist with the network was 8 times slower per TLP step than the
 plain one under ngspice's default sparse solver (97.7 s against 12.4 s for
 one 65 V step of tlp_high at tt). With ``.options klu`` the same step took
 13.8 s on the network and 6.0 s on the plain netlist, with equal results to
-four digits, so every clamp bench now names KLU.
+four digits, so every clamp bench now names KLU. These were single ngspice
+runs of a one-step copy of benches/tlp_high.sp, on the 8-pitch cell and the
+uncommitted first network between commits 354178c and 532059c.
 
 Attempts
-''
+^^^^^^^^
 
 The path resistance below is ``python -m duneclamp.metal`` on the cell's
 network with 1 A shared equally among the 225 or 228 collectors (to the vdd
 rail) or emitters (to vss), and among the 16 diodes' PAD (vdd) or VSS
 terminals. The TLP figures are ``python -m duneclamp.benchrun`` on the own
-netlist with that network.
+netlist with that network. Only the last layout is committed (532059c, whose
+benches and netlist made its figures, at a 0.1 ns largest step). The others
+were stick files drawn and measured in the work tree between commits 354178c
+and 532059c, and the 8-pitch TLP figures were run there too.
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,13 @@
 """Time per point of duneclamp.sweep against bare ngspice runs of the decks that it wrote."""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from duneclamp import kit, pincap
+from duneclamp import pincap, sweep
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
@@ -18,25 +17,16 @@ class BenchError(Exception):
 
 
 def bare_run(deck_folder, folder):
-    """Seconds of one `ngspice -b deck.sp` on a copy of a sweep point's folder."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for name in ("deck.sp", ".spiceinit"):
-        if not (deck_folder / name).is_file():
-            raise BenchError(f"{deck_folder}: no {name}")
-        shutil.copy(deck_folder / name, folder / name)
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment |= {"PDK_ROOT": str(kit.kit_root().parent), "PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
+    """Seconds of one `ngspice -b` of a sweep point's deck in a folder of its own."""
+    deck = deck_folder / "deck.sp"
+    if not deck.is_file():
+        raise BenchError(f"{deck_folder}: no deck.sp")
     started = time.monotonic()
-    with (folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode or pincap.ERRORS.search(text):
-        raise BenchError(f"{folder}: the bare ngspice run failed")
-    return seconds
+    try:
+        pincap.run_ngspice(folder, deck.read_text(), sweep.OUTPUT)
+    except pincap.PinCapError as error:
+        raise BenchError(f"{folder}: the bare ngspice run failed ({error})") from None
+    return time.monotonic() - started
 
 
 def main(argv=None):

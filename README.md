@@ -116,7 +116,7 @@ The run stops without writing the CSV when the kit, its .spiceinit, a corner sec
 | alpha_f | IC / IE in the forward sweep |
 | alpha_r | IE / IC in the reverse sweep, where the current out of the collector is ic_a |
 
-The script stops without writing the CSV when a run folder lacks a file or a temperature, when a line does not parse, and when a sweep does not cover 1 pA to 1 mA with a rising collector current. `make npn-op` took 2.2 s.
+The script stops without writing the CSV when a run folder lacks a file or a temperature, when a line does not parse, and when a sweep does not cover 1 pA to 1 mA with a rising collector current. `make npn-op` took 2.2 s at commit 128d3d7.
 
 ## Leakage sweep
 
@@ -133,7 +133,7 @@ MOS devices and diodes stay at tt. The hookup is that of the leak benches: vdd a
 
 build/sweep/CELL.csv holds one row per point (cell, corner, hbt, res, temp_c, vdd_v, r_ohm, i_a, state) and build/sweep/CELL.png the current against R on log axes, one curve per corner and temperature. A point above 1 mA is "clamp on", because rs4_trig has a second, conducting DC state. It is left off the plot, named in the legend, and left out of the minimum finder (duneclamp/finder.py), whose result for each curve is printed beside the minimum of the paper (section V, Fig. 14) for rs4 and mr4. A run that does not converge within its iteration limits, or prints no current, is "failed", and the command exits non-zero after writing what it has.
 
-From 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and slow, each of rs4 and mr4 took about 12 s with `--jobs 3`, and every curve has its least current at 10 MOhm, at 1.32 V as at 1.8 V. rs4_trig at 1.8 V and 125 C from 2 kOhm to 40 kOhm lands in the conducting state (3.23 A) at the lowest three points at fast and the lowest two at bcs/typ.
+From 2 kOhm to 10 MOhm in 13 points at 75 and 125 C, typ and slow, each of rs4 and mr4 took 6 to 7 s with `--jobs 3` at commit 37fe45b, and every curve has its least current at 10 MOhm, at 1.32 V as at 1.8 V. rs4_trig at 1.8 V and 125 C from 2 kOhm to 40 kOhm lands in the conducting state (3.23 A) at the lowest three points at fast and the lowest two at bcs/typ.
 
 `make sweep-benchmark` (`python -m duneclamp.sweepbench`) times a sweep with one run at a time against bare `ngspice -b` runs of the decks that it wrote, one after the other, and prints the time per point of each and their ratio. doc/benchmarks.md gives the figures.
 

@@ -16,3 +16,8 @@ stepping and the transient op all failed, and leak.txt stayed empty.
 
 mr4_extracted.spice is build/extracted/mr4.spice from
 `signoff extract signoff/dune_clamp.toml` with its wiring capacitors left out.
+
+In both decks the kit's path is written as $PDK_ROOT and the included netlist
+by its file name alone, in place of the absolute paths of the run folder, so
+the decks record what ran without naming this machine's folders. The tests
+read ngspice.out and leak.txt only.
