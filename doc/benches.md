@@ -125,3 +125,35 @@ The test netlist's array is one instance with m=180, so these times say little a
 ## Cross-check of v_tlp
 
 signoff does not re-simulate the interpolation, so tests/test_tlp.py checks it twice. A hand calculation from two written steps (1.0 A at 1.80 V and 1.5 A at 2.00 V give 1.932 V, where a swapped sense gives 1.868 V) must match within 1e-12 V. A real ngspice run on the hand netlist at tt compares steps of 50 V and 70 V, which put 1.33 A at about nine tenths of the way, with steps 0.25 V apart around 1.33 A, within 3 mV. A swapped sense reads 38 mV off there. With the bench's own list (65 V and 70 V) against 0.25 V steps from 67 V to 70 V, v_tlp agreed within 0.1 mV at every corner (1.8358 V against 1.8358 V at tt, 1.9230 V against 1.9230 V at slow, 1.6991 V against 1.6990 V at fast).
+
+## Design points of rs4_trig
+
+Either writer (cells/rs4_trig.py under Hdl21, or the fallback `python -m duneclamp.spice`) writes the rs4_trig schematic for any design point of `Rs4TrigParams` (duneclamp/cellparams.py), with one `--param KEY=VALUE` a setting. `string.KEY` sets the string's own parameters, and `trigger=none` leaves out the trigger capacitor. For example:
+
+```
+cells/rs4_trig.py --param N=90 --param Ro=2e4 --param trigger=none -o build/point.spice
+```
+
+The header line lists the settings. An unknown key, a garbled value or a size that the kit's PCells would not draw stops the writer with the reason, and nothing is written. Only the default point is committed, as cells/rs4_trig.spice.
+
+## Design study
+
+`make esd-study` settles rs4_trig on the schematic with `python -m duneclamp.esdstudy`. The study writes each of 27 design points with the fallback writer into build/esd_study/POINT/rs4_trig.spice:
+
+| parameter | values |
+|---|---|
+| N, clamp devices | 180, 225, 270 |
+| Ro | 5, 10 and 20 kOhm |
+| trigger | none, or a 10 um by 10 um sg13_hv_pmos with m of 25 or 36 |
+| reverse diodes | 16 diodevss_2kv |
+
+It runs the rail-clamp benches on every point at every corner, 540 ngspice runs with one run a core, and judges the figures against the specification. The study writes doc/esd_study.md, which holds the rule that picks a point, the figures of every point, the chosen point beside the kit's sg13g2_IOPadVdd and the run that made them. A run that fails shows as failed there, and the study then exits with a non-zero status.
+
+| file | holds |
+|---|---|
+| build/esd_study/figures.csv | every figure of every point |
+| build/esd_study/chosen.json | the chosen point's settings and figures with the temperature and vdd of each, its leakage at 25 and 75 C from six more leak_clamp runs, and the run's command and commit |
+
+A study that stops or chooses no point leaves no chosen.json. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources.
+
+The study chose 225 devices. The drawn cell holds 228, 12 rows of 19, to keep every device close to the core rails (doc/design_review.rst, "Metal network of rs4_trig").

@@ -35,7 +35,7 @@ The generator stops with the reason, and writes nothing, when the kit netlist is
 - The TLP amplitude is the open-circuit voltage of the source. The positive list is 1.4 V to 2.0 V in 0.1 V steps, then 3, 5, 10, 20, 30, 40, 50, 60, 65, 70, 72, 74, 76 and 80 V. The negative list is -5, -10, -20, -40, -60, -65, -70, -72, -74, -76 and -80 V. iovdd is left open.
 - v_tlp is vdd at 1.33 A, interpolated between the two steps around it. v_peak is the highest vdd over every step whose current is at most 1.33 A. v_neg is vdd at -1.33 A, interpolated in the same way.
 - Work is bounded by counts. itl4 is 20 and every analysis may take at most 1.25 times its nominal number of time points plus 50. A run fails when ngspice exits with an error, prints a line that the reader does not know, runs at another temperature, finishes fewer steps than its list, or when no step reaches 1.33 A.
-- `python -m duneclamp.kitbench` runs one ngspice thread a run, each in its own folder under build/kit/runs/, with `--jobs` runs at once (two by default). It reads the corners from signoff/dune_clamp.limits.toml and loads the sections mos_PROCESS of cornerMOShv.lib and res_RES of cornerRES.lib. The cell holds no HBT, MIM capacitor or low-voltage MOS, so no other corner library is loaded.
+- `make kit-bench` runs `python -m duneclamp.kitbench -o build/kit`, one ngspice thread a run, each in its own folder under build/kit/runs/, with `--jobs` runs at once (two by default, `JOBS=N` on the make line). It writes build/kit/kit_figures.csv, one row for each figure and corner. It reads the corners from signoff/dune_clamp.limits.toml and loads the sections mos_PROCESS of cornerMOShv.lib and res_RES of cornerRES.lib. The cell holds no HBT, MIM capacitor or low-voltage MOS, so no other corner library is loaded.
 
 ## Figures
 

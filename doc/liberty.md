@@ -1,6 +1,8 @@
 # Liberty views
 
-`make lib` extracts every cell with `signoff extract` and runs `python -m duneclamp.views.liberty`, which writes build/lib/dune_clamp_CORNER.lib for each [[corner]] of signoff/dune_clamp.limits.toml. Each file holds every cell of `[library] cells` in signoff/dune_clamp.toml with its area and the capacitance of each of its pins. The corners are read from the limits file, so a new corner or a new cell needs no change to the writer. `make commit-views` copies the files into lib/, which each corner names as its `lib`, and signoff's rebuilt check compares lib/ with a fresh build within 1 %.
+`make lib` extracts every cell with `signoff extract` and runs `python -m duneclamp.views.liberty`, which writes build/lib/dune_clamp_CORNER.lib for each [[corner]] of signoff/dune_clamp.limits.toml. Each file holds every cell of `[library] cells` in signoff/dune_clamp.toml with its area and the capacitance of each of its pins. The corners are read from the limits file, so a new corner or a new cell needs no change to the writer. `make commit-views` copies the files into lib/ (dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib), which each corner names as its `lib`, and signoff's rebuilt check compares lib/ with a fresh build within 1 %.
+
+`make lib` leaves rs4_trig out (`--leave-out rs4_trig`), because a 1 ns edge on vdd fires its pulse trigger, so the charge over the swing is no pin capacitance there. The committed files hold rs4 and mr4.
 
 The area is the SIZE of the cell's LEF in build/lef (80 um by 180 um, 14400 um2 for rs4). The pin capacitance is measured by our own ngspice runs on build/extracted/CELL.spice, the flat netlist that signoff simulates.
 

@@ -2,6 +2,24 @@
 
 `python -m duneclamp.model CELL` evaluates the leakage of rs4 and mr4 against their resistor R from the equations of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process", equations (1) to (14) of section III.A for the RS string and (21) to (40) of section IV.A for the MR string. Each stage takes beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from build/npn_op.csv (`make npn-op`) at its own current, and the command sets the result beside ngspice operating points of the same cell. We use it to see which part of the strings' leakage the paper's equations explain, and the design review holds it to ngspice at one point of each cell (finding 14).
 
+## Running the model
+
+`python -m duneclamp.model CELL --beta-from build/npn_op.csv` evaluates the cell at the resistances of `--r` and `--points`, spaced as the sweep spaces them (default 2 kOhm to 10 MOhm in 9 points).
+
+| option | default | effect |
+|---|---|---|
+| `--beta-from` | build/npn_op.csv | the table of `make npn-op` |
+| `--temp` | 125 C | temperatures, each of which must be in the table |
+| `--corner` | typ | corners of the sweep, of which the model reads the HBT section |
+| `--vdd` | 1.2 V | supply, with bias on the same supply |
+| `--passes` | 200 | most passes before a point is refused |
+| `--printed` | | rs4 with equations (10) to (14) as printed |
+| `--jobs` | one a core | ngspice runs at once |
+
+The command prints a table and writes build/model/CELL.csv and build/model/CELL.png (CELL_printed with `--printed`), the model beside ngspice operating points of the same cell at the same points. The ngspice points are read from build/sweep/CELL.csv when it holds a leak row for every point. Otherwise the command runs them in its own process through duneclamp.sweep into build/model/CELL/, with `--jobs` runs at once. The table names the source.
+
+A point whose stage current settles outside the table's 1 pA to 1 mA, or that does not settle, is refused with its reason, and the command then exits non-zero after writing what it has. A missing, empty or garbled table stops the command before any run.
+
 ## Circuits
 
 | cell | string | resistors | leakage |
@@ -103,7 +121,7 @@ mr4:
 
 Where the table reaches every stage, the corrected model reads 0.85 to 0.96 of ngspice and follows its slope over R. It reads low throughout, and more so at high R. We have not separated the causes, and the likely ones are the figures taken at VBC = 0 for stages near saturation and R at its nominal value. The printed recursion of (10) to (14) moves rs4 by 0.2 % to 0.6 %, because the betas of the table are 23 or more at every stage and (6) holds IE4 to the supply whichever way the base currents are counted.
 
-The table's 1 pA floor decides where the model can be used. Q1 of rs4 carries under 1 pA below about 4 kOhm at 125 C and below about 2 MOhm at 75 C, and at 75 C Q2 falls under 1 pA from about 5 MOhm. Q1 of mr4 stays under 1 pA below about 1.2 MOhm at 125 C and at every R at 75 C, so mr4's drawn 600 kOhm lies just outside. Neither string is modelled at 25 C, where the avalanche share of rs4 is 23 % (README, "Avalanche share") and its stage currents are lower still.
+The table's 1 pA floor decides where the model can be used. Q1 of rs4 carries under 1 pA below about 4 kOhm at 125 C and below about 2 MOhm at 75 C, and at 75 C Q2 falls under 1 pA from about 5 MOhm. Q1 of mr4 stays under 1 pA below about 1.2 MOhm at 125 C and at every R at 75 C, so mr4's drawn 600 kOhm lies just outside. Neither string is modelled at 25 C, where the avalanche share of rs4 is 23 % (see "Avalanche share of the strings") and its stage currents are lower still.
 
 ## Test point
 
