@@ -48,7 +48,7 @@ cells: cells/template.json netlists gds views extracted-own
 cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
 
-# rs4_trig has a schematic only, so it stays out of CELLS and sign-off
+# schematic netlists of CELLS
 netlists: $(NETLISTS) cells/rs4_trig.spice
 
 cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.done $(HDL21)/.done

@@ -146,7 +146,8 @@ def check_grid(name, value):
 # RAIL CLAMP
 
 # The array floor of 45 devices is the 2 kV HBM sizing. The defaults are the
-# point chosen by make esd-study (doc/esd_study.md).
+# point chosen by make esd-study (doc/esd_study.md), except N. The study chose
+# 225 devices, and the drawn cell holds 228, 12 rows of 19.
 @dataclass(frozen=True)
 class Rs4TrigParams:
     N: int = 228                    # npn13G2 clamp devices

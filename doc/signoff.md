@@ -31,7 +31,7 @@ The library is judged by `signoff`, the sign-off command installed on the build 
 | rs4_trig_v_hold | rs4_trig | min 1.5 V at 125 C, lowest vdd after that peak |
 | rs4_trig_i_latch_ua | rs4_trig | max 1 uA, supply current 20 us after a ramp to 1.32 V |
 
-The benches behind the rs4_trig rows are described in doc/benches.md.
+The leak bench of the signoff run prints the leakage of each cell at each corner. The benches behind the other rs4_trig rows are described in doc/benches.md.
 
 ## Own extracted netlist of rs4_trig
 
