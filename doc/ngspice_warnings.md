@@ -65,6 +65,7 @@ The sweep and npn-op runs were made at commit 5331761 and the deck runs at commi
 .venv/bin/python -m duneclamp.sweep rs4 --r 10k:20k --points 2 --temp 125 --corner typ,fast --jobs 2 -o build/nanprobe
 .venv/bin/python -m duneclamp.sweep mr4 --r 20k:40k --points 2 --temp 125 --corner typ,fast --jobs 2 -o build/nanprobe
 .venv/bin/python -m duneclamp.sweep rs4 --r 2k:40k --points 2 --temp=-40,25,75 --corner typ,slow --jobs 3 -o build/nanprobe/temps
+.venv/bin/python -m duneclamp.sweep mr4 --r 2k:40k --points 2 --temp=-40,25,75 --corner typ,slow --jobs 3 -o build/nanprobe/temps
 .venv/bin/python -m duneclamp.npnop --corners typ -o build/nanprobe/npnop
 ```
 
