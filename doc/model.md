@@ -1,6 +1,6 @@
 # Analytic leakage model of the strings
 
-`python -m duneclamp.model CELL` evaluates the leakage of rs4 and mr4 against their resistor R from the equations of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process", equations (1) to (14) of section III.A for the RS string and (21) to (40) of section IV.A for the MR string. Each stage takes beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from build/npn_op.csv (`make npn-op`) at its own current, and the command sets the result beside ngspice operating points of the same cell. We use it to see which part of the strings' leakage the paper's equations explain, and the design review holds it to ngspice at one point of each cell (finding 14).
+`python -m duneclamp.model CELL` evaluates the leakage of rs4 and mr4 against their resistor R from the equations of "ESD-Protection Design With Extra Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process", equations (1) to (14) of section III.A for the RS string and (21) to (40) of section IV.A for the MR string. Each stage takes beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from build/npn_op.csv (`make npn-op`) at its own current, and the command sets the result beside ngspice operating points of the same cell. We use it to see which part of the strings' leakage the paper's equations explain, and the design review holds it to ngspice at one point of each cell (F14).
 
 ## Circuits
 
@@ -49,7 +49,7 @@ With the figures held, the sum of the VBE is solved for log IE1 by Brent's metho
 
 ## Corrections
 
-The three corrections of design review finding 14, and their counterparts in section IV.A:
+The three corrections of design review F14, and their counterparts in section IV.A:
 
 | equation | as printed | as implemented | why |
 |---|---|---|---|
