@@ -13,11 +13,13 @@ Every finding of the reviews of the plan and of the built cells stands once in
 the table below. F1 to F34 keep the numbers of "Design review of the first
 plan" and of the reviews that follow it there ("Review of the rail clamps
 under ESD", "Review of the second release" and "Review of the timed base
-driver"). F35 and F36 are the two smaller points of the second release. F37 to
-F45 are our own findings, from the second review of the plan, our review of
-the change it proposed, the guard band, the review of the guard strip and the
-kit's emitter rule. The From column gives the number that a finding had in
-each review that raised it.
+driver"), named first plan, rail clamps, second release and timed base driver
+in the From column. F35 and F36 are the two smaller points of the second
+release. F37 to F45 are our own findings, from the second review of the plan
+(its cases 1 to 5), our review of the change it proposed (change review 1 to
+5), the guard band (G1, G2), the review of the guard strip (R1 to R4) and the
+kit's emitter rule. A finding that several reviews raised is one row, and the
+From column gives the number it had in each.
 
 A row is open while a cell that its fix applies to lacks the test or run, and
 its pending key then names the row of signoff/pending that holds it. "none"
