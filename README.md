@@ -13,9 +13,9 @@ Every cell is built from two sources that are written apart: a Hdl21 schematic (
 | rs4_trig | rail-entry clamp: the rs4 string into the base of 228 npn13G2 of Nx=10 (collector vdd, emitter vss), Ro of 10 kOhm rppd from base to vss, 25 sg13_hv_pmos of 10 um by 10 um from vdd into the base as the pulse trigger, and 16 diodevss_2kv from vss to vdd with their guard ring on iovdd; 12 pitches (960 um) | vdd vss iovdd iovss bias | drawn, in sign-off on its own extracted netlist; open rows in signoff/pending |
 | mr4_trig, conv4, leg_p, leg_n, rbank, fillers | see signoff/pending | | not built yet |
 
-Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2. Nothing below Metal3 comes within 2.5 um of a side edge except the guard strip at y 6 to 7, which is tied to iovdd inside every cell and continues the lower guard band of the kit's pad cells (doc/stick.md). Most of those cells tie that band to iovdd only through their neighbours (doc/design_review.rst, "Guard band of the ring").
+Every cell carries the ring's rails (iovdd, iovss, vdd, vss on Metal3 to TopMetal2 as in sg13g2_IOPadIn) and the bias track (y 135 to 139 on Metal3 and Metal4). Devices sit between y 7.62 and 134 with straps on Metal1 and Metal2. Nothing below Metal3 comes within 2.5 um of a side edge except the guard strip at y 6 to 7, which is tied to iovdd inside every cell and continues the lower guard band of the kit's pad cells (doc/stick.md). Most of those cells tie that band to iovdd only through their neighbours (doc/guard_band.md).
 
-The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse. The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner), and the mr4 resistors from a sweep of 2 kOhm to 10 MOhm. Both sizing studies are in doc/design_review.rst. rs4_trig's design point comes from `make esd-study`, which chose 225 clamp devices. The drawn cell holds 228, 12 rows of 19.
+The strings are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string alone carries milliamperes, not an ESD pulse. The rs4 shunt was sized for the leak_ua row (max 1 uA at 125 C and vdd = 1.32 V at every corner), and the mr4 resistors from a sweep of 2 kOhm to 10 MOhm. Both sizing studies are in doc/strings.md. rs4_trig's design point comes from `make esd-study`, which chose 225 clamp devices. The drawn cell holds 228, 12 rows of 19.
 
 ## Views
 
@@ -87,8 +87,8 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 | doc/design_review.rst | the design review, one row a finding |
 | doc/strings.md | the sizing studies of the rs4 shunt and the mr4 resistors |
 | doc/rail_clamp.md | the clamp runs of benches/review/ |
-| doc/ring.md | the guard band of the ring |
-| doc/extraction.md | rs4_trig's own extraction and metal network |
+| doc/guard_band.md | the guard band of the ring and the rows of `make ring` |
+| doc/extraction.md | rs4_trig's own extraction, its metal network and the layouts tried |
 | doc/ngspice_warnings.md | warnings that ngspice prints on our runs and their cause |
 
 ## Repository

@@ -108,8 +108,6 @@ v_rev misses its limit on every corner, because one diodevss_2kv (about 5.7 ohm 
 
 The clamp on the test netlist has no sharp turn-on. The trigger capacitor turns it on at the edge and the base then discharges slowly through Ro, so at low steps the current still falls and vdd still rises through the window (at 1.50 V and tt, 3.9 mA to 2.1 mA and 1.31 V to 1.39 V). The mean current grows smoothly with the amplitude, from 1.7 mA at 1.40 V (tt), and amp_off marks where it passes 10 mA.
 
-The fast corner's v_hold at 125 C (1.536 V) is close to the 1.532 V that the design review's deck read for the same design point with an ideal 10 kOhm Ro (180 devices, bcs, 125 C).
-
 Run times of ngspice, one run at a time on cores 2 to 7:
 
 | bench | tt | slow | fast |
@@ -156,4 +154,4 @@ It runs the rail-clamp benches on every point at every corner, 540 ngspice runs 
 
 A study that stops or chooses no point leaves no chosen.json. `make esd-study` runs `make kit-bench` first when build/kit/kit_figures.csv is missing or older than its sources.
 
-The study chose 225 devices. The drawn cell holds 228, 12 rows of 19, to keep every device close to the core rails (doc/design_review.rst, "Metal network of rs4_trig").
+The study chose 225 devices. The drawn cell holds 228, 12 rows of 19, to keep every device close to the core rails (doc/extraction.md, "Metal network of rs4_trig").
