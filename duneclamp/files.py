@@ -1,5 +1,6 @@
+import errno
 import os
-import tempfile
+import secrets
 import xml.etree.ElementTree as ElementTree
 from contextlib import contextmanager
 from pathlib import Path
@@ -50,14 +51,27 @@ def read_xml(path, what):
 
 
 # The temporary file sits beside the target and keeps its suffix, because
-# klayout.db picks the output format from the file name.
+# klayout.db picks the output format from the file name. It is made with
+# os.open and mode 0666 rather than tempfile.mkstemp, whose 0600 would pass to
+# the target, so the kernel applies the umask as it does for open().
+def _create_beside(path):
+    for _ in range(100):
+        temporary = path.parent / f".{path.name}.{secrets.token_hex(4)}.tmp{path.suffix}"
+        try:
+            handle = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+        except FileExistsError:
+            continue
+        os.close(handle)
+        return str(temporary)
+    raise FileExistsError(errno.EEXIST, "no free temporary name", str(path.parent))
+
+
 @contextmanager
 def replacing(path):
     path = Path(path)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=f".tmp{path.suffix}")
-        os.close(handle)
+        temporary = _create_beside(path)
     except OSError as error:
         raise WriteError(f"{path}: cannot write ({error.strerror or error})") from None
     try:
