@@ -1,6 +1,8 @@
+import hashlib
 import json
 import os
 import re
+import shlex
 import subprocess
 import sys
 from decimal import Decimal
@@ -223,8 +225,9 @@ def test_header_names_the_gds_read(rs4_gds, tmp_path):
 def summary(path):
     rows = {}
     for line in Path(path).read_text().splitlines()[2:]:
-        name, gds, area, polygons, texts = line.split()
-        rows[name] = (gds, Decimal(area), int(polygons), int(texts))
+        name, gds, area, polygons, texts, bbox, digest = line.split()
+        assert re.fullmatch(r"[0-9a-f]{64}", digest), line
+        rows[name] = (gds, Decimal(area), int(polygons), int(texts), tuple(Decimal(v) for v in bbox.split(",")), digest)
     return rows
 
 
@@ -237,7 +240,8 @@ def test_summary_against_the_template(rs4_views):
     rows = summary(rs4_views / "layout" / "rs4.txt")
     assert rows["Metal3.drawing"][:3] == ("30/0", area, len(boxes))
     assert rows["Metal3.text"][3] == len(boxes)
-    assert rows["prBoundary.boundary"] == ("189/4", Decimal("14400.000000"), 1, 0)
+    assert rows["prBoundary.boundary"][:5] == ("189/4", Decimal("14400.000000"), 1, 0,
+                                               (Decimal(0), Decimal(0), Decimal(80), Decimal(180)))
 
 
 def added_gds(source, target, layer, box):
@@ -247,6 +251,143 @@ def added_gds(source, target, layer, box):
     layout.cell("rs4").shapes(layout.layer(*layer)).insert(box)
     layout.write(str(target))
     return target
+
+
+def moved_gds(source, target, layer, box, dx):
+    """Copy of the rs4 GDS with one top-cell box moved sideways."""
+    layout = db.Layout()
+    layout.read(str(source))
+    shapes = layout.cell("rs4").shapes(layout.find_layer(*layer))
+    found = [shape for shape in shapes.each() if shape.is_box() and shape.box == box]
+    assert len(found) == 1
+    shapes.erase(found[0])
+    shapes.insert(box.moved(dx, 0))
+    layout.write(str(target))
+    return target
+
+
+# Q1's collector strap of rs4 ends in the col track, so one dbu sideways keeps
+# Metal1's merged area, count and bounding box, and only the hash shows it.
+@pytest.mark.parametrize("dx", [1, -1])
+def test_summary_shows_a_strap_moved_one_dbu(rs4_gds, rs4_views, dx, tmp_path):
+    strap = db.Box(11850, 101010, 12150, 120250)
+    gds = moved_gds(rs4_gds, tmp_path / "moved.gds", kit.layer_map()["Metal1"]["drawing"], strap, dx)
+    views = make_views(RS4, gds, tmp_path / "views")
+    before, after = summary(rs4_views / "layout" / "rs4.txt"), summary(views / "layout" / "rs4.txt")
+    assert list(after) == list(before)
+    assert [name for name in before if after[name] != before[name]] == ["Metal1.drawing"]
+    assert after["Metal1.drawing"][:5] == before["Metal1.drawing"][:5]
+    assert after["Metal1.drawing"][5] != before["Metal1.drawing"][5]
+
+
+def test_same_gds_gives_the_same_summary(rs4_gds, rs4_views, tmp_path):
+    again = make_views(RS4, rs4_gds, tmp_path / "views")
+    assert (again / "layout" / "rs4.txt").read_bytes() == (rs4_views / "layout" / "rs4.txt").read_bytes()
+
+
+# SUMMARY OF A DRAWN LAYOUT
+
+METAL1_CANONICAL = (
+    "P -1500,-500 -1500,1000 0,1000 0,-500\n"
+    "P 12000,0 12000,1000 14000,1000 14000,0\n"
+    "P 2000,0 2000,3000 3000,3000 3000,1000 4000,1000 4000,0\n"
+    "P 6000,0 6000,4000 10000,4000 10000,0 / 7000,1000 9000,1000 9000,3000 7000,3000\n")
+TEXT_CANONICAL = "T -300,50 vss\nT 100,200 vdd\n"
+
+
+def drawn_layout():
+    """A box below the origin, an L drawn anticlockwise from a collinear point, a ring and two overlapping boxes on
+    Metal1, two labels, and an empty Metal2."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("one")
+    metal1 = top.shapes(layout.layer(8, 0))
+    metal1.insert(db.Box(-1500, -500, 0, 1000))
+    corners = [(3000, 0), (4000, 0), (4000, 1000), (3000, 1000), (3000, 3000), (2000, 3000), (2000, 0)]
+    metal1.insert(db.SimplePolygon([db.Point(x, y) for x, y in corners], True))
+    ring = db.Polygon(db.Box(6000, 0, 10000, 4000))
+    ring.insert_hole(db.Box(7000, 1000, 9000, 3000))
+    metal1.insert(ring)
+    metal1.insert(db.Box(12000, 0, 13000, 1000))
+    metal1.insert(db.Box(12500, 0, 14000, 1000))
+    labels = top.shapes(layout.layer(8, 25))
+    labels.insert(db.Text("vdd", db.Trans(100, 200)))
+    labels.insert(db.Text("vss", db.Trans(-300, 50)))
+    layout.layer(10, 0)
+    return layout, top
+
+
+def drawn_summary(layout, top):
+    return views_module.summary_text("one", "one.gds", layout, top).splitlines()
+
+
+# The digests are written out so that a change of the canonical text or of the
+# hash shows on any machine.
+def test_summary_of_a_drawn_layout():
+    layout, top = drawn_layout()
+    region = db.Region(top.begin_shapes_rec(layout.find_layer(8, 0))).merged()
+    assert views_module.canonical_text(region, []) == METAL1_CANONICAL
+    assert hashlib.sha256(METAL1_CANONICAL.encode()).hexdigest() == (
+        "91a96642a3f5569843079e9904775d0e5519c69755864ca24b0140dae9d1d928")
+    assert hashlib.sha256(TEXT_CANONICAL.encode()).hexdigest() == (
+        "3a8cd4d220a51175b9dc0626675913e88d6b3239b41ec24b9e421825bf891143")
+    lines = drawn_summary(layout, top)
+    assert lines[0] == "# one layout summary, generated by duneclamp.views from one.gds; do not edit"
+    assert [line.split() for line in lines[2:]] == [
+        ["Metal1.drawing", "8/0", "20.250000", "4", "0", "-1.500,-0.500,14.000,4.000",
+         "91a96642a3f5569843079e9904775d0e5519c69755864ca24b0140dae9d1d928"],
+        ["Metal1.text", "8/25", "0.000000", "0", "2", "-0.300,0.050,0.100,0.200",
+         "3a8cd4d220a51175b9dc0626675913e88d6b3239b41ec24b9e421825bf891143"],
+    ]
+
+
+def test_canonical_text_ignores_start_and_turn():
+    corners = [(2000, 0), (2000, 3000), (3000, 3000), (3000, 1000), (4000, 1000), (4000, 0)]
+    texts = set()
+    for start in range(len(corners)):
+        for turn in (corners, corners[::-1]):
+            points = [db.Point(x, y) for x, y in turn[start:] + turn[:start]]
+            texts.add(views_module.canonical_text(db.Region(db.Polygon(points)), []))
+    assert texts == {"P 2000,0 2000,3000 3000,3000 3000,1000 4000,1000 4000,0\n"}
+
+
+def test_empty_layer_has_no_row():
+    layout, top = drawn_layout()
+    without = db.Layout()
+    without.dbu = layout.dbu
+    copy = without.create_cell("one")
+    for key in ((8, 0), (8, 25)):
+        copy.shapes(without.layer(*key)).insert(top.shapes(layout.find_layer(*key)))
+    assert layout.find_layer(10, 0) is not None and without.find_layer(10, 0) is None
+    assert drawn_summary(layout, top) == drawn_summary(without, copy)
+
+
+def test_empty_cell_is_refused():
+    layout = db.Layout()
+    top = layout.create_cell("one")
+    layout.layer(8, 0)
+    with pytest.raises(views_module.ViewError, match="one.gds: cell one is empty"):
+        views_module.summary_text("one", "one.gds", layout, top)
+
+
+@pytest.mark.parametrize("dx, dy", [(1, 0), (0, -1)])
+def test_label_moved_one_dbu(dx, dy):
+    layout, top = drawn_layout()
+    before = drawn_summary(layout, top)
+    labels = top.shapes(layout.find_layer(8, 25))
+    vdd = next(shape for shape in labels.each() if shape.text_string == "vdd")
+    vdd.text = db.Text("vdd", db.Trans(100 + dx, 200 + dy))
+    after = drawn_summary(layout, top)
+    assert after[:3] == before[:3]
+    assert after[3].split()[:5] == before[3].split()[:5]
+    assert after[3].split()[6] != before[3].split()[6]
+
+
+def test_database_unit_of_no_power_of_ten():
+    layout, top = drawn_layout()
+    layout.dbu = 0.0025
+    with pytest.raises(views_module.ViewError, match="one.gds: database unit 0.0025 um is no power of ten"):
+        drawn_summary(layout, top)
 
 
 def test_summary_refuses_a_foreign_layer(rs4_gds, tmp_path):
@@ -332,6 +473,25 @@ def test_missing_gds(tmp_path):
     assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output, f"{gds}: no such GDS")
 
 
+@pytest.mark.parametrize("content, message", [
+    (b"", "not a GDS stream"),
+    (b"garbled, not a stream\n", "not a GDS stream"),
+    (b"\x00\x06\x00\x02\x02\x58\xff\xff\x00\x01", "unreadable GDS"),
+])
+def test_garbled_gds(content, message, tmp_path):
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(content)
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output, f"{gds}: {message}")
+
+
+def test_truncated_gds(rs4_gds, tmp_path):
+    gds = tmp_path / "truncated.gds"
+    gds.write_bytes(rs4_gds.read_bytes()[:5000])
+    output = tmp_path / "views"
+    assert_refused(run("duneclamp.views", RS4, "--gds", gds, "-o", output), output, f"{gds}: unreadable GDS")
+
+
 def test_gds_without_the_cell(good_gds, tmp_path):
     output = tmp_path / "views"
     assert_refused(run("duneclamp.views", RS4, "--gds", good_gds, "-o", output), output,
@@ -378,3 +538,26 @@ def test_failed_write_leaves_no_temporary(tmp_path):
         views_module._write(target, "MACRO rs4\n")
     assert [path.name for path in tmp_path.iterdir()] == ["rs4.lef"]
     assert list(target.iterdir()) == []
+
+
+# RS4_TRIG METAL REPORT
+
+REPORT = ROOT / "reports" / "rs4_trig.metal.txt"
+
+
+# The committed report's first line holds its command, which is run again here on
+# a network drawn afresh from the stick file.
+def test_metal_report_repeats_its_command(tmp_path):
+    header, *rows = REPORT.read_text().splitlines()
+    found = re.fullmatch(r"# rs4_trig path resistances, generated by (python -m duneclamp\.metal .*); do not edit",
+                         header)
+    assert found, header
+    words = shlex.split(found.group(1))
+    assert words[:4] == ["python", "-m", "duneclamp.metal", "build/metal/rs4_trig.sp"]
+    network = tmp_path / "rs4_trig.sp"
+    result = run("duneclamp.stick", "cells/rs4_trig.stick", "-o", tmp_path / "rs4_trig.gds", "--metal", network)
+    assert result.returncode == 0, result.stderr
+    result = run("duneclamp.metal", network, *words[4:])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == rows
+    assert len(rows) == len(words) - 4
