@@ -23,7 +23,8 @@ The strings are leakage references and trigger strings. An npn13G2 emitter is 0.
 
 - LEF: CLASS BLOCK with SYMMETRY X Y, pins on the template's rails, and OBS over the whole cell on every metal and via layer outside the pins, as the kit's pad cells block theirs.
 - Verilog: a wire-level module.
-- layout/NAME.txt: the merged area, polygon count and text count of every layer of the flattened cell, so that a change of the layout shows in review although GDS is never committed.
+- layout/NAME.txt: for every layer of the flattened cell, the merged area, the polygon and text counts, the bounding box of its polygons and labels, and the SHA-256 of its merged polygons and labels written out in database units, a sorted line each, so that any move of a shape or label shows in review although GDS is never committed.
+- reports/rs4_trig.metal.txt: the path resistance of rs4_trig's clamp array, diodes, trigger and Ro to their rails (`python -m duneclamp.metal`, made by `make views`), so that a change of the cell's metal shows too.
 - lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib: area and pin capacitance of rs4 and mr4 at the three corners (doc/liberty.md).
 
 ## Setting up and building
@@ -101,9 +102,9 @@ cells/       NAME.py NAME.stick NAME.spice template.json
 benches/     tlp_low.sp tlp_high.sp tlp_neg.sp trigger_clamp.sp powerup.sp leak_clamp.sp npn_op.sp (with their post scripts NAME.py)
              leak.sp trigger.sp avalanche.sp kit.sp kit_tlp.sp kit_powerup.sp review/ (study decks of the design review)
 signoff/     dune_clamp.toml dune_clamp.limits.toml pending
-lef/ verilog/ layout/ lib/ doc/
+lef/ verilog/ layout/ reports/ lib/ doc/
 tests/       test_NAME.py cases/ (inputs we write) faults/ (patches of the planted faults)
 .ci/run      the CI script
 ```
 
-GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/, verilog/, layout/ and lib/ are generated, name their generator on the first line, and are compared with a fresh build by `make test` (lib/ by signoff's rebuilt check, within 1 % between two ngspice runs).
+GDS, extraction output and waveforms are never committed. cells/template.json, cells/NAME.spice, lef/, verilog/, layout/, reports/ and lib/ are generated, name their generator on the first line, and are compared with a fresh build by `make test` (lib/ by signoff's rebuilt check, within 1 % between two ngspice runs).
