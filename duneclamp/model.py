@@ -21,7 +21,7 @@ from duneclamp import files, kit, pincap, sweep
 
 CELLS = ("rs4", "mr4")
 STAGES = 4
-VDD = 1.2
+VDD = sweep.VDD         # the sweep's own, so that a default sweep's CSV can serve
 PASSES = 200
 SETTLED = 1e-9
 
@@ -488,30 +488,33 @@ def leakage(cell, curve, ohms, vdd, printed=False, passes=PASSES):
 # NGSPICE BESIDE THE MODEL
 
 def sweep_figures(path, cell, points, vdd):
-    """{point: amperes} from a sweep CSV, or None unless it holds a leak row for every point."""
+    """({point: amperes}, "") from a sweep CSV with a leak row for every point, else (None, the reason)."""
     path = Path(path)
     try:
         rows = list(csv.DictReader(io.StringIO(path.read_text())))
-    except (OSError, UnicodeDecodeError, csv.Error):
-        return None
+    except FileNotFoundError:
+        return None, f"there is no {path}"
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        return None, f"{path} is unreadable ({error})"
     found = {}
-    for row in rows:
+    for number, row in enumerate(rows, 2):
         try:
             key = (row["cell"], row["hbt"], row["res"], float(row["temp_c"]), float(row["vdd_v"]),
                    float(row["r_ohm"]))
             if row["state"] == sweep.LEAK:
                 found[key] = float(row["i_a"])
         except (KeyError, TypeError, ValueError):
-            return None
+            return None, f"{path}:{number} is no sweep row"
     figures = {}
     for point in points:
         key = (cell, f"hbt_{point.corner.hbt}", f"res_{point.corner.res}", point.temp, vdd, point.ohms)
         matches = [amps for known, amps in found.items()
                    if known[:5] == key[:5] and math.isclose(known[5], key[5], rel_tol=1e-9)]
         if len(matches) != 1:
-            return None
+            return None, (f"{path} holds no leak row of {cell} at {vdd:g} V, {point.corner.name}, "
+                          f"{point.temp:g} C and {sweep.ohms_text(point.ohms)}")
         figures[point] = matches[0]
-    return figures
+    return figures, ""
 
 
 def run_spice(cell, points, vdd, folder, jobs):
@@ -587,9 +590,10 @@ def table(cell, form, vdd, results, source):
 
 
 def plot(cell, form, vdd, results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = sweep.plotting("python -m duneclamp.model")
+    amps = [result.model.total for result in results if result.model] + [
+        result.spice for result in results if result.spice is not None]
+    scale, unit = sweep.current_unit(amps)
 
     figure, axes = pyplot.subplots(figsize=(8, 5.5))
     groups = {}
@@ -597,8 +601,8 @@ def plot(cell, form, vdd, results, path):
         groups.setdefault((result.point.corner.name, result.point.temp), []).append(result)
     for index, ((corner, temp), group) in enumerate(groups.items()):
         colour = f"C{index}"
-        modelled = [(result.point.ohms, result.model.total) for result in group if result.model]
-        simulated = [(result.point.ohms, result.spice) for result in group if result.spice is not None]
+        modelled = [(result.point.ohms, result.model.total * scale) for result in group if result.model]
+        simulated = [(result.point.ohms, result.spice * scale) for result in group if result.spice is not None]
         refused = len(group) - len(modelled)
         label = f"model, {corner}, {temp:g} C" + (f" ({refused} of {len(group)} refused)" if refused else "")
         if modelled:
@@ -609,7 +613,8 @@ def plot(cell, form, vdd, results, path):
             axes.loglog(*zip(*simulated), color=colour, linestyle="none", marker="o",
                         label=f"ngspice, {corner}, {temp:g} C")
 
-    sweep.save_plot(figure, axes, cell, f"{cell} at {vdd:g} V, {form} equations (lines) and ngspice (points)", path)
+    sweep.save_plot(figure, axes, cell, f"{cell} at {vdd:g} V, {form} equations (lines) and ngspice (points)", path,
+                    scale, unit)
     pyplot.close(figure)
 
 
@@ -620,7 +625,7 @@ def main(argv=None):
     parser.add_argument("cell", choices=CELLS)
     parser.add_argument("--r", default="2k:10M", help="FROM:TO in ohm with k or M, up to 10M (default 2k:10M)")
     parser.add_argument("--points", type=int, default=9, help="resistances in equal ratios (default 9)")
-    parser.add_argument("--temp", default="125", help="comma list in C from the table (default 125)")
+    parser.add_argument("--temp", default="125", help="comma list in C from the table (25, 75, 125; default 125)")
     parser.add_argument("--corner", default="typ", help="comma list of typ, slow, fast or HBT/RES such as bcs/typ")
     parser.add_argument("--vdd", type=float, default=VDD, help=f"in V, bias on the same supply (default {VDD:g})")
     parser.add_argument("--printed", action="store_true",
@@ -636,8 +641,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        sweep.plotting(parser.prog)
+        allowed = sweep.card_temperatures()
+    except (sweep.SweepError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    try:
         resistances = sweep.log_points(*sweep.parse_range(args.r), args.points)
-        temps = sweep.parse_temps(args.temp)
+        temps = sweep.parse_temps(args.temp, allowed)
         corners = sweep.parse_corners(args.corner)
         if not math.isfinite(args.vdd) or args.vdd <= 0:
             raise sweep.SweepError(f"--vdd {args.vdd:g}: must be above 0 V")
@@ -676,12 +688,12 @@ def main(argv=None):
     output = Path(args.output)
     known = Path("build/sweep") / f"{args.cell}.csv"
     spice = {}
-    found = sweep_figures(known, args.cell, points, args.vdd)
+    found, reason = sweep_figures(known, args.cell, points, args.vdd)
     if found is not None:
         source = f"read from {known}"
         spice = {point: (amps, "") for point, amps in found.items()}
     else:
-        source = f"run here in {output / args.cell}"
+        source = f"run here in {output / args.cell}, because {reason}"
         try:
             for corner in corners:
                 corner.models(args.vdd, temps[0])

@@ -21,6 +21,8 @@ OUTPUT = "leak.txt"
 MOST_OHMS = 10e6
 CLAMP_ON_AMPS = 1e-3
 IOVDD = 3.3
+VDD = 1.32              # vdd of the leak_ua rows of the limits file
+LEAK_LIMIT = 1e-6       # max of the same rows, drawn on the plots
 
 LEAK = "leak"
 CLAMP_ON = "clamp on"
@@ -42,10 +44,32 @@ PAPER = {
     "rs4": "10 kOhm, 1.5 to 2 nA at 125 C and 1.8 V",
     "mr4": "20 kOhm, 1.5 to 2 nA at 125 C and 1.8 V",
 }
+PAPER_SOURCE = "section V, Fig. 14"
+
+HBT_CARDS = "libs.tech/ngspice/models/sg13g2_hbt_mod.lib"
+CARD_TEMPERATURES = re.compile(r"^\*\s*Temp:\s*([+-]?\d+(?:\.\d*)?)\s*\W?\s*C\s*-\s*([+-]?\d+(?:\.\d*)?)\s*\W?\s*C\s*$",
+                               re.I)
 
 
 class SweepError(Exception):
     pass
+
+
+# PYTHON
+
+def plotting(program):
+    """matplotlib's pyplot on the Agg backend, or SweepError with the fix where this Python lacks it."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError as error:
+        here = Path.cwd().resolve() == REPOSITORY
+        make = "make cells" if here else f"make -C {REPOSITORY} cells"
+        activate = ".venv/bin/activate" if here else REPOSITORY / ".venv/bin/activate"
+        raise SweepError(f"{sys.executable} has no {error.name or 'matplotlib'}, which {program} needs; "
+                         f"run {make}, then activate the project's venv with . {activate}") from None
+    return pyplot
 
 
 # CELLS
@@ -137,15 +161,43 @@ def log_points(low, high, count):
     return [low, *inner, high]
 
 
-def parse_temps(text):
+def card_temperatures(path=None):
+    """(lowest, highest) temperature in C that the kit's npn13G2 card states for itself."""
+    path = Path(path) if path else kit.kit_root() / HBT_CARDS
+    try:
+        lines = path.read_text(encoding="latin-1").splitlines()
+    except OSError as error:
+        raise SweepError(f"{path}: unreadable ({error.strerror or error})") from None
+
+    # the card's comment block runs from the .ends above its .subckt line
+    starts = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+npn13G2\s", line, re.I)]
+    if len(starts) != 1:
+        raise SweepError(f"{path}: {len(starts)} .subckt npn13G2 lines, expected 1")
+    first = starts[0]
+    while first > 0 and not lines[first - 1].lower().startswith(".ends"):
+        first -= 1
+    found = [CARD_TEMPERATURES.match(line) for line in lines[first:starts[0]] if re.match(r"\*\s*Temp:", line, re.I)]
+    if len(found) != 1 or not found[0]:
+        raise SweepError(f"{path}: the npn13G2 card states no temperature range on one 'Temp:' line")
+    low, high = float(found[0].group(1)), float(found[0].group(2))
+    if low >= high:
+        raise SweepError(f"{path}: the npn13G2 card's temperature range {low:g} C to {high:g} C is empty")
+    return low, high
+
+
+def parse_temps(text, allowed):
+    """Temperatures in C of a comma list, each inside allowed, the (lowest, highest) of the kit's card."""
     temps = []
     for word in text.split(","):
         try:
             temp = float(word)
         except ValueError:
             raise SweepError(f"--temp {text!r}: {word.strip()!r} is no temperature in C") from None
-        if not math.isfinite(temp) or temp < -273.15:
+        if not math.isfinite(temp):
             raise SweepError(f"--temp {text!r}: {word.strip()} C is no temperature")
+        if not allowed[0] <= temp <= allowed[1]:
+            raise SweepError(f"--temp {text!r}: {temp:g} C lies outside {allowed[0]:g} C to {allowed[1]:g} C, "
+                             f"the range of the kit's npn13G2 card")
         if temp in temps:
             raise SweepError(f"--temp {text!r}: {temp:g} C is given twice")
         temps.append(temp)
@@ -398,11 +450,23 @@ def run_point(cell, netlist, point, vdd, folder):
 
 # RESULTS
 
+def first_seen(values):
+    """{value: rank} in the order the values first occur."""
+    ranks = {}
+    for value in values:
+        ranks.setdefault(value, len(ranks))
+    return ranks
+
+
 def csv_text(cell, vdd, outcomes):
+    """Rows by corner and temperature in the order given, and by R upward."""
     stream = io.StringIO()
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(COLUMNS)
-    order = sorted(outcomes, key=lambda outcome: (outcome.point.corner.name, outcome.point.temp, outcome.point.ohms))
+    corners = first_seen(outcome.point.corner for outcome in outcomes)
+    temps = first_seen(outcome.point.temp for outcome in outcomes)
+    order = sorted(outcomes, key=lambda outcome: (corners[outcome.point.corner], temps[outcome.point.temp],
+                                                  outcome.point.ohms))
     for outcome in order:
         point = outcome.point
         amps = "" if outcome.amps is None else f"{outcome.amps:.8g}"
@@ -436,20 +500,26 @@ def finder_text(group):
 
 
 def table(cell, vdd, outcomes):
-    rows = [("corner", "temp C", "leak", "clamp on", "failed", "finder", *(("paper",) if cell in PAPER else ()))]
+    rows = [("corner", "temp C", "leak", "clamp on", "failed", "finder")]
     for (corner, temp), group in curves(outcomes).items():
         counts = [str(len(resistances_in(group, state))) for state in (LEAK, CLAMP_ON, FAILED)]
-        rows.append((corner.name, f"{temp:g}", *counts, finder_text(group), *((PAPER[cell],) if cell in PAPER else ())))
+        rows.append((corner.name, f"{temp:g}", *counts, finder_text(group)))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = [f"{cell} at {vdd:g} V"]
     lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    if cell in PAPER:
+        lines.append(f"paper's least leakage ({PAPER_SOURCE}): {PAPER[cell]}")
     return "\n".join(lines)
 
 
+def current_unit(amps):
+    """(scale, unit) of a plot's current axis, uA once the largest current reaches 1 uA, else nA."""
+    return (1e6, "uA") if max(amps, default=0.0) >= 1e-6 else (1e9, "nA")
+
+
 def plot(cell, vdd, outcomes, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    pyplot = plotting("python -m duneclamp.sweep")
+    scale, unit = current_unit([outcome.amps for outcome in outcomes if outcome.state == LEAK])
 
     figure, axes = pyplot.subplots(figsize=(8, 5.5))
     for (corner, temp), group in curves(outcomes).items():
@@ -459,17 +529,22 @@ def plot(cell, vdd, outcomes, path):
             left = resistances_in(group, state)
             if left:
                 label += f"\n  {state} at {', '.join(ohms_text(ohms) for ohms in left)}"
-        axes.loglog([ohms for ohms, _ in leak], [amps for _, amps in leak], marker="o", label=label)
+        axes.loglog([ohms for ohms, _ in leak], [amps * scale for _, amps in leak], marker="o", label=label)
 
-    save_plot(figure, axes, cell, f"{cell} leakage at {vdd:g} V, clamp-on points left off", path)
+    save_plot(figure, axes, cell, f"{cell} leakage at {vdd:g} V, clamp-on points left off", path, scale, unit)
     pyplot.close(figure)
 
 
-def save_plot(figure, axes, cell, title, path):
-    """Axes, title and legend of a leakage plot against R, written as a PNG."""
+def save_plot(figure, axes, cell, title, path, scale, unit):
+    """Axes, leakage limit, title and legend of a leakage plot against R, written as a PNG."""
     source = "vdd and bias" if cell == "mr4" else "vdd"
+    axes.axhline(LEAK_LIMIT * scale, color="red", linestyle="--", linewidth=1,
+                 label=f"{LEAK_LIMIT * 1e6:g} uA leakage limit")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.yaxis.set_major_formatter(lambda value, _: f"{value:g}")
     axes.set_xlabel("R (ohm)")
-    axes.set_ylabel(f"current from {source} (A)")
+    axes.set_ylabel(f"current from {source} ({unit})")
     axes.set_title(title)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
@@ -498,9 +573,9 @@ def main(argv=None):
     parser.add_argument("cell", choices=list(CELLS))
     parser.add_argument("--r", required=True, help="FROM:TO in ohm with k or M, up to 10M, such as 2k:40k")
     parser.add_argument("--points", type=int, default=9, help="resistances in equal ratios (default 9)")
-    parser.add_argument("--temp", default="125", help="comma list in C (default 125)")
+    parser.add_argument("--temp", default="125", help="comma list in C inside the kit's npn13G2 range (default 125)")
     parser.add_argument("--corner", default="typ", help="comma list of typ, slow, fast or HBT/RES such as bcs/typ")
-    parser.add_argument("--vdd", type=float, default=1.32, help="in V (default 1.32)")
+    parser.add_argument("--vdd", type=float, default=VDD, help=f"in V (default {VDD:g})")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once (default: every core)")
     parser.add_argument("--extracted", action="store_true",
@@ -509,8 +584,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        plotting(parser.prog)
+        allowed = card_temperatures()
+    except (SweepError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    try:
         resistances = log_points(*parse_range(args.r), args.points)
-        temps = parse_temps(args.temp)
+        temps = parse_temps(args.temp, allowed)
         corners = parse_corners(args.corner)
         if not math.isfinite(args.vdd) or args.vdd <= 0:
             raise SweepError(f"--vdd {args.vdd:g}: must be above 0 V")

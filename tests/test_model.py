@@ -49,9 +49,7 @@ def within(ratio, factor):
 # AGAINST NGSPICE
 # The model has no avalanche term, so it is compared only where avalanche
 # adds under 5 % to the kit's leakage. At 125 C that share is measured at the
-# point itself. rs4's share is 1.2 % at hbt_bcs and 75 C and 23 % at 25 C,
-# and at 25 C and at most R at 75 C the first stages carry less than the
-# table's 1 pA.
+# point itself. rs4's share is 1.2 % at hbt_bcs and 75 C and 23 % at 25 C.
 
 def test_rs4_against_ngspice(table, tmp_path):
     typical = curve(table, 125.0)
@@ -95,8 +93,8 @@ def test_review_recursion():
 
 
 def test_mr4_against_ngspice(table, tmp_path):
-    # Below about 1.2 MOhm at 125 C, Q1 carries under 1 pA and the table
-    # does not reach it, so the point lies above mr4's drawn 600 kOhm.
+    # The point was chosen when the table stopped at 1 pA, which Q1 passes
+    # above about 1.2 MOhm at 125 C and 1.2 V.
     found = model.leakage("mr4", curve(table, 125.0), 2.4e6, 1.2)
     spice, share = spice_and_share("mr4", 2.4e6, 125.0, 1.2, tmp_path)
     assert share < 0.05
@@ -134,7 +132,7 @@ def falling(path):
     (Path.unlink, "npn_op.csv: no such file; make npn-op writes it"),
     (empty, "npn_op.csv: empty, with no column line and no rows"),
     (garbled, "npn_op.csv:6: ic_a '1.99x-12' is no number"),
-    (falling, "npn_op.csv:5: ic_a 1.25893e-12 A does not rise from the row before at 25 C, hbt_typ"),
+    (falling, "npn_op.csv:5: ic_a 1.25893e-15 A does not rise from the row before at 25 C, hbt_typ"),
 ])
 def test_table_refused(table, tmp_path, change, fragment):
     path = tmp_path / "npn_op.csv"
@@ -153,17 +151,69 @@ def test_command_refuses_table(tmp_path):
 
 
 @pytest.mark.parametrize("temp, vdd, fragment", [
-    (75.0, 1.2, "the current of Q1, 6.4.e-14 A, lies outside the table's 1e-12 A to 0.001 A at 75 C"),
-    (125.0, 2.5, "the current of Q1, 0.039. A, lies outside the table's 1e-12 A to 0.001 A at 125 C"),
+    (25.0, 0.8, "the current of Q1, 7.6.e-16 A, lies outside the table's 1e-15 A to 0.001 A at 25 C"),
+    (125.0, 2.5, "the current of Q1, 0.039. A, lies outside the table's 1e-15 A to 0.001 A at 125 C"),
 ])
 def test_outside_table(table, temp, vdd, fragment):
     with pytest.raises(model.ModelError, match=fragment):
         model.leakage("rs4", curve(table, temp), 1e4, vdd)
 
 
+def test_inside_floor(table):
+    # Q1 at 1.17 fA, just above the floor
+    found = model.leakage("rs4", curve(table, 25.0), 1e4, 0.9)
+    assert 1e-15 < found.lookup[0] < 1.3e-15
+
+
+@pytest.mark.parametrize("cell", model.CELLS)
+@pytest.mark.parametrize("temp", [25.0, 75.0, 125.0])
+def test_default_range_in_table(table, cell, temp):
+    # hbt_typ only, since the fixture's table holds no other section
+    for ohms in sweep.log_points(*sweep.parse_range("2k:10M"), 9):
+        found = model.leakage(cell, curve(table, temp), ohms, model.VDD)
+        assert all(curve(table, temp).holds(current) for current in found.lookup)
+
+
 def test_missing_temperature(table):
     with pytest.raises(model.ModelError, match="no rows at 100 C for hbt_typ; it holds 25, 75, 125 C"):
         model.pick_curve(model.read_table(table), 100.0, "typ", str(table))
+
+
+@pytest.mark.parametrize("temp, status, fragment", [
+    ("-40", 1, "no rows at -40 C for hbt_typ; it holds 25, 75, 125 C"),
+    ("-40.1", 2, "-40.1 C lies outside -40 C to 125 C, the range of the kit's npn13G2 card"),
+    ("125.1", 2, "125.1 C lies outside -40 C to 125 C"),
+    ("12x", 2, "'12x' is no temperature in C"),
+])
+def test_command_temperatures(table, tmp_path, temp, status, fragment):
+    result = subprocess.run([sys.executable, "-m", "duneclamp.model", "rs4", "--beta-from", str(table),
+                             "--temp", temp, "-o", str(tmp_path / "output")], capture_output=True, text=True)
+    assert result.returncode == status
+    assert fragment in result.stderr
+    assert not (tmp_path / "output").exists()
+
+
+# SWEEP FIGURES
+
+def test_default_vdd():
+    assert model.VDD == sweep.VDD == 1.32
+
+
+def test_sweep_figures(tmp_path):
+    points = [sweep.Point(TYP, 125.0, ohms) for ohms in (2000.0, 40000.0)]
+    outcomes = [sweep.Outcome(point, sweep.LEAK, 1e-6) for point in points]
+    path = tmp_path / "rs4.csv"
+    path.write_text(sweep.csv_text("rs4", 1.32, outcomes))
+    found, reason = model.sweep_figures(path, "rs4", points, 1.32)
+    assert found == {point: 1e-6 for point in points} and reason == ""
+
+    found, reason = model.sweep_figures(path, "rs4", points, 1.2)
+    assert found is None
+    assert reason == f"{path} holds no leak row of rs4 at 1.2 V, typ, 125 C and 2 kOhm"
+    assert model.sweep_figures(tmp_path / "none.csv", "rs4", points, 1.32) == (None, f"there is no {tmp_path / 'none.csv'}")
+
+    path.write_text(path.read_text().replace("1.32,40000", "1.32,4x"))
+    assert model.sweep_figures(path, "rs4", points, 1.32) == (None, f"{path}:3 is no sweep row")
 
 
 # SETTLING

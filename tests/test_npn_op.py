@@ -9,11 +9,13 @@ import pytest
 
 from duneclamp import npnop, pincap
 
-# The recorded set in tests/cases/npn_op/hbt_typ is written by hand, five
-# sweep points a file, with the same currents at every temperature.
+# The recorded set in tests/cases/npn_op/hbt_typ is written by hand, six
+# sweep points a file from 0.1 V to 1 V, with the same currents at every
+# temperature. Its v-sweep column is the deck's soft-plus inverted,
+# ln(exp(bias / 25 mV) - 1).
 CASES = Path("tests/cases/npn_op")
 SCRIPT = Path("benches/npn_op.py")
-TARGETS = 91
+TARGETS = 121
 
 
 def post(folder, output):
@@ -60,6 +62,19 @@ def test_hand_point(tmp_path):
     assert row["vbe_v"] == pytest.approx(0.5, rel=1e-6)
     assert row["beta"] == pytest.approx(100 / math.sqrt(2), rel=1e-6)
 
+    # The floor, 1e-15 A, lies halfway in log current between the rows at 1e-16 and 1e-14 A
+    # vbe = (0.1 + 0.2) / 2 = 0.15 V, IB = sqrt(1e-17 * 1e-15) = 1e-16 A, beta = 10
+    row = row_at(rows, "75", 1e-15)
+    assert row["vbe_v"] == pytest.approx(0.15, rel=1e-6)
+    assert row["beta"] == pytest.approx(10, rel=1e-6)
+    assert min(float(row["ic_a"]) for row in rows) == 1e-15
+
+
+def floor_cut(folder):
+    path = folder / "npn_op_reverse_25.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+
 
 def drop_file(folder):
     (folder / "npn_op_reverse_75.txt").unlink()
@@ -83,9 +98,10 @@ def cut_top(folder):
 
 @pytest.mark.parametrize("change, fragment", [
     (drop_file, "npn_op_reverse_75.txt: no such file"),
-    (garble_line, "npn_op_forward_25.txt:4: unparsed line"),
+    (garble_line, "npn_op_forward_25.txt:5: unparsed line"),
     (drop_temperature, "npn_op_list.txt: temperatures 25 125, expected 25 75 125"),
     (cut_top, "npn_op_forward_125.txt: the collector current does not reach 0.001 A"),
+    (floor_cut, "npn_op_reverse_25.txt: the collector current starts above 1e-15 A"),
 ])
 def test_refused(tmp_path, change, fragment):
     runs = tmp_path / "runs"
@@ -131,3 +147,26 @@ def test_beta_against_op(tmp_path):
 
     assert found["collector_current"] == pytest.approx(1e-6, rel=0.01)
     assert found["collector_current"] / found["base_current"] == pytest.approx(row["beta"], rel=0.01)
+
+
+def test_floor_against_card(tmp_path):
+    npnop.run("typ", tmp_path / "runs" / "hbt_typ")
+    result = post(tmp_path / "runs", tmp_path / "npn_op.csv")
+    assert result.returncode == 0, result.stderr
+    row = row_at(read_rows(tmp_path / "npn_op.csv"), "125", 1e-15)
+
+    # IC = IS(T) (exp(VBE / (NF(T) VT)) - 1) of the npn13G2 card at hbt_typ, with
+    # ngspice's VBIC temperature mapping from TNOM = 27 C and its constants.
+    # At 1 fA and 125 C, VBE is 80 uV, so the series resistances and the Early
+    # term move IC by under 1e-5.
+    # is = 4.81e-17 * 0.25, nf = 1.018, xis = 2.30, ea = 1.056, tnf = 0.00015
+    # IS(T) = IS ((T / TNOM)^xis exp(-ea (1 - T / TNOM) / VT))^(1 / nf) = 4.410275e-13 A
+    # NF(T) = 1.018 (1 + 98 * 0.00015) = 1.0329646, VT = 0.03430997 V
+    device, nominal = 398.15, 300.15
+    thermal = 1.380662e-23 * device / 1.602189e-19
+    saturation = 4.81e-17 * 0.25 * ((device / nominal) ** 2.30
+                                    * math.exp(-1.056 * (1 - device / nominal) / thermal)) ** (1 / 1.018)
+    emission = 1.018 * (1 + (device - nominal) * 0.00015)
+    assert saturation == pytest.approx(4.410275e-13, rel=1e-6)
+    assert row["vbe_v"] == pytest.approx(8.03e-5, rel=0.01)
+    assert saturation * math.expm1(row["vbe_v"] / (emission * thermal)) == pytest.approx(1e-15, rel=1e-3)

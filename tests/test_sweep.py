@@ -1,6 +1,7 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,8 @@ from duneclamp import kit, sweep
 
 CASES = Path("tests/cases/sweep")
 TYP = sweep.Corner("typ", "typ", "typ")
+SLOW = sweep.Corner("slow", "wcs", "wcs")
+CARD = (-40.0, 125.0)
 
 
 def sweep_command(*arguments):
@@ -60,12 +63,76 @@ def test_corners():
     assert [(corner.hbt, corner.res) for corner in corners] == [("typ", "typ"), ("wcs", "wcs"), ("bcs", "typ")]
 
 
+# TEMPERATURES
+
+def test_card_temperatures():
+    assert sweep.card_temperatures() == CARD
+
+
+def test_temperatures_at_the_ends():
+    assert sweep.parse_temps("-40,125", CARD) == [-40.0, 125.0]
+    assert sweep.parse_temps("125,-40", CARD) == [125.0, -40.0]
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("-40.1", "-40.1 C lies outside -40 C to 125 C, the range of the kit's npn13G2 card"),
+    ("125.1", "125.1 C lies outside -40 C to 125 C"),
+    ("25,900", "900 C lies outside -40 C to 125 C"),
+    ("1x5", "'1x5' is no temperature in C"),
+    ("nan", "nan C is no temperature"),
+    ("", "'' is no temperature in C"),
+    ("75,75", "75 C is given twice"),
+])
+def test_bad_temperatures(text, fragment):
+    with pytest.raises(sweep.SweepError, match=re.escape(fragment)):
+        sweep.parse_temps(text, CARD)
+
+
+CARD_TEXT = """* SPICE-Parameter HBT-Transistor (nom.)
+* Valid range for model
+* Temp: -40\xb0C - +125\xb0C
+.subckt npn13G2 c b e bn
+.ends npn13G2
+"""
+
+
+@pytest.mark.parametrize("text, found", [
+    (CARD_TEXT, (-40.0, 125.0)),
+    (CARD_TEXT.replace("-40\xb0C - +125\xb0C", "-55C - +150C"), (-55.0, 150.0)),
+])
+def test_card_text(tmp_path, text, found):
+    path = tmp_path / "sg13g2_hbt_mod.lib"
+    path.write_text(text, encoding="latin-1")
+    assert sweep.card_temperatures(path) == found
+
+
+@pytest.mark.parametrize("text, fragment", [
+    (CARD_TEXT.replace("* Temp: -40\xb0C - +125\xb0C\n", ""), "states no temperature range"),
+    (CARD_TEXT.replace("+125", "+1x5"), "states no temperature range"),
+    (".ends other\n* Temp: -40C - +125C\n.ends npn13G2\n" + CARD_TEXT.split("\n", 3)[3], "states no temperature range"),
+    (CARD_TEXT.replace("-40\xb0C - +125\xb0C", "+125C - -40C"), "range 125 C to -40 C is empty"),
+    (CARD_TEXT.replace("npn13G2 c", "npn13G2x c"), "0 .subckt npn13G2 lines"),
+])
+def test_card_refused(tmp_path, text, fragment):
+    path = tmp_path / "sg13g2_hbt_mod.lib"
+    path.write_text(text, encoding="latin-1")
+    with pytest.raises(sweep.SweepError, match=re.escape(fragment)):
+        sweep.card_temperatures(path)
+
+
+def test_card_missing(tmp_path):
+    with pytest.raises(sweep.SweepError, match="sg13g2_hbt_mod.lib: unreadable"):
+        sweep.card_temperatures(tmp_path / "sg13g2_hbt_mod.lib")
+
+
 # COMMAND
 
 @pytest.mark.parametrize("arguments, fragment", [
     (["nocell", "--r", "2k:40k"], "invalid choice: 'nocell'"),
     (["rs4", "--r", "2k:40k", "--corner", "typ,nokit"], "unknown corner 'nokit'"),
     (["rs4", "--r", "2k..40k"], "is not FROM:TO"),
+    (["rs4", "--r", "2k:40k", "--temp", "900"], "900 C lies outside -40 C to 125 C"),
+    (["rs4", "--r", "2k:40k", "--temp", "-41"], "-41 C lies outside -40 C to 125 C"),
 ])
 def test_command_refuses(arguments, fragment):
     result = sweep_command(*arguments)
@@ -97,16 +164,60 @@ def test_failed_run(tmp_path):
     assert (tmp_path / "rs4_trig.png").stat().st_size > 0
 
 
+def order_of(text):
+    return [tuple(line.split(",")[index] for index in (1, 4, 6)) for line in text.splitlines()[1:]]
+
+
 def test_csv_order():
+    # slow before typ, as --corner slow,typ gives them, and R upward whatever order the runs finished in
     outcomes = [sweep.Outcome(sweep.Point(corner, temp, ohms), sweep.LEAK, ohms * 1e-12)
-                for corner in (TYP, sweep.Corner("bcs/typ", "bcs", "typ")) for temp in (75, 125)
-                for ohms in (2000, 8944, 40000)]
+                for corner in (SLOW, TYP) for temp in (75, 125) for ohms in (40000, 2000)]
     text = sweep.csv_text("rs4", 1.32, outcomes)
-    assert sweep.csv_text("rs4", 1.32, outcomes[::-1]) == text
     lines = text.splitlines()
     assert lines[0] == ",".join(sweep.COLUMNS)
-    assert lines[1] == "rs4,bcs/typ,hbt_bcs,res_typ,75,1.32,2000,2e-09,leak"
-    assert len(lines) == 13
+    assert lines[1] == "rs4,slow,hbt_wcs,res_wcs,75,1.32,2000,2e-09,leak"
+    assert order_of(text) == [(corner, temp, ohms) for corner in ("slow", "typ") for temp in ("75", "125")
+                              for ohms in ("2000", "40000")]
+
+    swapped = [outcome for corner in (TYP, SLOW) for outcome in outcomes if outcome.point.corner == corner]
+    assert [corner for corner, _, _ in order_of(sweep.csv_text("rs4", 1.32, swapped))] == ["typ"] * 4 + ["slow"] * 4
+
+
+# TABLE AND PLOT
+
+def test_paper_once():
+    outcomes = [sweep.Outcome(sweep.Point(corner, temp, ohms), sweep.LEAK, 1e-9 * ohms / 1000)
+                for corner in (TYP, SLOW) for temp in (75, 125) for ohms in (2000, 8944, 40000)]
+    text = sweep.table("rs4", 1.32, outcomes)
+    assert text.count(sweep.PAPER["rs4"]) == 1
+    assert text.splitlines()[-1] == f"paper's least leakage (section V, Fig. 14): {sweep.PAPER['rs4']}"
+    assert sweep.PAPER["rs4"] not in sweep.table("rs4_trig", 1.32, outcomes)
+
+
+@pytest.mark.parametrize("amps, unit", [
+    ([0.999e-6, 1e-9], "nA"),
+    ([1e-9, 0.999e-6], "nA"),
+    ([1e-6, 1e-9], "uA"),
+    ([1e-9, 1e-6], "uA"),
+    ([], "nA"),
+])
+def test_current_unit(amps, unit):
+    assert sweep.current_unit(amps)[1] == unit
+
+
+def test_plot_limit(tmp_path, monkeypatch):
+    saved = {}
+    pyplot = sweep.plotting("test")
+    monkeypatch.setattr(pyplot, "close", lambda figure: saved.setdefault("figure", figure))
+    outcomes = [sweep.Outcome(sweep.Point(TYP, 125, ohms), sweep.LEAK, amps)
+                for ohms, amps in ((2000, 3e-6), (40000, 5e-7))]
+    sweep.plot("rs4", 1.32, outcomes, tmp_path / "rs4.png")
+    [axes] = saved["figure"].axes
+    assert axes.get_ylabel() == "current from vdd (uA)"
+    lines = {line.get_label(): line for line in axes.get_lines()}
+    assert list(lines["typ, 125 C"].get_ydata()) == pytest.approx([3, 0.5])
+    assert list(lines["1 uA leakage limit"].get_ydata()) == [1, 1]
+    assert (tmp_path / "rs4.png").stat().st_size > 0
 
 
 # EXTRACTED NETLISTS
