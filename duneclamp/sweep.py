@@ -573,7 +573,8 @@ def main(argv=None):
     parser.add_argument("cell", choices=list(CELLS))
     parser.add_argument("--r", required=True, help="FROM:TO in ohm with k or M, up to 10M, such as 2k:40k")
     parser.add_argument("--points", type=int, default=9, help="resistances in equal ratios (default 9)")
-    parser.add_argument("--temp", default="125", help="comma list in C inside the kit's npn13G2 range (default 125)")
+    parser.add_argument("--temp", default="125", help="comma list in C inside the kit's npn13G2 range (default 125); "
+                                                      "a list that starts below 0 takes =, such as --temp=-40,125")
     parser.add_argument("--corner", default="typ", help="comma list of typ, slow, fast or HBT/RES such as bcs/typ")
     parser.add_argument("--vdd", type=float, default=VDD, help=f"in V (default {VDD:g})")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
