@@ -9,7 +9,15 @@
 | rs4 | four B-E junctions from vdd to vss, every collector on col | R from vdd to col | current from vdd |
 | mr4 | the same junctions, Q4's collector on its emitter | Ra = R from bias to Q1's collector, Rb = R from there to the shared collector of Q2 and Q3 | current from vdd and bias together, which sit on one supply |
 
-In rs4, Q1 is saturated and Q2 to Q4 are forward active, as section III.A designs them. In mr4, Q1, Q2 and Q4 are saturated and Q3 is forward active (section IV.A). The supply defaults to 1.2 V (`--vdd`). R is the nominal value that duneclamp.sweep writes into the netlist, drawn in one segment. The kit's rhigh model does not read it exactly, and the model takes R as given.
+In rs4, Q1 is saturated and Q2 to Q4 are forward active, as section III.A designs them. In mr4, Q1, Q2 and Q4 are saturated and Q3 is forward active (section IV.A). The supply defaults to 1.32 V (`--vdd`), the vdd of the leak_ua rows of the limits file and the sweep's own default. R is the nominal value that duneclamp.sweep writes into the netlist, drawn in one segment. The kit's rhigh model does not read it exactly, and the model takes R as given.
+
+## Transistor table
+
+build/npn_op.csv holds beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 at collector currents from 1 fA to 1 mA, ten a decade, at 25, 75 and 125 C and at hbt_typ, hbt_bcs and hbt_wcs. benches/npn_op.sp drives the junction from a soft-plus of a swept voltage, 25 mV ln(1 + exp(v)), so that its 1081 steps are even in log current from 21 nV, where the junction is linear, up to 1 V. This is needed at 125 C, where 1 fA flows at a VBE of 80 uV. The deck keeps gmin at 1e-18 S and abstol at 1e-17 A. With abstol at 1e-18 A or below, the sweep stopped near 0.27 V at hbt_typ and 0.30 V at hbt_bcs (hbt_wcs was not tried), where the card's self-heating node failed to converge.
+
+We checked that the 1 fA rows are resolved and not solver noise. At 125 C and hbt_typ the 1 fA row reads VBE = 80.29 uV, and IS(T) (exp(VBE/(NF(T) VT)) - 1) from the card's is, nf, xis, ea and tnf gives 1.0002 fA. At 25 C the row reads VBE = 123.9 mV, which gives 1.0016 fA once the Early term of the card (qje/ver with its pe and me, 2.4 %) is divided out. Below 1 pA the table's beta changes smoothly from row to row, and at 125 C it stays between 24.03 and 24.05 from 0.1 fA to 1 fA, as a junction in its linear region must. tests/test_npn_op.py repeats the check at 125 C.
+
+The stages take figures only from rows that bracket their current, so a point whose settled stage current lies outside 1 fA to 1 mA is refused. `--temp` must lie inside -40 C to 125 C, the range that the kit's npn13G2 card states, and the table must hold the temperature.
 
 ## Equations as implemented
 
@@ -45,7 +53,7 @@ I2 of (1) is the base current of Q1, as (14) shows. The MR string (mr4):
 (21, 39)  I = I1 + IB1 = IE1 + IC2 + IC3 = IE3
 ```
 
-With the figures held, the sum of the VBE is solved for log IE1 by Brent's method, and inside it the resistor currents (I1, and I2 of mr4) are solved as the branches' own roots. Each stage then takes its figures again at IS (exp(VBE/VT) - 1), the collector current that the table's device has at the same VBE with VBC = 0. For a forward stage this is its own current. For a saturated one it is the current of its B-E junction alone, since its collector current falls to zero and below. The passes repeat until no stage current changes by more than 1e-9 of itself, 8 to 15 passes on the runs below. A point that has not settled after `--passes` (200) is refused. So is a point whose settled stage current lies outside the table's 1 pA to 1 mA, because beta, IS and the alphas are taken only from rows that bracket the current.
+With the figures held, the sum of the VBE is solved for log IE1 by Brent's method, and inside it the resistor currents (I1, and I2 of mr4) are solved as the branches' own roots. Each stage then takes its figures again at IS (exp(VBE/VT) - 1), the collector current that the table's device has at the same VBE with VBC = 0. For a forward stage this is its own current. For a saturated one it is the current of its B-E junction alone, since its collector current falls to zero and below. The passes repeat until no stage current changes by more than 1e-9 of itself, 8 to 22 passes on the runs below. A point that has not settled after `--passes` (200) is refused.
 
 ## Corrections
 
@@ -63,51 +71,59 @@ The three corrections of design review finding 14, and their counterparts in sec
 
 ## Against ngspice
 
-Made at commit 8c90f55 by
+Made at commit 75b7a07 by
 
 ```
-python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2
-python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2 --printed
-python -m duneclamp.model mr4 --r 2k:10M --points 13 --temp 75,125 --corner typ --jobs 2
+python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 25,75,125 --corner typ --vdd 1.2 --jobs 2
+python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 25,75,125 --corner typ --vdd 1.2 --jobs 2 --printed
+python -m duneclamp.model mr4 --r 2k:10M --points 13 --temp 25,75,125 --corner typ --vdd 1.2 --jobs 2
 ```
 
-at 1.2 V, hbt_typ and res_typ, with ngspice run by the command itself (no build/sweep CSV held these points). The three runs took 4.6 s, 4.9 s and 12.6 s. Currents are in nA, and "off" marks a point refused because the named stage settled below the table's 1 pA.
+at 1.2 V, hbt_typ and res_typ, with ngspice run by the command itself (no build/sweep CSV held these points) and the output in a scratch folder (`-o`). The three runs took 8.5 s, 8.7 s and 25.6 s. Currents are in nA, and the ratio of model to ngspice is given in parentheses. The 75 C and 125 C figures that the earlier table, which stopped at 1 pA, also reached are unchanged.
 
 rs4:
 
-| R | 75 C model | 75 C ngspice | 125 C model | 125 C printed | 125 C ngspice | model / ngspice | beta2, beta3, beta4 at 125 C |
-|---|---|---|---|---|---|---|---|
-| 2 kOhm | off (Q1) | 354.7 | off (Q1) | off (Q1) | 10580 | | |
-| 4.067 kOhm | off (Q1) | 353.3 | 8740 | 8699 | 9443 | 0.926 | 104, 343, 463 |
-| 8.27 kOhm | off (Q1) | 350.5 | 7301 | 7273 | 7847 | 0.930 | 99, 337, 461 |
-| 16.82 kOhm | off (Q1) | 345.0 | 5514 | 5496 | 5980 | 0.922 | 91, 328, 458 |
-| 34.2 kOhm | off (Q1) | 334.6 | 3829 | 3819 | 4198 | 0.912 | 82, 315, 453 |
-| 69.55 kOhm | off (Q1) | 315.9 | 2501 | 2494 | 2766 | 0.904 | 73, 299, 447 |
-| 141.4 kOhm | off (Q1) | 285.6 | 1561 | 1557 | 1739 | 0.898 | 64, 281, 440 |
-| 287.6 kOhm | off (Q1) | 241.9 | 939.8 | 937.7 | 1055 | 0.891 | 57, 260, 432 |
-| 584.8 kOhm | off (Q1) | 186.6 | 550.5 | 549.3 | 622.4 | 0.885 | 50, 237, 423 |
-| 1.189 MOhm | off (Q1) | 128.1 | 315.5 | 314.8 | 359.1 | 0.879 | 44, 212, 413 |
-| 2.418 MOhm | 76.92 (0.958) | 80.30 | 178.1 | 177.7 | 203.9 | 0.874 | 39, 187, 402 |
-| 4.918 MOhm | off (Q2) | 48.04 | 101.0 | 100.8 | 116.4 | 0.868 | 36, 164, 389 |
-| 10 MOhm | off (Q2) | 27.99 | 61.49 | 61.25 | 72.00 | 0.854 | 33, 144, 377 |
+| R | 25 C model | 25 C ngspice | 75 C model | 75 C ngspice | 125 C model | 125 C printed | 125 C ngspice | beta2, beta3, beta4 at 125 C |
+|---|---|---|---|---|---|---|---|---|
+| 2 kOhm | 0.759 (0.075) | 10.17 | 267.8 (0.755) | 354.7 | 9605 (0.908) | 9554 | 10580 | 106, 346, 464 |
+| 4.067 kOhm | 0.759 (0.075) | 10.16 | 267.8 (0.758) | 353.3 | 8740 (0.926) | 8699 | 9443 | 104, 343, 463 |
+| 8.27 kOhm | 0.759 (0.075) | 10.16 | 267.6 (0.763) | 350.5 | 7301 (0.930) | 7273 | 7847 | 99, 337, 461 |
+| 16.82 kOhm | 0.759 (0.075) | 10.15 | 267.2 (0.774) | 345 | 5514 (0.922) | 5496 | 5980 | 91, 328, 458 |
+| 34.2 kOhm | 0.759 (0.075) | 10.13 | 266.3 (0.796) | 334.6 | 3829 (0.912) | 3819 | 4198 | 82, 315, 453 |
+| 69.55 kOhm | 0.759 (0.075) | 10.09 | 264 (0.836) | 315.9 | 2501 (0.904) | 2494 | 2766 | 73, 299, 447 |
+| 141.4 kOhm | 0.759 (0.076) | 10.02 | 257.3 (0.901) | 285.6 | 1561 (0.898) | 1557 | 1739 | 64, 281, 440 |
+| 287.6 kOhm | 0.759 (0.077) | 9.871 | 235.1 (0.972) | 241.9 | 939.8 (0.891) | 937.7 | 1055 | 57, 260, 432 |
+| 584.8 kOhm | 0.759 (0.079) | 9.588 | 183.2 (0.982) | 186.6 | 550.5 (0.884) | 549.3 | 622.4 | 50, 237, 423 |
+| 1.189 MOhm | 0.759 (0.084) | 9.078 | 123.2 (0.962) | 128.1 | 315.5 (0.879) | 314.8 | 359.1 | 44, 212, 413 |
+| 2.418 MOhm | 0.759 (0.092) | 8.241 | 76.92 (0.958) | 80.3 | 178.1 (0.874) | 177.7 | 203.9 | 39, 187, 402 |
+| 4.918 MOhm | 0.7589 (0.108) | 7.043 | 46.11 (0.960) | 48.04 | 101 (0.868) | 100.8 | 116.4 | 36, 164, 389 |
+| 10 MOhm | 0.7589 (0.136) | 5.594 | 26.9 (0.961) | 27.99 | 61.49 (0.854) | 61.25 | 72 | 33, 144, 377 |
 
 mr4:
 
-| R | 75 C model | 75 C ngspice | 125 C model | 125 C ngspice | model / ngspice |
-|---|---|---|---|---|---|
-| 2 kOhm to 584.8 kOhm | off (Q1) | 1.265 to 1.259 | off (Q1) | 38.95 to 33.47 | |
-| 1.189 MOhm | off (Q1) | 1.253 | 27.78 | 29.71 | 0.935 |
-| 2.418 MOhm | off (Q1) | 1.241 | 23.38 | 24.78 | 0.944 |
-| 4.918 MOhm | off (Q1) | 1.217 | 17.81 | 19.26 | 0.925 |
-| 10 MOhm | off (Q1) | 1.173 | 12.33 | 13.77 | 0.895 |
+| R | 25 C model | 25 C ngspice | 75 C model | 75 C ngspice | 125 C model | 125 C ngspice |
+|---|---|---|---|---|---|---|
+| 2 kOhm | 0.01257 (0.239) | 0.05264 | 1.07 (0.846) | 1.265 | 32.86 (0.844) | 38.95 |
+| 4.067 kOhm | 0.01257 (0.239) | 0.05264 | 1.07 (0.846) | 1.265 | 32.85 (0.844) | 38.93 |
+| 8.27 kOhm | 0.01257 (0.239) | 0.05263 | 1.07 (0.846) | 1.265 | 32.84 (0.845) | 38.88 |
+| 16.82 kOhm | 0.01257 (0.239) | 0.05264 | 1.07 (0.846) | 1.265 | 32.8 (0.846) | 38.78 |
+| 34.2 kOhm | 0.01257 (0.239) | 0.05264 | 1.07 (0.846) | 1.264 | 32.73 (0.849) | 38.58 |
+| 69.55 kOhm | 0.01257 (0.239) | 0.05263 | 1.07 (0.846) | 1.264 | 32.59 (0.854) | 38.17 |
+| 141.4 kOhm | 0.01257 (0.239) | 0.05263 | 1.07 (0.847) | 1.263 | 32.29 (0.864) | 37.39 |
+| 287.6 kOhm | 0.01257 (0.239) | 0.05263 | 1.07 (0.848) | 1.262 | 31.68 (0.881) | 35.95 |
+| 584.8 kOhm | 0.01257 (0.239) | 0.05262 | 1.07 (0.850) | 1.259 | 30.38 (0.908) | 33.47 |
+| 1.189 MOhm | 0.01257 (0.239) | 0.0526 | 1.069 (0.854) | 1.253 | 27.78 (0.935) | 29.71 |
+| 2.418 MOhm | 0.01257 (0.239) | 0.05256 | 1.069 (0.861) | 1.241 | 23.38 (0.944) | 24.78 |
+| 4.918 MOhm | 0.01257 (0.239) | 0.05249 | 1.067 (0.877) | 1.217 | 17.81 (0.925) | 19.26 |
+| 10 MOhm | 0.01257 (0.240) | 0.05235 | 1.064 (0.907) | 1.173 | 12.33 (0.895) | 13.77 |
 
-Where the table reaches every stage, the corrected model reads 0.85 to 0.96 of ngspice and follows its slope over R. It reads low throughout, and more so at high R. We have not separated the causes, and the likely ones are the figures taken at VBC = 0 for stages near saturation and R at its nominal value. The printed recursion of (10) to (14) moves rs4 by 0.2 % to 0.6 %, because the betas of the table are 23 or more at every stage and (6) holds IE4 to the supply whichever way the base currents are counted.
+At 75 C and 125 C the corrected model reads 0.75 to 0.98 of ngspice and follows its slope over R. It reads low throughout. We have not separated the causes, and the likely ones are the figures taken at VBC = 0 for stages near saturation and R at its nominal value. The printed recursion of (10) to (14) moves rs4 by 0.2 % to 0.6 % at 125 C, because the betas of the table are 31 or more at every stage there and (6) holds IE4 to the supply whichever way the base currents are counted.
 
-The table's 1 pA floor decides where the model can be used. Q1 of rs4 carries under 1 pA below about 4 kOhm at 125 C and below about 2 MOhm at 75 C, and at 75 C Q2 falls under 1 pA from about 5 MOhm. Q1 of mr4 stays under 1 pA below about 1.2 MOhm at 125 C and at every R at 75 C, so mr4's drawn 600 kOhm lies just outside. Neither string is modelled at 25 C, where the avalanche share of rs4 is 23 % (README, "Avalanche share") and its stage currents are lower still.
+At 25 C the model reads only 0.07 to 0.14 of ngspice for rs4 and 0.24 for mr4, and its current hardly moves with R. Its stages there carry 7 fA to 0.8 nA, where the table's beta runs from 2 to 316, and the avalanche share of rs4 at 25 C is 23 % (README, "Avalanche share"). We have not found which part of ngspice's current the equations leave out at 25 C, so the model is not used there.
 
 ## Test point
 
-tests/test_model.py makes its own table at hbt_typ and compares the model with one ngspice operating point through duneclamp.sweep's `run_point`, and with the avalanche share of the kit's model at that point from duneclamp.avalanche. The whole file takes about 2 s.
+tests/test_model.py makes its own table at hbt_typ and compares the model with one ngspice operating point through duneclamp.sweep's `run_point`, and with the avalanche share of the kit's model at that point from duneclamp.avalanche. It also runs the model over the default range (2 kOhm to 10 MOhm, nine points, 1.32 V) at 25, 75 and 125 C and holds every stage inside the table. The whole file takes about 22 s, most of it in mr4's default range.
 
 | cell | point | corrected | printed | ngspice | avalanche share | tolerance |
 |---|---|---|---|---|---|---|
