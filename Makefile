@@ -141,6 +141,7 @@ kit-bench: | $(VENV)/.done
 .PHONY: esd-study
 
 KIT_SOURCES := duneclamp/kitbench.py duneclamp/kitclamp.py duneclamp/kit.py duneclamp/files.py \
+  duneclamp/corners.py duneclamp/ngspice.py \
   benches/kit.sp benches/kit_tlp.sp benches/kit_powerup.sp signoff/dune_clamp.limits.toml
 
 build/kit/kit_figures.csv: $(KIT_SOURCES) | $(VENV)/.done
@@ -155,7 +156,8 @@ esd-study: build/kit/kit_figures.csv | $(VENV)/.done
 .PHONY: datasheet
 
 SIGNOFF_REPORT := build/signoff/dune_clamp/report.json
-AVALANCHE_SOURCES := duneclamp/avalanche.py duneclamp/kit.py duneclamp/files.py benches/avalanche.sp cells/rs4.spice
+AVALANCHE_SOURCES := duneclamp/avalanche.py duneclamp/kit.py duneclamp/files.py duneclamp/ngspice.py \
+  benches/avalanche.sp cells/rs4.spice
 
 # doc/datasheet.md from signoff's report and values, the kit bench, the kit's LEF, the
 # avalanche run and lib/dune_clamp_tt.lib; a stale signoff report is refused, not rerun
@@ -172,7 +174,8 @@ build/avalanche/rs4.csv: $(AVALANCHE_SOURCES) | $(VENV)/.done
 # NPN FIGURES
 .PHONY: npn-op
 
-NPN_OP_SOURCES := benches/npn_op.sp benches/npn_op.py duneclamp/npnop.py duneclamp/pincap.py duneclamp/tlp.py duneclamp/files.py
+NPN_OP_SOURCES := benches/npn_op.sp benches/npn_op.py duneclamp/npnop.py duneclamp/pincap.py duneclamp/tlp.py duneclamp/files.py \
+  duneclamp/corners.py duneclamp/ngspice.py
 
 # beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from 1 pA to 1 mA at 25, 75 and 125 C,
 # at hbt_typ, hbt_bcs and hbt_wcs, for the analytic model of the strings

@@ -4,21 +4,17 @@ import argparse
 import csv
 import io
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from duneclamp import files, kit
+from duneclamp import files, kit, ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCH = REPOSITORY / "benches/avalanche.sp"
 MODELS = "libs.tech/ngspice/models"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
 HBT_CORNERS = "cornerHBT.lib"
 RES_CORNERS = "cornerRES.lib"
 PORTS = ["vdd", "vss", "iovdd", "iovss", "bias"]
@@ -295,28 +291,12 @@ def read_figure(output, temp):
 
 
 def simulate(text, folder, kit_path, temp):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise AvalancheError("ngspice not found on PATH")
-    spiceinit = kit_path / SPICEINIT
-    if not spiceinit.is_file():
-        raise AvalancheError(f"{spiceinit}: kit .spiceinit missing")
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "leak.sp").write_text(text)
-
-    # The shell's PDK can name another kit, and .spiceinit loads the OSDI
-    # models through $PDK_ROOT/$PDK.
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit_path.parent), OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "leak.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                         capture_output=True, text=True)
-    output = run.stdout + "\n" + run.stderr
-    (folder / "leak.log").write_text(output)
-    if run.returncode != 0:
-        tail = " | ".join(line for line in output.splitlines()[-5:] if line.strip())
-        raise AvalancheError(f"ngspice stopped with code {run.returncode} in {folder.name}: {tail}")
     try:
-        return read_figure(output, temp)
+        run = ngspice.run(folder, text, name="leak.sp", temp=temp, pdk_root=kit_path)
+    except ngspice.NgspiceError as error:
+        raise AvalancheError(str(error)) from None
+    try:
+        return read_figure(run.log, temp)
     except AvalancheError as error:
         raise AvalancheError(f"{folder.name} run: {error}") from None
 

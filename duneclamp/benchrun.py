@@ -4,12 +4,12 @@ import argparse
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from duneclamp import files, kit, pincap
+from duneclamp import kit, ngspice
+from duneclamp.corners import CornerError, model_lines, read_limits
 
 BENCHES = ("tlp_low", "tlp_high", "tlp_neg", "trigger_clamp", "powerup")
 LIMITS = "signoff/dune_clamp.limits.toml"
@@ -33,19 +33,9 @@ def deck_text(deck, netlist, corner, temp, vdd):
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise RunError(f"{deck}: empty deck")
-    header = pincap.model_lines(corner)
+    header = model_lines(corner)
     header += [f".temp {temp:g}", f".param vdd={vdd:g}", f".include {Path(netlist).resolve()}"]
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
-
-
-def prepare(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.iterdir():
-        if stale.is_file():
-            stale.unlink()
-    files.write_text(folder / "deck.sp", text)
-    init = (kit.kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
-    files.write_text(folder / ".spiceinit", init + "\nset num_threads=1\n")
 
 
 def run_one(bench, netlist, corner, temp, vdd, folder, root=".", deck=None):
@@ -54,30 +44,19 @@ def run_one(bench, netlist, corner, temp, vdd, folder, root=".", deck=None):
     folder = Path(folder).resolve()
     deck = Path(deck) if deck else root / "benches" / f"{bench}.sp"
     try:
-        prepare(folder, deck_text(deck, netlist, corner, temp, vdd))
-    except (OSError, files.WriteError, kit.KitError, pincap.PinCapError) as error:
-        raise RunError(f"{bench} at {corner.name}: cannot prepare {folder} ({error})") from None
-
-    # The kit's .spiceinit finds its models through PDK_ROOT and PDK, and the
-    # shell may name another kit, so both are set here.
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment |= {"PDK_ROOT": str(kit.kit_root().parent), "PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    started = time.monotonic()
-    with (folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    said = pincap.ERRORS.search(text)
-    if result.returncode or said:
-        line = text[said.start():].splitlines()[0].strip() if said else f"exit status {result.returncode}"
-        raise RunError(f"{bench} at {corner.name}: ngspice failed in {folder}: {line}")
+        text = deck_text(deck, netlist, corner, temp, vdd)
+    except (OSError, kit.KitError) as error:
+        raise RunError(f"{bench} at {corner.name}: cannot write the deck of {folder} ({error})") from None
+    try:
+        run = ngspice.run(folder, text, temp=temp)
+    except ngspice.NgspiceError as error:
+        raise RunError(f"{bench} at {corner.name}: {error}") from None
 
     post = subprocess.run([sys.executable, str(root / "benches" / f"{bench}.py")], cwd=root,
-                          env=environment | {"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
     if post.returncode:
         raise RunError(f"{bench} at {corner.name}: {post.stderr.strip() or 'the post script failed'}")
-    return Result(bench, corner.name, temp, seconds, post.stdout.strip())
+    return Result(bench, corner.name, temp, run.seconds, post.stdout.strip())
 
 
 def main(argv=None):
@@ -92,8 +71,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        known = {corner.name: corner for corner in pincap.read_corners(pincap.read_config(LIMITS))}
-    except (pincap.PinCapError, kit.KitError) as error:
+        known = {corner.name: corner for corner in read_limits(LIMITS)}
+    except CornerError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     benches = args.benches.split(",")

@@ -6,13 +6,15 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from duneclamp import cellparams, esdstudy, files, kit as kitroot, pincap
+from duneclamp import cellparams, esdstudy, files, kit as kitroot
+from duneclamp.corners import CornerError, read_config as read_signoff_config, read_corners
+from duneclamp.lef import LefError, macro_size
+from duneclamp.record import RecordError, last_commit, relative, tree_state
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 GENERATOR = "python -m duneclamp.datasheet"
@@ -34,9 +36,10 @@ OUTPUT = "doc/datasheet.md"
 # A source older than any of these files is refused. The Makefile lists the
 # same files as the prerequisites of each source.
 KIT_CODE = ["duneclamp/kitbench.py", "duneclamp/kitclamp.py", "duneclamp/kit.py", "duneclamp/files.py",
-            "benches/kit.sp", "benches/kit_tlp.sp", "benches/kit_powerup.sp", "signoff/dune_clamp.limits.toml"]
-AVALANCHE_CODE = ["duneclamp/avalanche.py", "duneclamp/kit.py", "duneclamp/files.py", "benches/avalanche.sp",
-                  "cells/rs4.spice"]
+            "duneclamp/corners.py", "duneclamp/ngspice.py", "benches/kit.sp", "benches/kit_tlp.sp",
+            "benches/kit_powerup.sp", "signoff/dune_clamp.limits.toml"]
+AVALANCHE_CODE = ["duneclamp/avalanche.py", "duneclamp/kit.py", "duneclamp/files.py", "duneclamp/ngspice.py",
+                  "benches/avalanche.sp", "cells/rs4.spice"]
 
 # CELLS
 STRINGS = ("rs4", "mr4")
@@ -148,9 +151,9 @@ def check_age(path, code, root, make):
 
 def read_config(root):
     try:
-        config = pincap.read_config(Path(root) / SIGNOFF_CONFIG, root)
-        corners = pincap.read_corners(config)
-    except pincap.PinCapError as error:
+        config = read_signoff_config(Path(root) / SIGNOFF_CONFIG, root)
+        corners = read_corners(config)
+    except CornerError as error:
         raise DatasheetError(str(error)) from None
     return config, corners
 
@@ -437,22 +440,15 @@ def read_liberty(path):
     return found
 
 
-SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-
-
 def read_size(path, macro=None, make="make cells and make commit-views"):
     """(width, height) in um of the one macro of a LEF, or of the named macro of a library LEF."""
     path = Path(path)
-    text = read_text(path, "LEF", make)
-    if macro:
-        block = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text, re.M | re.S)
-        if not block:
-            raise DatasheetError(f"{path}: no MACRO {macro}")
-        text = block.group(1)
-    matches = SIZE.findall(text)
-    if len(matches) != 1:
-        raise DatasheetError(f"{path}: {len(matches)} SIZE statements{f' in {macro}' if macro else ''}, expected one")
-    return tuple(number(value, f"{path}: SIZE") for value in matches[0])
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no LEF ({make} writes it)")
+    try:
+        return macro_size(path, macro)
+    except LefError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def kit_lef():
@@ -480,30 +476,12 @@ def pitches_of(size, pitch, path):
 
 # RUN RECORD
 
-def git(root, *arguments, strip=True):
-    result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-    if result.returncode:
-        raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip() if strip else result.stdout
-
-
-def tree_state(root, output):
-    """The commit of the tree, marked when tracked files other than the datasheet differ from it."""
-    commit = git(root, "rev-parse", "--short", "HEAD")
-    # The status columns lead each line, so the output is read unstripped.
-    status = git(root, "status", "--porcelain", "--untracked-files=no", strip=False)
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
-    changed = [path for path in changed if path != output]
-    return f"{commit} (clean)" if not changed else f"{commit} with uncommitted changes in {', '.join(changed)}"
-
-
-def last_commit(root, path):
-    commit = git(root, "log", "-1", "--format=%h", "--", path)
-    if not commit:
-        raise DatasheetError(f"{path}: not committed")
-    if git(root, "status", "--porcelain", "--", path):
-        return f"{commit}, with uncommitted changes"
-    return commit
+def run_record(root, output):
+    """The tree's state, leaving out the datasheet itself, and the commit of the Liberty it quotes."""
+    try:
+        return Record(tree_state(root, [relative(output, root)]), last_commit(root, LIBERTY))
+    except RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # SELECTION AND FORMAT
@@ -1000,9 +978,7 @@ def main(argv=None):
 
     try:
         sources = gather(REPOSITORY)
-        output = Path(args.output).resolve()
-        relative = output.relative_to(REPOSITORY).as_posix() if output.is_relative_to(REPOSITORY) else ""
-        record = Record(tree_state(REPOSITORY, relative), last_commit(REPOSITORY, LIBERTY))
+        record = run_record(REPOSITORY, args.output)
         files.write_text(args.output, render(sources, record))
     except (DatasheetError, files.WriteError) as error:
         print(f"error: {error}", file=sys.stderr)

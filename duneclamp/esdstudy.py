@@ -5,7 +5,6 @@ import csv
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -13,7 +12,9 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from duneclamp import benchrun, cellparams, files, kit, pincap, spice
+from duneclamp import benchrun, cellparams, files, kit, spice
+from duneclamp.corners import CornerError, read_limits
+from duneclamp.record import RecordError, commit_date, relative, tree_state
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 KIT_FIGURES = Path("build/kit/kit_figures.csv")
@@ -390,19 +391,13 @@ def run_study(output, points, corners, workers, root=REPOSITORY, runs=None):
     return outputs
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=REPOSITORY, capture_output=True, text=True)
-    if result.returncode:
-        raise StudyError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
-def run_record(seconds, workers):
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
-    if any(path != "doc/esd_study.md" for path in changed):
-        commit += " with uncommitted changes"
-    return {"command": COMMAND, "commit": commit, "date": git("log", "-1", "--format=%cd", "--date=short"),
+def run_record(seconds, workers, output, root=REPOSITORY):
+    """Command, tree state (leaving out the study's own report), date and the cores and time of the runs."""
+    try:
+        commit, date = tree_state(root, [relative(output, root)]), commit_date(root)
+    except RecordError as error:
+        raise StudyError(str(error)) from None
+    return {"command": COMMAND, "commit": commit, "date": date,
             "cores": f"{workers} of {os.cpu_count()} (os.sched_getaffinity), one ngspice thread each",
             "wall time": f"{seconds / 60:.1f} min ({seconds:.0f} s) for the study's ngspice runs"}
 
@@ -655,11 +650,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corners = pincap.read_corners(pincap.read_config(REPOSITORY / benchrun.LIMITS))
+        corners = read_limits(REPOSITORY / benchrun.LIMITS, REPOSITORY)
         kit_figures = read_kit(args.kit)
         for corner in corners:
             kit_column(kit_figures, corner)
-    except (StudyError, pincap.PinCapError, kit.KitError) as error:
+    except (StudyError, CornerError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -689,7 +684,7 @@ def main(argv=None):
     seconds = time.monotonic() - started
 
     try:
-        record = run_record(seconds, workers)
+        record = run_record(seconds, workers, args.doc)
         files.write_text(Path(args.output) / "figures.csv", figures_csv(outcomes))
         files.write_text(args.doc, report(outcomes, chosen, corners, kit_figures, record))
         if chosen:

@@ -4,29 +4,24 @@ import argparse
 import csv
 import io
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from duneclamp import files, kit, kitclamp
+from duneclamp import files, kit, kitclamp, ngspice
+from duneclamp.corners import Corner, CornerError, model_lines, read_limits
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 BENCHES = REPOSITORY / "benches"
 LIMITS = REPOSITORY / "signoff/dune_clamp.limits.toml"
-MODELS = "libs.tech/ngspice/models"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 # Only the hv MOS and resistor sections are loaded. cornerDIO stays out on
 # purpose, so that a run which fell back to the kit's own clamp, with XDGATE
 # and its dantenna, stops on an unknown subcircuit.
-LIBRARIES = (("cornerMOShv.lib", "mos_{process}"), ("cornerRES.lib", "res_{res}"))
+PARTS = ("MOShv", "RES")
 
 CURRENT = 1.33                     # 2 kV HBM peak, A
 LEAK_TEMPS = (25, 75, 125)
@@ -51,46 +46,18 @@ class KitBenchError(Exception):
 
 # CORNERS
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    res: str
-
-
 def corners(path=LIMITS):
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise KitBenchError(f"{path}: no limits file") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitBenchError(f"{path}: unreadable limits file ({error})") from None
-    found = []
-    for entry in table.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), entry.get("res", "typ")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise KitBenchError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
-    if not found:
-        raise KitBenchError(f"{path}: no [[corner]] entries")
-    return found
+        return read_limits(path)
+    except CornerError as error:
+        raise KitBenchError(str(error)) from None
 
 
-def library_lines(models, corner):
-    lines = []
-    for library, section in LIBRARIES:
-        section = section.format(process=corner.process, res=corner.res)
-        path = models / library
-        try:
-            text = path.read_text(encoding="latin-1")
-        except OSError:
-            raise KitBenchError(f"{path}: kit corner library missing") from None
-        if not re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", text, re.IGNORECASE | re.MULTILINE):
-            raise KitBenchError(f"{path}: no section {section} for corner {corner.name}")
-        lines.append(f".lib {path} {section}")
-    return lines
+def library_lines(corner, pdk_root=None):
+    try:
+        return model_lines(corner, PARTS, pdk_root)
+    except kit.KitError as error:
+        raise KitBenchError(str(error)) from None
 
 
 # RUNS
@@ -319,37 +286,19 @@ def figures(run, records):
 
 # RUNNING
 
-def simulate(run, folder, kit_path, wrapper_text, floating):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise KitBenchError("ngspice not found on PATH")
+def simulate(run, folder, pdk_root, wrapper_text, floating):
     bench = BENCHES / run.bench
     try:
         bench_text = bench.read_text()
     except OSError:
         raise KitBenchError(f"{bench}: bench missing") from None
-    text = deck(run, bench_text, library_lines(kit_path / MODELS, run.corner))
-
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_path / SPICEINIT, folder / ".spiceinit")
-    (folder / f"{kitclamp.WRAPPER}.sp").write_text(wrapper_text)
-    (folder / run.bench).write_text(text)
-
-    # The shell's PDK can name another kit, and .spiceinit loads the OSDI
-    # models through $PDK_ROOT/$PDK.
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit_path.parent), OMP_NUM_THREADS="1")
-    started = time.monotonic()
-    result = subprocess.run([ngspice, "-b", run.bench], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    elapsed = time.monotonic() - started
-    output = result.stdout + "\n" + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        tail = " | ".join(line for line in output.splitlines()[-5:] if line.strip())
-        raise KitBenchError(f"ngspice stopped with code {result.returncode}: {tail}")
-    return figures(run, read_log(output, run.kind, run.temp, floating)), elapsed
+    text = deck(run, bench_text, library_lines(run.corner, pdk_root))
+    try:
+        result = ngspice.run(folder, text, name=run.bench, temp=run.temp,
+                             extra={f"{kitclamp.WRAPPER}.sp": wrapper_text}, pdk_root=pdk_root)
+    except ngspice.NgspiceError as error:
+        raise KitBenchError(str(error)) from None
+    return figures(run, read_log(result.log, run.kind, run.temp, floating)), result.seconds
 
 
 def measure(output, selected=None, parts=("leak", "tlp", "powerup"), jobs=2, floating=False, pdk_root=None):
@@ -357,8 +306,6 @@ def measure(output, selected=None, parts=("leak", "tlp", "powerup"), jobs=2, flo
         kit_path = kit.kit_root(pdk_root).resolve()
     except kit.KitError as error:
         raise KitBenchError(str(error)) from None
-    if not (kit_path / SPICEINIT).is_file():
-        raise KitBenchError(f"{kit_path / SPICEINIT}: kit .spiceinit missing")
     try:
         made = kitclamp.wrapper(kit_path / kitclamp.NETLIST, substrate=not floating)
     except kitclamp.KitClampError as error:

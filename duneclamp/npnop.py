@@ -5,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from duneclamp import kit, pincap
+from duneclamp import kit, ngspice, pincap
+from duneclamp.corners import Corner, model_lines
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 DECK = REPOSITORY / "benches/npn_op.sp"
@@ -21,22 +22,18 @@ def deck_text(hbt, deck=DECK):
         raise pincap.PinCapError(f"{deck}: unreadable deck ({error})") from None
     if not lines:
         raise pincap.PinCapError(f"{deck}: empty deck")
-    # model_lines takes a whole corner. The deck sets its own temperatures and
-    # has no supply, so vdd and temp here are read by nothing.
-    corner = pincap.Corner(f"hbt_{hbt}", "tt", vdd=0.0, temp=25.0, hbt=hbt)
-    return "\n".join([lines[0], *pincap.model_lines(corner), *lines[1:]]) + "\n"
+    # The deck sets its own temperatures and has no supply, so the corner has neither.
+    corner = Corner(f"hbt_{hbt}", hbt=hbt)
+    return "\n".join([lines[0], *model_lines(corner), *lines[1:]]) + "\n"
 
 
 def run(hbt, folder, deck=DECK):
-    """Runs the deck at one HBT corner in folder, after clearing the wrdata files of an earlier run."""
-    folder = Path(folder)
+    """Runs the deck at one HBT corner in folder, whose files of an earlier run the runner clears."""
     text = deck_text(hbt, deck)
     try:
-        for stale in folder.glob("npn_op_*.txt"):
-            stale.unlink()
-    except OSError as error:
-        raise pincap.PinCapError(f"{folder}: cannot clear an earlier run ({error})") from None
-    pincap.run_ngspice(folder, text, LISTING)
+        ngspice.run(folder, text, output=LISTING)
+    except ngspice.NgspiceError as error:
+        raise pincap.PinCapError(str(error)) from None
 
 
 def main(argv=None):

@@ -4,22 +4,17 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from duneclamp import files, kit, tlp
+from duneclamp import kit, ngspice, tlp
+from duneclamp.corners import CornerError, model_lines, read_config, read_corners
 
 # Every pin but the one that swings sits at its rail. bias is tied to vdd in
 # the ring, so it sits at the corner's vdd.
 RAILS = {"vdd": "vdd", "vss": 0.0, "iovdd": 3.3, "iovss": 0.0, "bias": "vdd"}
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVE = ("typ", "bcs", "wcs")
 
 # EDGE AND WINDOW
 # The window is 1 us from the start of a 1 ns edge. A string's collector node,
@@ -41,88 +36,20 @@ TAIL = 0.2
 AC_FREQUENCY = 10e6
 
 ITERATIONS = "itl1=200 itl2=100 itl4=20"
-# A singular matrix that gmin stepping mends is only a warning, so it is not listed.
-ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
-                    r"unable to open|could not find a valid modelname|unknown (subckt|model)|"
-                    r"too (few|many) parameters for subcircuit", re.I | re.M)
+ERRORS = ngspice.ERRORS         # read by duneclamp.sweep
 
 
 class PinCapError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    hbt: str = "typ"
-    res: str = "typ"
-    cap: str = "typ"
-
-
 # CONFIGURATION
-
-def _read_toml(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise PinCapError(f"{path}: no such file") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise PinCapError(f"{path}: unreadable ({error})") from None
-
-
-def read_config(path, root="."):
-    """The signoff configuration with its included files merged, as signoff adds them up."""
-    whole = _read_toml(path)
-    included = whole.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        part = _read_toml(Path(root) / name)
-        for key, value in part.items():
-            if isinstance(value, list) and isinstance(whole.get(key), list):
-                whole[key] = whole[key] + value
-            elif key in whole:
-                raise PinCapError(f"{name}: {key} is given twice")
-            else:
-                whole[key] = value
-    if whole.get("kit") != kit.KIT:
-        raise PinCapError(f"{path}: kit is {whole.get('kit')!r}; only {kit.KIT} is supported")
-    return whole
-
 
 def library_cells(config):
     cells = config.get("library", {}).get("cells")
     if not cells or not all(isinstance(name, str) and re.fullmatch(r"\w+", name) for name in cells):
         raise PinCapError("[library] cells must list the cells by name")
     return list(cells)
-
-
-def read_corners(config):
-    corners = []
-    for entry in config.get("corner", []):
-        name = entry.get("name")
-        try:
-            corner = Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("hbt", "typ"), entry.get("res", "typ"), entry.get("cap", "typ"))
-        except (KeyError, TypeError, ValueError) as error:
-            raise PinCapError(f"corner {name}: needs process, vdd and temp ({error})") from None
-        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
-            raise PinCapError(f"corner {name!r}: no usable name")
-        if corner.process not in PROCESSES:
-            raise PinCapError(f"corner {name}: process {corner.process!r} is none of {' '.join(PROCESSES)}")
-        for part in ("hbt", "res", "cap"):
-            if getattr(corner, part) not in PASSIVE:
-                raise PinCapError(f"corner {name}: {part} {getattr(corner, part)!r} is none of {' '.join(PASSIVE)}")
-        if corner.vdd <= 0:
-            raise PinCapError(f"corner {name}: vdd must be above 0")
-        corners.append(corner)
-    if not corners:
-        raise PinCapError("no [[corner]] is given")
-    return corners
 
 
 def rails(corner, ports):
@@ -174,31 +101,6 @@ def check_netlist(path, cell, ports):
 
 # DECKS
 
-def model_lines(corner):
-    folder = kit.kit_root() / "libs.tech/ngspice/models"
-    # The kit's diode corners follow the process at tt, ss and ff only; the
-    # crossed corners take dio_tt, as signoff's own runs do.
-    sections = {
-        "MOSlv": f"mos_{corner.process}",
-        "MOShv": f"mos_{corner.process}",
-        "HBT": f"hbt_{corner.hbt}",
-        "RES": f"res_{corner.res}",
-        "CAP": f"cap_{corner.cap}",
-        "DIO": f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}",
-    }
-    lines = []
-    for part, section in sections.items():
-        path = folder / f"corner{part}.lib"
-        try:
-            text = path.read_text()
-        except OSError:
-            raise PinCapError(f"{path}: kit model library missing") from None
-        if not re.search(rf"^\.lib\s+{section}\s*$", text, re.I | re.M):
-            raise PinCapError(f"{path}: no section {section}")
-        lines.append(f".lib {path} {section}")
-    return lines
-
-
 def _cell_lines(netlist, cell, ports, corner, sources):
     lines = model_lines(corner)
     lines += [f".include {Path(netlist).resolve()}", f".temp {corner.temp:g}", f".options {ITERATIONS} method=gear", ""]
@@ -241,37 +143,12 @@ def ac_deck(netlist, cell, ports, corner, pin, frequency=AC_FREQUENCY):
 
 # NGSPICE
 
-def run_ngspice(folder, deck, output):
-    """Runs the deck with one ngspice thread in its own folder, and returns the output file's text."""
-    folder = Path(folder)
-    root = kit.kit_root()
+def simulate(folder, deck, output, temp):
+    """The text of the output file of one run, which must have run at temp."""
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        for stale in (folder / output, folder / "ngspice.log"):
-            stale.unlink(missing_ok=True)
-        files.write_text(folder / "deck.sp", deck)
-        init = (root / "libs.tech/ngspice/.spiceinit").read_text()
-        files.write_text(folder / ".spiceinit", init + "\nset num_threads=1\n")
-    except (OSError, files.WriteError) as error:
-        raise PinCapError(f"{folder}: cannot prepare the run ({error})") from None
-    if shutil.which("ngspice") is None:
-        raise PinCapError("ngspice is not on PATH")
-
-    # The kit's .spiceinit finds its models and OSDI files through PDK_ROOT and
-    # PDK, and the shell may name another kit, so both are set here.
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    environment |= {"PDK_ROOT": str(root.parent), "PDK": kit.KIT, "OMP_NUM_THREADS": "1"}
-    with (folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    said = ERRORS.search(text)
-    if result.returncode or said:
-        line = text[said.start():].splitlines()[0].strip() if said else f"exit status {result.returncode}"
-        raise PinCapError(f"{folder}: ngspice failed: {line}")
-    if not (folder / output).is_file():
-        raise PinCapError(f"{folder}: ngspice wrote no {output}")
-    return (folder / output).read_text()
+        return ngspice.run(folder, deck, output=output, temp=temp).output
+    except ngspice.NgspiceError as error:
+        raise PinCapError(str(error)) from None
 
 
 def parse_table(text, names, where):
@@ -352,7 +229,7 @@ def capacitance(swing, vdd):
 
 def measure(netlist, cell, ports, corner, pin, folder):
     """Farads of one pin at one corner."""
-    text = run_ngspice(folder, charge_deck(netlist, cell, ports, corner, pin), "swing.txt")
+    text = simulate(folder, charge_deck(netlist, cell, ports, corner, pin), "swing.txt", corner.temp)
     rows = parse_table(text, ["time", f"v(n_{pin})", f"i(v{pin})", "v(n_charge)"], Path(folder) / "swing.txt")
     swing = Swing(*zip(*rows))
     swing.amperes = [-value for value in swing.amperes]
@@ -364,7 +241,7 @@ def measure(netlist, cell, ports, corner, pin, folder):
 
 def measure_ac(netlist, cell, ports, corner, pin, folder, frequency=AC_FREQUENCY):
     """Farads of one pin from Im(Y) / (2 pi f), with the pin at its rail."""
-    text = run_ngspice(folder, ac_deck(netlist, cell, ports, corner, pin, frequency), "admittance.txt")
+    text = simulate(folder, ac_deck(netlist, cell, ports, corner, pin, frequency), "admittance.txt", corner.temp)
     rows = parse_table(text, ["frequency", f"i(v{pin})", f"i(v{pin})"], Path(folder) / "admittance.txt")
     if len(rows) != 1 or abs(rows[0][0] - frequency) > 1e-6 * frequency:
         raise PinCapError(f"{folder}: expected one point at {frequency:g} Hz")
@@ -407,7 +284,7 @@ def main(argv=None):
                 folder = Path(args.output) / task[3].name / args.cell / f"{task[4]}_ac"
                 line += f", {measure_ac(netlist, args.cell, ports, task[3], task[4], folder) * 1e15:.4f} fF at {AC_FREQUENCY:g} Hz"
             print(line)
-    except (PinCapError, kit.KitError) as error:
+    except (PinCapError, CornerError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

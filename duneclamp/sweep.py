@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from duneclamp import cellparams, files, finder, kit, pincap, spice
+from duneclamp import cellparams, files, finder, kit, ngspice, pincap, spice
+from duneclamp.corners import NAMED_CORNERS, PASSIVE, Corner
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 OUTPUT = "leak.txt"
@@ -68,21 +69,6 @@ CELLS = {
 
 
 # CORNERS
-
-PASSIVE = ("typ", "bcs", "wcs")
-NAMED_CORNERS = {"typ": ("typ", "typ"), "slow": ("wcs", "wcs"), "fast": ("bcs", "bcs")}
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    hbt: str
-    res: str
-
-    def models(self, vdd, temp):
-        # MOS devices and diodes stay at tt, since a corner here names the HBT and resistor sections only.
-        return pincap.model_lines(pincap.Corner(self.name, "tt", vdd, temp, self.hbt, self.res))
-
 
 def parse_corners(text):
     corners = []
@@ -390,8 +376,8 @@ def read_point(folder, temp):
 
 def run_point(cell, netlist, point, vdd, folder):
     try:
-        pincap.run_ngspice(folder, deck(cell, netlist, point, vdd), OUTPUT)
-    except pincap.PinCapError as error:
+        ngspice.run(folder, deck(cell, netlist, point, vdd), output=OUTPUT, temp=point.temp)
+    except (ngspice.NgspiceError, kit.KitError) as error:
         return Outcome(point, FAILED, None, str(error))
     return Outcome(point, *read_point(folder, point.temp))
 

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from duneclamp import pincap, sweep
+from duneclamp import ngspice, sweep
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
@@ -23,8 +23,8 @@ def bare_run(deck_folder, folder):
         raise BenchError(f"{deck_folder}: no deck.sp")
     started = time.monotonic()
     try:
-        pincap.run_ngspice(folder, deck.read_text(), sweep.OUTPUT)
-    except pincap.PinCapError as error:
+        ngspice.run(folder, deck.read_text(), output=sweep.OUTPUT)
+    except ngspice.NgspiceError as error:
         raise BenchError(f"{folder}: the bare ngspice run failed ({error})") from None
     return time.monotonic() - started
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from duneclamp import avalanche, kit
+from duneclamp import avalanche, kit, ngspice
 
 CASES = Path("tests/cases/avalanche")
 
@@ -209,7 +209,7 @@ def copied_kit(tmp_path):
     models.mkdir(parents=True)
     for name in ("cornerHBT.lib", "sg13g2_hbt_mod.lib", "cornerRES.lib", "resistors_mod.lib"):
         shutil.copy(kit_models() / name, models / name)
-    shutil.copy(kit.kit_root() / avalanche.SPICEINIT, models.parent / ".spiceinit")
+    shutil.copy(kit.kit_root() / ngspice.SPICEINIT, models.parent / ".spiceinit")
     return tmp_path / "pdk"
 
 
@@ -220,7 +220,7 @@ def test_kit_model_file_missing(copied_kit):
 
 
 def test_spiceinit_missing(copied_kit):
-    (copied_kit / kit.KIT / avalanche.SPICEINIT).unlink()
+    (copied_kit / kit.KIT / ngspice.SPICEINIT).unlink()
     with pytest.raises(avalanche.AvalancheError, match="kit .spiceinit missing"):
         avalanche.measure("rs4", "hbt_bcs", "res_bcs", 125, 1.32, pdk_root=copied_kit)
 

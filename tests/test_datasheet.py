@@ -378,16 +378,24 @@ def test_three_significant_figures(value, text):
 
 
 # RUN RECORD
-def test_tree_state_names_a_file_changed_in_the_work_tree(tmp_path):
+def test_run_record_names_a_changed_file_whole(tmp_path):
     import subprocess
     run = lambda *words: subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True)
     run("init", "-q")
     run("config", "user.email", "ci@example.invalid")
     run("config", "user.name", "ci")
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "pending").write_text("first\n")
+    for name in ("signoff/pending", datasheet.LIBERTY, datasheet.OUTPUT):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
     run("add", ".")
     run("commit", "-qm", "first")
-    assert datasheet.tree_state(tmp_path, "doc/datasheet.md").endswith("(clean)")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                            text=True).stdout.strip()
+    assert datasheet.run_record(tmp_path, tmp_path / datasheet.OUTPUT) == datasheet.Record(f"{commit} (clean)", commit)
+
+    # The datasheet itself is left out, and signoff/pending is the first line
+    # of git status, whose leading space must not cost the path its first letter.
+    (tmp_path / datasheet.OUTPUT).write_text("second\n")
     (tmp_path / "signoff" / "pending").write_text("second\n")
-    assert datasheet.tree_state(tmp_path, "doc/datasheet.md").endswith("uncommitted changes in signoff/pending")
+    record = datasheet.run_record(tmp_path, tmp_path / datasheet.OUTPUT)
+    assert record.tree == f"{commit} with uncommitted changes in signoff/pending"

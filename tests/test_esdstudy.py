@@ -3,11 +3,13 @@ from decimal import Decimal
 
 import pytest
 
-from duneclamp import esdstudy, pincap
+from duneclamp import esdstudy
+from duneclamp.corners import Corner
 from duneclamp.esdstudy import Failed, Point
 
-CORNERS = [pincap.Corner("tt", "tt", 1.2, 25.0), pincap.Corner("slow", "ss", 1.08, 125.0, "wcs", "wcs"),
-           pincap.Corner("fast", "ff", 1.32, -40.0, "bcs", "bcs")]
+CORNERS = [Corner("tt", process="tt", vdd=1.2, temp=25.0),
+           Corner("slow", "wcs", "wcs", process="ss", vdd=1.08, temp=125.0),
+           Corner("fast", "bcs", "bcs", process="ff", vdd=1.32, temp=-40.0)]
 
 # Figures inside every limit, as the post scripts print them
 GOOD = {"leak_ua": "0.5", "v_t1": "2.6", "v_hold": "1.65", "v_peak_low": "1.80", "v_peak_high": "1.85",
@@ -337,3 +339,34 @@ def test_chosen_json_refuses_a_failed_or_missing_leak_run(replace):
         outputs = {run: text for run, text in outputs.items() if run.temp != 75.0}
     with pytest.raises(esdstudy.StudyError, match="leak_clamp at .*, 75 C"):
         esdstudy.chosen_json(outcome(), CORNERS, outputs, RECORD)
+
+
+# RUN RECORD
+
+def test_run_record_names_a_changed_file_whole(tmp_path):
+    import subprocess
+    run = lambda *words: subprocess.run(["git", *words], cwd=tmp_path, check=True, capture_output=True, text=True)
+    run("init", "-q")
+    run("config", "user.email", "ci@example.invalid")
+    run("config", "user.name", "ci")
+    for name in ("signoff/pending", "doc/esd_study.md"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    run("add", ".")
+    run("commit", "-qm", "first")
+    commit = run("rev-parse", "--short", "HEAD").stdout.strip()
+    record = esdstudy.run_record(60.0, 8, tmp_path / "doc/esd_study.md", root=tmp_path)
+    assert (record["command"], record["commit"]) == ("make esd-study", f"{commit} (clean)")
+    assert record["date"] == run("log", "-1", "--format=%cd", "--date=short").stdout.strip()
+
+    # The report itself is left out, and signoff/pending is the first line of
+    # git status, whose leading space must not cost the path its first letter.
+    (tmp_path / "doc/esd_study.md").write_text("second\n")
+    (tmp_path / "signoff" / "pending").write_text("second\n")
+    record = esdstudy.run_record(60.0, 8, tmp_path / "doc/esd_study.md", root=tmp_path)
+    assert record["commit"] == f"{commit} with uncommitted changes in signoff/pending"
+
+
+def test_run_record_outside_a_repository(tmp_path):
+    with pytest.raises(esdstudy.StudyError, match="git rev-parse"):
+        esdstudy.run_record(60.0, 8, tmp_path / "esd_study.md", root=tmp_path)

@@ -4,12 +4,13 @@ from pathlib import Path
 import pytest
 
 from duneclamp import kit, kitbench, kitclamp
+from duneclamp.corners import Corner, MODELS
 from duneclamp.kitbench import KitBenchError, Step
 from duneclamp.kitclamp import KitClampError
 
 CASES = Path("tests/cases/kit")
 SMALL = CASES / "io_small.spi"
-TT = kitbench.Corner("tt", "tt", 25.0, "typ")
+TT = Corner("tt", process="tt", vdd=1.2, temp=25.0)
 
 
 def edited(tmp_path, old, new, count=1):
@@ -271,26 +272,25 @@ def test_deck():
 
 def test_corners():
     found = {corner.name: corner for corner in kitbench.corners()}
-    assert found["slow"] == kitbench.Corner("slow", "ss", 125.0, "wcs")
-    assert found["fast"] == kitbench.Corner("fast", "ff", -40.0, "bcs")
-    models = kit.kit_root() / kitbench.MODELS
-    assert kitbench.library_lines(models, found["fast"]) == [f".lib {models}/cornerMOShv.lib mos_ff",
-                                                              f".lib {models}/cornerRES.lib res_bcs"]
+    assert (found["slow"].process, found["slow"].temp, found["slow"].res) == ("ss", 125.0, "wcs")
+    assert (found["fast"].process, found["fast"].temp, found["fast"].res) == ("ff", -40.0, "bcs")
+    models = kit.kit_root() / MODELS
+    assert kitbench.library_lines(found["fast"]) == [f".lib {models}/cornerMOShv.lib mos_ff",
+                                                      f".lib {models}/cornerRES.lib res_bcs"]
 
 
 def test_corner_section_missing():
-    models = kit.kit_root() / kitbench.MODELS
     with pytest.raises(KitBenchError, match="no section mos_xx for corner odd"):
-        kitbench.library_lines(models, kitbench.Corner("odd", "xx", 25.0, "typ"))
+        kitbench.library_lines(Corner("odd", process="xx", temp=25.0))
 
 
 def test_limits_garbled(tmp_path):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\ntemp = 25\n')
-    with pytest.raises(KitBenchError, match="corner tt lacks or garbles 'process'"):
+    path.write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\ntemp = 25\n')
+    with pytest.raises(KitBenchError, match="corner tt: needs process, vdd and temp"):
         kitbench.corners(path)
     path.write_text("[[corner]\n")
-    with pytest.raises(KitBenchError, match="unreadable limits file"):
+    with pytest.raises(KitBenchError, match="limits.toml: unreadable"):
         kitbench.corners(path)
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from duneclamp import pincap
+from duneclamp.corners import Corner, read_config, read_corners
 from duneclamp.views import liberty
 
 CASES = Path("tests/cases/liberty")
@@ -16,7 +17,7 @@ REVERSED = ["bias", "iovss", "iovdd", "vss", "vdd"]
 
 @pytest.fixture(scope="module")
 def corners():
-    return {corner.name: corner for corner in pincap.read_corners(pincap.read_config(CONFIG))}
+    return {corner.name: corner for corner in read_corners(read_config(CONFIG))}
 
 
 def synthetic(vdd, farads=100e-15, reached=None, drift=0.0, points=2001):
@@ -97,7 +98,7 @@ def test_unequal_pins_in_either_order(corners, tmp_path, name, ports):
 
 
 def test_rails():
-    corner = pincap.Corner("x", "tt", 1.1, 25)
+    corner = Corner("x", process="tt", vdd=1.1, temp=25)
     assert pincap.rails(corner, REVERSED) == {"bias": 1.1, "iovss": 0.0, "iovdd": 3.3, "vss": 0.0, "vdd": 1.1}
     with pytest.raises(pincap.PinCapError, match="no rail is known for pad"):
         pincap.rails(corner, ["vdd", "pad"])
@@ -143,28 +144,6 @@ def test_unparsed_line():
 def test_wrong_header():
     with pytest.raises(pincap.PinCapError, match="expected time v"):
         pincap.parse_table("time i(vvdd)\n0 0\n", ["time", "v(n_vdd)", "i(vvdd)"], "swing.txt")
-
-
-# CONFIGURATION
-
-def test_corners_from_limits():
-    names = [corner.name for corner in pincap.read_corners(pincap.read_config(CONFIG))]
-    assert names == ["tt", "slow", "fast"]
-
-
-def test_wrong_kit():
-    with pytest.raises(pincap.PinCapError, match="kit is 'nokit'"):
-        pincap.read_config(CASES / "nokit.toml")
-
-
-def test_corner_without_vdd():
-    with pytest.raises(pincap.PinCapError, match="corner tt: needs process, vdd and temp"):
-        pincap.read_corners({"corner": [{"name": "tt", "process": "tt", "temp": 25}]})
-
-
-def test_corner_with_unknown_section():
-    with pytest.raises(pincap.PinCapError, match="hbt 'nominal' is none of"):
-        pincap.read_corners({"corner": [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25, "hbt": "nominal"}]})
 
 
 # LIBERTY WRITER
@@ -240,14 +219,14 @@ def test_lef_area():
 
 
 def test_lef_missing(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="no LEF of rs4"):
+    with pytest.raises(liberty.LibertyError, match="no such LEF file"):
         liberty.lef_size(tmp_path / "rs4.lef", "rs4")
 
 
 def test_lef_garbled_size(tmp_path):
     lef = tmp_path / "rs4.lef"
     lef.write_text(Path("lef/rs4.lef").read_text().replace("SIZE 80.000 BY 180.000", "SIZE 80.000 180.000"))
-    with pytest.raises(liberty.LibertyError, match="garbled SIZE"):
+    with pytest.raises(liberty.LibertyError, match="SIZE must read 'SIZE width BY height'"):
         liberty.lef_size(lef, "rs4")
 
 

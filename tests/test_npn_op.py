@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from duneclamp import npnop, pincap
+from duneclamp import ngspice, npnop, pincap
+from duneclamp.corners import Corner, model_lines
 
 # The recorded set in tests/cases/npn_op/hbt_typ is written by hand, five
 # sweep points a file, with the same currents at every temperature.
@@ -117,15 +118,14 @@ def test_beta_against_op(tmp_path):
     row = row_at(read_rows(tmp_path / "npn_op.csv"), "25", 1e-6)
 
     # the forward device of the deck at the row's vbe, solved once
-    corner = pincap.Corner("hbt_typ", "tt", vdd=0.0, temp=25.0)
-    deck = ["* npn13G2 at one forward bias", *pincap.model_lines(corner),
+    deck = ["* npn13G2 at one forward bias", *model_lines(Corner("hbt_typ")),
             f"Vforward forward 0 {row['vbe_v']!r}", "Vbase forward b 0", "Vcollector forward c 0",
             "Vsubstrate forward s 0", "Vemitter e 0 0", "xforward c b e s npn13G2 Nx=1",
             ".options itl1=200 gmin=1e-18 abstol=1e-17 reltol=1e-5", ".temp 25",
             ".control", "set wr_vecnames", "option numdgt=7", "op",
             "let collector_current = i(Vcollector)", "let base_current = i(Vbase)",
             "wrdata op.txt collector_current base_current", ".endc", ".end", ""]
-    text = pincap.run_ngspice(tmp_path / "op", "\n".join(deck), "op.txt")
+    text = ngspice.run(tmp_path / "op", "\n".join(deck), output="op.txt", temp=25).output
     names, values = (line.split() for line in text.splitlines()[:2])
     found = {name: float(value) for name, value in zip(names, values)}
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from duneclamp import benchrun, pincap, tlp
+from duneclamp import benchrun, tlp
+from duneclamp.corners import read_limits
 
 CASES = Path("tests/cases/tlp")
 HAND = Path("tests/cases/benches/rs4_trig_hand.spice")
@@ -338,7 +339,7 @@ def test_v_tlp_against_finer_steps(tmp_path):
     # The coarse pair (50 V and 70 V) puts 1.33 A at about 0.9 of the way, so a
     # swapped sense would read some 40 mV off; the fine list brackets 1.33 A
     # with 0.25 V of amplitude.
-    corner = next(corner for corner in pincap.read_corners(pincap.read_config(benchrun.LIMITS)) if corner.name == "tt")
+    corner = next(corner for corner in read_limits(benchrun.LIMITS) if corner.name == "tt")
     deck = Path("benches/tlp_high.sp").read_text()
     found = {}
     for name, amplitudes in {"coarse": "1 50 70", "fine": "1 68 68.25 68.5 68.75"}.items():

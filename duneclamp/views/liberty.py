@@ -1,12 +1,13 @@
 """Liberty view of the library at each corner: area and pin capacitance of every cell."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from duneclamp import files, kit, pincap
+from duneclamp.corners import CornerError, read_config, read_corners
+from duneclamp.lef import LefError, macro_size
 
 LIBRARY = "dune_clamp"
 
@@ -26,29 +27,11 @@ class CellFigures:
 
 def lef_size(path, cell):
     """(width, height) in um from the SIZE of MACRO cell."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no LEF of {cell}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: unreadable LEF ({error})") from None
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise LibertyError(f"{path}: no MACRO {cell}")
-    sizes = re.findall(r"^\s*SIZE\s+(.*?)\s*;\s*$", macro[1], re.M)
-    if len(sizes) != 1:
-        raise LibertyError(f"{path}: MACRO {cell} has {len(sizes)} SIZE lines")
-    words = sizes[0].split()
-    try:
-        if len(words) != 3 or words[1] != "BY":
-            raise ValueError
-        width, height = float(words[0]), float(words[2])
-    except ValueError:
-        raise LibertyError(f"{path}: garbled SIZE {sizes[0]!r}") from None
-    if width <= 0 or height <= 0:
-        raise LibertyError(f"{path}: SIZE {sizes[0]!r} is empty")
-    return width, height
+        width, height = macro_size(path, cell)
+    except LefError as error:
+        raise LibertyError(str(error)) from None
+    return float(width), float(height)
 
 
 # TEXT
@@ -129,8 +112,8 @@ def _one_path(entry, key, cell):
 
 def build(config_path, output, lef="build/lef", extracted="build/extracted", runs="build/pincap", cores=None,
           leave_out=()):
-    config = pincap.read_config(config_path)
-    corners = pincap.read_corners(config)
+    config = read_config(config_path)
+    corners = read_corners(config)
     cells = drawn_cells(config, leave_out)
 
     sizes, ports, netlists = {}, {}, {}
@@ -173,7 +156,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         written = build(args.config, args.output, args.lef, args.extracted, args.runs, args.cores, args.leave_out)
-    except (LibertyError, pincap.PinCapError, kit.KitError) as error:
+    except (LibertyError, pincap.PinCapError, CornerError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for path in written:
