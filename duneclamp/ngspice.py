@@ -28,7 +28,6 @@ class NgspiceError(Exception):
 
 @dataclass(frozen=True)
 class Run:
-    folder: Path
     log: str                # stdout, then stderr
     output: str | None      # the text of the file the deck writes, when one was named
     seconds: float
@@ -56,13 +55,8 @@ def check_temperature(log, temp):
 
 
 def run(folder, deck, name="deck.sp", output=None, temp=None, extra=None, pdk_root=None):
-    """Runs deck as folder/name with `ngspice -b` and returns its log and output.
-
-    Every file already in folder is removed first. extra gives further files
-    {name: text} to write beside the deck. The run fails on a missing kit or
-    ngspice, a non-zero exit, an error line in the log, a missing output file
-    and, when temp is given, any analysis at another temperature.
-    """
+    """Runs deck as folder/name with `ngspice -b`, beside the files of extra ({name: text}), in a folder cleared
+    of every earlier file. With temp, every analysis must have run at temp."""
     folder = Path(folder)
     try:
         root = kit.kit_root(pdk_root).resolve()
@@ -118,4 +112,4 @@ def run(folder, deck, name="deck.sp", output=None, temp=None, extra=None, pdk_ro
             raise NgspiceError(f"{folder}: ngspice wrote no {output}") from None
         except (OSError, UnicodeDecodeError) as error:
             raise NgspiceError(f"{folder}: unreadable {output} ({error})") from None
-    return Run(folder, log, text, seconds)
+    return Run(log, text, seconds)

@@ -262,18 +262,18 @@ def test_cross_check_ac_rs4(corners, tmp_path):
 def test_cells_without_layout_have_no_liberty(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["drawn", "planned"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
-    assert liberty.drawn_cells(pincap.read_config(config)) == ["drawn"]
+    assert liberty.drawn_cells(read_config(config)) == ["drawn"]
     config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["planned", "drawn"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
-    assert liberty.drawn_cells(pincap.read_config(config)) == ["drawn"]
+    assert liberty.drawn_cells(read_config(config)) == ["drawn"]
     config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["planned"]\n\n[[cell]]\nname = "planned"\nlayout = ""\n')
     with pytest.raises(liberty.LibertyError, match="no cell of the library has a layout"):
-        liberty.drawn_cells(pincap.read_config(config))
+        liberty.drawn_cells(read_config(config))
 
 
 def test_cell_left_out_of_liberty(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text('kit = "ihp-sg13g2"\n[library]\ncells = ["one", "two"]\n')
-    assert liberty.drawn_cells(pincap.read_config(config), ["two"]) == ["one"]
-    assert liberty.drawn_cells(pincap.read_config(config), ["one"]) == ["two"]
+    assert liberty.drawn_cells(read_config(config), ["two"]) == ["one"]
+    assert liberty.drawn_cells(read_config(config), ["one"]) == ["two"]
     with pytest.raises(liberty.LibertyError, match="cannot leave out three"):
-        liberty.drawn_cells(pincap.read_config(config), ["three"])
+        liberty.drawn_cells(read_config(config), ["three"])

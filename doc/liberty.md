@@ -20,7 +20,7 @@ The kit declares its rails as pg_pin groups. We do not, because a capacitance wr
 
 ## Measurement
 
-`duneclamp.pincap` writes one deck for each cell, corner and pin in build/pincap/CORNER/CELL/PIN, beside a copy of the kit's .spiceinit with `num_threads=1`, and runs `ngspice -b` there with PDK=ihp-sg13g2 set in its environment. The runs go side by side, one for each core unless `CORES` is given to make. The deck loads the kit's corner libraries by the corner's process, hbt, res and cap (cornerMOSlv, cornerMOShv, cornerHBT, cornerRES, cornerCAP and cornerDIO) and includes the extracted netlist. The work of a run is bounded by a fixed step and by iteration counts, never by a time-out.
+`duneclamp.pincap` writes one deck for each cell, corner and pin in build/pincap/CORNER/CELL/PIN, and `duneclamp.ngspice` runs it there with `ngspice -b`, beside a copy of the kit's .spiceinit with `num_threads=1` and with PDK=ihp-sg13g2 set in its environment. A run in which any analysis reports a temperature other than the corner's fails. The runs go side by side, one for each core unless `CORES` is given to make. The deck loads the kit's corner libraries by the corner's process, hbt, res and cap (cornerMOSlv, cornerMOShv, cornerHBT, cornerRES, cornerCAP and cornerDIO) and includes the extracted netlist. The work of a run is bounded by a fixed step and by iteration counts, never by a time-out.
 
 The pin's source ramps from 0 V to vdd in 1 ns, starting at 1 ns, while every other pin is held at its level from the table above. ngspice integrates the source's current into a 1 F capacitor, so the charge is summed with the same steps and order as the cell's own charges. Summing the sampled currents instead gave 0.3 % more for rs4 vdd at a 0.1 ns step and 0.7 % more at 0.2 ns, since ngspice restarts with a first-order step at each corner of the edge. The standing current before the edge and at the end of the window is taken out from the middle of the edge on, and C = Q / vdd.
 
