@@ -116,6 +116,8 @@ class LefReader:
             elif keyword == "OBS":
                 macro.obstructions.extend(self.geometry(f"OBS of {inside}"))
             elif keyword == "SIZE":
+                if macro.size is not None:
+                    raise self.error(token.line, f"SIZE given again in {inside}")
                 macro.size = self.size(token)
             elif keyword == "ORIGIN":
                 self.origin(token)

@@ -51,6 +51,7 @@ def test_size_in_a_comment_is_not_read(tmp_path):
     ("MACRO a\n  SIZE 0 BY 20 ;\nEND a\n", "is not a positive size"),
     ("MACRO a\n  SIZE 10 BY 20\nEND a\n", "SIZE statement has no closing ';'"),
     ("MACRO a\n  SIZE 10 BY 20 ;\n", "file ends inside MACRO a"),
+    ("MACRO a\n  SIZE 10 BY 20 ;\n  SIZE 10 BY 20 ;\nEND a\n", "cell.lef:3: SIZE given again in MACRO a"),
     ("", "0 macros (none), expected one"),
     ("MACRO a\nEND a\nMACRO b\nEND b\n", "2 macros (a b), expected one"),
 ])
