@@ -44,7 +44,8 @@ $(HDL21)/.done: | python
 	if [ -x $(HDL21)/bin/python ]; then touch $@; fi
 
 # CELLS
-cells: cells/template.json netlists gds views extracted-own
+# build/npn_op.csv is here so that the model runs as the README gives it right after make cells
+cells: cells/template.json netlists gds views extracted-own build/npn_op.csv
 
 cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.py | $(VENV)/.done
 	$(PY) -m duneclamp.template -o $@
@@ -188,7 +189,7 @@ build/avalanche/rs4.csv: $(AVALANCHE_SOURCES) | $(VENV)/.done
 NPN_OP_SOURCES := benches/npn_op.sp benches/npn_op.py duneclamp/npnop.py duneclamp/pincap.py duneclamp/tlp.py duneclamp/files.py \
   duneclamp/corners.py duneclamp/ngspice.py
 
-# beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from 1 pA to 1 mA at 25, 75 and 125 C,
+# beta, IS, alpha_F and alpha_R of one npn13G2 of Nx=1 from 1 fA to 1 mA at 25, 75 and 125 C,
 # at hbt_typ, hbt_bcs and hbt_wcs, for the analytic model of the strings
 npn-op: build/npn_op.csv
 

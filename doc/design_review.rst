@@ -381,10 +381,10 @@ Findings
      - high
      - Every study and bench run checks ngspice's TEMP line against the
        temperature asked for, with a planted case.
-     - ``tests/test_avalanche.py::test_bad_output`` and
-       ``tests/test_kitclamp.py::test_log_refused`` plant a run at 27 C. The
-       study's runner, duneclamp.benchrun, has no such check yet.
-     - review:F32
+     - ``tests/test_ngspice.py::test_temperature_just_off`` plants runs just
+       off the asked temperature in duneclamp.ngspice, the one runner of the
+       sweep, the benches, the study and the kit bench.
+     - none
    * - F33
      - timed base driver 33
      - With the rs4 string and the diodes the driven cell draws 1.418 uA at

@@ -36,7 +36,10 @@ COLUMNS = ["cell", "corner", "hbt", "res", "temp_c", "vdd_v", "r_ohm", "i_a", "s
 # fixed steps did not reach rs4_trig's point at R = 10 kOhm, 1.8 V, the fast
 # corner and 125 C, which the adaptive stepping reaches. reltol and abstol are
 # tightened because mr4 at 75 C moves by under 0.1 % from 2 kOhm to 34 kOhm.
-OPTIONS = ".options itl1=200 itl2=100 gminsteps=1 srcsteps=1 reltol=1e-6 abstol=1e-15"
+# noopiter skips the first Newton attempt from the junction start voltages,
+# which puts NaN on every node of rs4 at R = 48.77 kOhm, slow and 75 C, after
+# which no stepping recovers (doc/ngspice_warnings.md).
+OPTIONS = ".options itl1=200 itl2=100 gminsteps=1 srcsteps=1 noopiter reltol=1e-6 abstol=1e-15"
 
 # Minimum of the leakage over R in "ESD-Protection Design With Extra
 # Low-Leakage-Current Diode String for RF Circuits in SiGe BiCMOS Process",

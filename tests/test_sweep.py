@@ -238,23 +238,25 @@ def test_extracted_chain_cut():
 
 # REAL SWEEP
 
-def hand_op(folder, netlist, temp, vdd):
-    """Current from vdd of rs4 at typ in one ngspice op, written apart from the sweep."""
+def hand_op(folder, netlist, temp, vdd, section="typ", analysis="op"):
+    """Current from vdd of rs4 in one ngspice run written apart from the sweep, by op or at the end of a dc ramp."""
     models = kit.kit_root() / "libs.tech/ngspice/models"
+    analysis, printed = {"op": ("op", "print -i(v1)"),
+                         "ramp": (f"dc v1 0 {vdd} 0.01", "let ramp = i(v1)\nprint -ramp[length(ramp) - 1]")}[analysis]
     (folder / "hand.sp").write_text("\n".join([
         "* rs4 by hand",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerHBT.lib'} hbt_{section}",
+        f".lib {models / 'cornerRES.lib'} res_{section}",
         f".include {netlist}",
         f".temp {temp}",
         f"v1 vdd 0 {vdd}",
         "v2 iovdd 0 3.3",
         "x1 vdd 0 iovdd 0 vdd rs4",
-        ".control", "set num_threads=1", "option numdgt=7", "op", "print -i(v1)", ".endc", ".end", ""]))
+        ".control", "set num_threads=1", "option numdgt=7", analysis, printed, ".endc", ".end", ""]))
     shutil.copy(kit.kit_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.kit_root().parent))
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    printed = [line for line in result.stdout.splitlines() if line.startswith("-i(v1) = ")]
+    printed = [line for line in result.stdout.splitlines() if line.startswith(("-i(v1) = ", "-ramp[length(ramp) - 1] = "))]
     assert result.returncode == 0 and len(printed) == 1, result.stdout + result.stderr
     return float(printed[0].split("=")[1])
 
@@ -270,3 +272,16 @@ def test_real_sweep(tmp_path):
     netlist = (tmp_path / "rs4/netlists/r8944.spice").resolve()
     amps = hand_op(tmp_path, netlist, 125, 1.32)
     assert math.isclose(float(rows[1]["i_a"]), amps, rel_tol=1e-3)
+
+
+# With ngspice's first Newton attempt this point put NaN on every node and
+# failed; the dc ramp reaches it from 0 V by another path.
+def test_nan_start_point(tmp_path):
+    netlist = tmp_path / "r48770.spice"
+    sweep.write_schematic("rs4", 48770, netlist)
+    corner = sweep.parse_corners("slow")[0]
+    outcome = sweep.run_point("rs4", netlist.resolve(), sweep.Point(corner, 75.0, 48770), 1.32, tmp_path / "op")
+    assert outcome.state == sweep.LEAK, outcome.message
+
+    amps = hand_op(tmp_path, netlist.resolve(), 75, 1.32, section="wcs", analysis="ramp")
+    assert math.isclose(outcome.amps, amps, rel_tol=1e-3)

@@ -32,11 +32,11 @@ The strings are leakage references and trigger strings. An npn13G2 emitter is 0.
 Two commands do all the set-up on a fresh machine:
 
 ```
-make cells   # template, Hdl21 netlists, GDS and views of every cell
+make cells   # template, Hdl21 netlists, GDS and views of every cell, rs4_trig's own extraction, build/npn_op.csv
 make test    # make cells, make lib, pytest, make ring, make avalanche, the committed files against the rebuilt ones, signoff run
 ```
 
-After `make cells`, activate the project's environment with `. .venv/bin/activate` before any of the Python commands below. The plain python on PATH has no matplotlib, which the sweep and the model need.
+After `make cells`, activate the project's environment with `. .venv/bin/activate` before any of the Python commands below. The plain python on PATH has no matplotlib, which the sweep and the model need, and a Python without it stops them with one line that says so before any run.
 
 make builds two environments from PyPI: .venv (klayout, psutil, matplotlib, pytest) and .venv-hdl21 (ihp-hdl21 7.0.0, which pins its own hdl21 and pydantic). If .venv-hdl21 cannot be made, `make cells` says so and the fallback writer `python -m duneclamp.spice` writes the same netlists, but the test that compares the two writers fails.
 
@@ -95,7 +95,8 @@ The project also needs `signoff`, the sign-off command installed on the build ma
 ## Repository
 
 ```
-duneclamp/   template.py kitbands.py stick.py metal.py spice.py cellparams.py kit.py files.py ring.py ownextract.py
+duneclamp/   template.py kitbands.py lef.py stick.py metal.py spice.py cellparams.py kit.py files.py ring.py ownextract.py
+             ngspice.py corners.py record.py
              avalanche.py pincap.py tlp.py benchrun.py npnop.py finder.py sweep.py sweepbench.py model.py
              kitclamp.py kitbench.py esdstudy.py datasheet.py views/ (LEF, Verilog, layout summary, liberty.py)
 cells/       NAME.py NAME.stick NAME.spice template.json
