@@ -55,7 +55,9 @@ benches/npn_op.sp runs six `dc` sweeps in one process, so the message appears on
 
 ## Decision
 
-The message changes no figure beyond the solver's tolerance, so the decks keep the kit's card as it stands and no option of sweep.py, npnop.py or the benches changes. Turning self-heating off would remove the message but move rs4 by up to 0.1 %, away from the kit's model. duneclamp/avalanche.py already accepts the three lines of the message as known lines of a leakage run.
+The message changes no figure beyond the solver's tolerance, so the decks keep the kit's card as it stands. Turning self-heating off would remove the message but move rs4 by up to 0.1 %, away from the kit's model. duneclamp/avalanche.py already accepts the three lines of the message as known lines of a leakage run.
+
+One point did not survive the first Newton attempt. In the model's default range, rs4 at R = 48.77 kOhm, the slow corner and 75 C came out of it with NaN on every node, and neither gmin nor source stepping nor the transient op recovered, so the run failed. The sweep therefore asks for `noopiter`, which starts the operating point at gmin stepping. That point then solves to the current that a dc ramp of the supply from 0 V reaches (tests/test_sweep.py::test_nan_start_point), and every other point of the sweep moves by at most 4.5e-5 of its current (doc/sweep.md, "Solver settings"). The message is still printed, since gmin stepping starts from the same junction voltages.
 
 ## Runs
 
