@@ -51,7 +51,7 @@ cells/template.json: duneclamp/template.py duneclamp/kit.py duneclamp/kitbands.p
 	$(PY) -m duneclamp.template -o $@
 
 # schematic netlists of CELLS
-netlists: $(NETLISTS) cells/rs4_trig.spice
+netlists: $(NETLISTS)
 
 cells/%.spice: cells/%.py duneclamp/cellparams.py duneclamp/spice.py | $(VENV)/.done $(HDL21)/.done
 	if [ -x $(HDL21)/bin/python ]; then \

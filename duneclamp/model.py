@@ -599,18 +599,19 @@ def plot(cell, form, vdd, results, path):
     groups = {}
     for result in results:
         groups.setdefault((result.point.corner.name, result.point.temp), []).append(result)
-    for index, ((corner, temp), group) in enumerate(groups.items()):
-        colour = f"C{index}"
+    styles = sweep.curve_styles(list(groups))
+    for (corner, temp), group in groups.items():
+        style = styles[corner, temp]
         modelled = [(result.point.ohms, result.model.total * scale) for result in group if result.model]
         simulated = [(result.point.ohms, result.spice * scale) for result in group if result.spice is not None]
         refused = len(group) - len(modelled)
         label = f"model, {corner}, {temp:g} C" + (f" ({refused} of {len(group)} refused)" if refused else "")
         if modelled:
-            axes.loglog(*zip(*modelled), color=colour, marker="x", label=label)
+            axes.loglog(*zip(*modelled), color=style["color"], linestyle=style["linestyle"], marker="x", label=label)
         else:
-            axes.plot([], [], color=colour, marker="x", label=label)
+            axes.plot([], [], color=style["color"], linestyle=style["linestyle"], marker="x", label=label)
         if simulated:
-            axes.loglog(*zip(*simulated), color=colour, linestyle="none", marker="o",
+            axes.loglog(*zip(*simulated), color=style["color"], linestyle="none", marker=style["marker"],
                         label=f"ngspice, {corner}, {temp:g} C")
 
     sweep.save_plot(figure, axes, cell, f"{cell} at {vdd:g} V, {form} equations (lines) and ngspice (points)", path,

@@ -506,19 +506,38 @@ def current_unit(amps):
     return (1e6, "uA") if max(amps, default=0.0) >= 1e-6 else (1e9, "nA")
 
 
+# Colour by temperature and dashes and marker by corner, so that no two
+# curves of a plot look alike where matplotlib's ten colours would repeat
+def curve_styles(keys):
+    """{(corner name, temp): matplotlib style} for the curves of one plot."""
+    corners = list(dict.fromkeys(corner for corner, _ in keys))
+    temps = list(dict.fromkeys(temp for _, temp in keys))
+    dashes = ["-", "--", ":", "-."]
+    markers = ["o", "s", "^", "D", "v", "P"]
+    styles = {}
+    for corner, temp in keys:
+        which = corners.index(corner)
+        styles[corner, temp] = {"color": f"C{temps.index(temp) % 10}", "linestyle": dashes[which % len(dashes)],
+                                "marker": markers[(which // len(dashes) + which) % len(markers)]}
+    return styles
+
+
 def plot(cell, vdd, outcomes, path):
     pyplot = plotting("python -m duneclamp.sweep")
     scale, unit = current_unit([outcome.amps for outcome in outcomes if outcome.state == LEAK])
 
     figure, axes = pyplot.subplots(figsize=(8, 5.5))
-    for (corner, temp), group in curves(outcomes).items():
+    groups = curves(outcomes)
+    styles = curve_styles([(corner.name, temp) for corner, temp in groups])
+    for (corner, temp), group in groups.items():
         leak = [(outcome.point.ohms, outcome.amps) for outcome in group if outcome.state == LEAK]
         label = f"{corner.name}, {temp:g} C"
         for state in (CLAMP_ON, FAILED):
             left = resistances_in(group, state)
             if left:
                 label += f"\n  {state} at {', '.join(ohms_text(ohms) for ohms in left)}"
-        axes.loglog([ohms for ohms, _ in leak], [amps * scale for _, amps in leak], marker="o", label=label)
+        axes.loglog([ohms for ohms, _ in leak], [amps * scale for _, amps in leak], label=label,
+                    **styles[corner.name, temp])
 
     save_plot(figure, axes, cell, f"{cell} leakage at {vdd:g} V, clamp-on points left off", path, scale, unit)
     pyplot.close(figure)

@@ -285,3 +285,14 @@ def test_nan_start_point(tmp_path):
 
     amps = hand_op(tmp_path, netlist.resolve(), 75, 1.32, section="wcs", analysis="ramp")
     assert math.isclose(outcome.amps, amps, rel_tol=1e-3)
+
+
+# PLOT STYLES
+
+def test_curve_styles_distinct():
+    keys = [(corner, temp) for corner in ("typ", "slow", "fast", "bcs/typ", "wcs/bcs") for temp in (-40.0, 25.0, 75.0, 125.0)]
+    styles = sweep.curve_styles(keys)
+    assert len({tuple(sorted(style.items())) for style in styles.values()}) == len(keys)
+    assert styles["typ", 25.0]["color"] == styles["fast", 25.0]["color"]
+    assert styles["typ", 25.0]["linestyle"] != styles["fast", 25.0]["linestyle"]
+    assert styles["slow", -40.0]["color"] != styles["slow", 125.0]["color"]
