@@ -24,7 +24,7 @@ TOP = "ring_rows"
 FLIPPED = "~"
 TURNED = "/"
 ROW_PITCH = 300.0   # um, far past the reach of any rule
-DRC_TIMEOUT = 3600  # s, a run on two cores takes a few minutes
+DRC_TIMEOUT = 3600  # s, a run takes 4 to 12 min on one core
 
 # Cells that carry a rail clamp array. The deck's npn13G2.bR counts the
 # emitters of the whole top cell, and one of these holds more than half of
@@ -52,8 +52,6 @@ ROWS = (
     ("sg13g2_Corner", "rs4_trig", "~sg13g2_Corner"),
     ("/sg13g2_Corner", "rs4_trig", "~/sg13g2_Corner"),
     ("sg13g2_IOPadIn", "mr4", "sg13g2_IOPadIOVdd"),
-    ("sg13g2_Corner", "rs4", "~mr4", "~sg13g2_Corner"),
-    ("/sg13g2_Corner", "mr4", "~rs4", "~/sg13g2_Corner"),
 )
 
 
@@ -187,15 +185,16 @@ def emitter_limit(path=None):
         raise RingError(f"{path}: no such DRC rule file") from None
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise RingError(f"{path}: unreadable DRC rule file ({error})") from None
-    value = rules.get("drc_rules", {}).get(EMITTER_RULE) if isinstance(rules, dict) else None
+    table = rules.get("drc_rules") if isinstance(rules, dict) else None
+    value = table.get(EMITTER_RULE) if isinstance(table, dict) else None
     if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
         raise RingError(f"{path}: no positive whole {EMITTER_RULE} in drc_rules (found {value!r})")
     return value
 
 
-# The deck counts EmWind and Activ.mask and nSD.block inside its npn marker;
-# the marker is left out here, and no layout of ours draws that stack
-# anywhere else.
+# The deck counts the stack of EMITTER_LAYERS inside its npn marker only.
+# The marker is left out here. In our cells the count equals the Nx of the
+# npn13G2 PCells.
 def emitters(cell):
     """npn13G2 emitters under a cell, as merged polygons of the emitter layers."""
     layout = cell.layout()
@@ -266,8 +265,16 @@ def run_drc(gds, folder, cores, tables=(), top=TOP, timeout=DRC_TIMEOUT):
     return counts
 
 
+def shape_count(cell):
+    layout = cell.layout()
+    return sum(sum(1 for _ in cell.begin_shapes_rec(layer)) for layer in layout.layer_indexes())
+
+
 def run_all(jobs, output, cores, timeout=DRC_TIMEOUT):
-    """DRC of every (top cell, GDS) in jobs, up to `cores` KLayout processes at once; top cell to counts or error."""
+    """DRC of every (top cell, GDS) in jobs, up to `cores` KLayout processes at once; top cell to counts or error.
+
+    Jobs start in the order given.
+    """
     parallel = max(1, min(cores, len(jobs)))
     each = max(1, cores // parallel)
 
@@ -309,7 +316,7 @@ def main(argv=None):
             raise RingError(f"no row holds any of {' '.join(args.cells)}")
         runs = runs_of(numbered)
         limit = emitter_limit()
-        sources, _ = sources_for([row for _, row in numbered],
+        sources, layouts = sources_for([row for _, row in numbered],
                                  {name: Path("build/gds") / f"{name}.gds" for name in args.cells})
         jobs = []
         counted = {}
@@ -319,8 +326,12 @@ def main(argv=None):
             gds = output / f"{top}.gds"
             with files.replacing(gds) as temporary:
                 layout.write(temporary)
-            jobs.append((top, gds))
-        results = run_all(jobs, output, args.cores, args.timeout)
+            jobs.append((shape_count(layout.cell(top)), top, gds))
+
+        # A run's time grows with its shapes, so the largest start first and
+        # two cores do not end on a long one
+        jobs.sort(key=lambda job: -job[0])
+        results = run_all([(top, gds) for _, top, gds in jobs], output, args.cores, args.timeout)
     except (RingError, kit.KitError, files.WriteError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

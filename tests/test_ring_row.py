@@ -55,7 +55,7 @@ def rails():
 # ROW BUILD AND EXTRACTION
 
 def placements(row):
-    sources = {entry.removeprefix(FLIPPED): source_cell(entry.removeprefix(FLIPPED)) for entry in row}
+    sources = {ring.name_of(entry): source_cell(ring.name_of(entry)) for entry in row}
     return ring.assemble([row], sources)
 
 
@@ -128,6 +128,7 @@ FILLER = "sg13g2_Filler1000"
     pytest.param([VSS, "rs4", FILLER, IN], {"iovdd"}, id="vss-rs4-filler-in"),
     pytest.param([IN, FLIPPED + "rs4", FLIPPED + VSS], {"iovdd"}, id="in-rs4-vss-flipped"),
     pytest.param([VDD, "mr4", "rs4", FLIPPED + "mr4", IN], {"iovdd"}, id="vdd-mr4-rs4-mr4-in"),
+    pytest.param([IN, "mr4", IOVDD], {"iovdd"}, id="in-mr4-iovdd"),
     pytest.param([IN, VSS, VDD], set(), id="kit-only-untied"),
     pytest.param([IN, IOVDD, VSS], {"iovdd"}, id="kit-only-iovdd"),
 ])
