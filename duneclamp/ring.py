@@ -24,12 +24,12 @@ TOP = "ring_rows"
 FLIPPED = "~"
 TURNED = "/"
 ROW_PITCH = 300.0   # um, far past the reach of any rule
-DRC_TIMEOUT = 3600  # s, a run takes 4 to 12 min on one core
+DRC_TIMEOUT = 3600  # s, a run takes 4 to 7 min on one core
 
 # Cells that carry a rail clamp array. The deck's npn13G2.bR counts the
-# emitters of the whole top cell, and one of these holds more than half of
-# its limit, so each row that holds one gets a top cell and a DRC run of
-# its own.
+# emitters of the whole top cell, and rs4_trig alone holds 2284 of the 4000
+# it allows, so each row that holds one of these gets a top cell and a DRC
+# run of its own.
 RAIL_ENTRY = ("rs4_trig", "mr4_trig")
 
 # Our cells beside pad cells and fillers of the kit, beside each other, and
@@ -87,10 +87,6 @@ def boundary_of(cell):
     if box.is_empty():
         raise RingError(f"{cell.name}: no prBoundary, so its width is unknown")
     return box.bbox().to_dtype(cell.layout().dbu)
-
-
-def width_of(cell):
-    return boundary_of(cell).width()
 
 
 def placement(entry, cell, x, y):
@@ -159,7 +155,7 @@ def sources_for(rows, ours):
 # RUNS
 
 def runs_of(numbered_rows):
-    """(top cell, numbered rows) of each DRC run: the rows without a rail-entry cell share one, the others get one each."""
+    """(top cell, numbered rows) of each DRC run: one for the rows without a rail-entry cell, one for each other row."""
     shared = []
     alone = []
     for number, row in numbered_rows:
@@ -316,8 +312,9 @@ def main(argv=None):
             raise RingError(f"no row holds any of {' '.join(args.cells)}")
         runs = runs_of(numbered)
         limit = emitter_limit()
+        # The source cells die with their layouts, so those are kept
         sources, layouts = sources_for([row for _, row in numbered],
-                                 {name: Path("build/gds") / f"{name}.gds" for name in args.cells})
+                                       {name: Path("build/gds") / f"{name}.gds" for name in args.cells})
         jobs = []
         counted = {}
         for top, rows in runs:
