@@ -20,7 +20,7 @@ NETLISTS := $(CELLS:%=cells/%.spice)
 VIEWS := $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/layout/%.txt)
 METAL_REPORTS := build/reports/rs4_trig.metal.txt
 
-.PHONY: all cells netlists gds views extracted-own lib commit-views test pytest ring signoff clean python
+.PHONY: all cells netlists gds views reports extracted-own lib commit-views test pytest ring signoff clean python
 
 all: cells
 
@@ -69,12 +69,16 @@ gds: $(GDS) $(METAL)
 build/gds/%.gds build/metal/%.sp: cells/%.stick cells/template.json duneclamp/stick.py duneclamp/metal.py duneclamp/kit.py duneclamp/files.py | $(VENV)/.done
 	$(PY) -m duneclamp.stick $< -o build/gds/$*.gds --metal build/metal/$*.sp
 
-views: $(VIEWS) $(METAL_REPORTS)
+views: $(VIEWS)
 
 build/lef/%.lef build/verilog/%.v build/layout/%.txt: cells/%.stick build/gds/%.gds duneclamp/views/__init__.py
 	$(PY) -m duneclamp.views $< --gds build/gds/$*.gds -o build
 
-# path resistance of rs4_trig's clamp array, diodes, trigger and Ro to their rails
+# path resistance of rs4_trig's clamp array, diodes, trigger and Ro to their rails;
+# kept out of make cells, because a planted fault that cuts a strap must still build
+# and be caught by the check it is planted for
+reports: $(METAL_REPORTS)
+
 RS4_TRIG_PATHS := 'collectors=vdd:Q_*_*.C' 'emitters=vss:Q_*_*.E' 'diode_pad=vdd:D_*.PAD' 'diode_vss=vss:D_*.VSS' \
   'diode_guard=iovdd:D_*.VDD' 'trigger_gates=vdd:P_*_*.G' 'ro=vss:RO.MINUS' 'string_base=vdd:Q1.B' 'string_top=vdd:R1.MINUS'
 
@@ -103,7 +107,7 @@ lib: netlists gds views extracted-own | $(VENV)/.done
 	  $(foreach cell,$(NO_LIBERTY),--leave-out $(cell))
 
 # copy the rebuilt views over the committed ones
-commit-views: views lib
+commit-views: views reports lib
 	for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef lef/; cp build/verilog/$$cell.v verilog/; cp build/layout/$$cell.txt layout/; \
 	done
@@ -123,11 +127,11 @@ pytest: | $(VENV)/.done $(HDL21)/.done
 ring: gds
 	$(PY) -m duneclamp.ring $(CELLS) -o build/ring
 
-signoff: cells
+signoff: cells reports
 	signoff run signoff/dune_clamp.toml
 
 # lib/ is left to signoff's rebuilt check, which allows 1 % between ngspice runs
-test: cells lib pytest ring avalanche
+test: cells reports lib pytest ring avalanche
 	git diff --stat --exit-code -- cells lef verilog layout reports
 	signoff run signoff/dune_clamp.toml
 

@@ -342,8 +342,11 @@ Findings
        emitters and a marker.
      - medium
      - Each row that holds a rail-entry cell gets its own top cell and DRC run.
-     - make ring with rows of both rail-entry cells, not built.
-     - review:F28
+     - make ring, with ``tests/test_ring.py::test_rail_entry_rows_run_alone``,
+       ``tests/test_ring.py::test_row_with_two_rail_entry_cells_is_refused``
+       and ``tests/test_ring.py::test_every_top_cell_stays_under_the_limit``.
+       Rows of mr4_trig come with that cell (plan:mr4_trig).
+     - none
    * - F29
      - second release 29
      - The CI order put the second configuration "from conv4 on", so mr4_trig's

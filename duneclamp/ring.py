@@ -47,10 +47,8 @@ ROWS = (
     ("~sg13g2_IOPadVss", "rs4", "sg13g2_IOPadIOVss", "~rs4", "sg13g2_IOPadIOVdd"),
     ("sg13g2_Filler200", "~rs4", "sg13g2_Filler10000", "rs4", "~sg13g2_IOPadIn"),
     ("sg13g2_IOPadVss", "mr4", "rs4", "~mr4", "mr4", "sg13g2_Filler200", "~mr4", "~sg13g2_IOPadVdd"),
-    ("sg13g2_IOPadVdd", "rs4_trig", "sg13g2_IOPadVss", "rs4"),
-    ("sg13g2_IOPadIOVss", "~rs4_trig", "sg13g2_IOPadIn"),
-    ("sg13g2_Corner", "rs4_trig", "~sg13g2_Corner"),
-    ("/sg13g2_Corner", "rs4_trig", "~/sg13g2_Corner"),
+    ("sg13g2_Corner", "rs4_trig", "sg13g2_IOPadVss", "rs4"),
+    ("sg13g2_IOPadIOVss", "~rs4_trig", "~/sg13g2_Corner"),
     ("sg13g2_IOPadIn", "mr4", "sg13g2_IOPadIOVdd"),
 )
 

@@ -141,10 +141,10 @@ def test_row_with_two_rail_entry_cells_is_refused(row):
 
 def test_shipped_rows_and_their_runs():
     runs = ring.runs_of(list(enumerate(ring.ROWS, 1)))
-    assert [top for top, _ in runs] == ["ring_rows", "ring_row6", "ring_row7", "ring_row8", "ring_row9"]
+    assert [top for top, _ in runs] == ["ring_rows", "ring_row6", "ring_row7"]
     assert ("sg13g2_IOPadIn", "mr4", "sg13g2_IOPadIOVdd") in ring.ROWS
-    assert ("sg13g2_Corner", "rs4_trig", "~sg13g2_Corner") in ring.ROWS
-    assert ("/sg13g2_Corner", "rs4_trig", "~/sg13g2_Corner") in ring.ROWS
+    assert ("sg13g2_Corner", "rs4_trig", "sg13g2_IOPadVss", "rs4") in ring.ROWS
+    assert ("sg13g2_IOPadIOVss", "~rs4_trig", "~/sg13g2_Corner") in ring.ROWS
     assert any("~rs4_trig" in row and all(name_is_kit(entry) for entry in row if entry != "~rs4_trig")
                for row in ring.ROWS)
 
@@ -234,7 +234,7 @@ def test_every_top_cell_stays_under_the_limit(ours_built, kit_cells):
     for top, rows in ring.runs_of(list(enumerate(ring.ROWS, 1))):
         layout, _ = ring.assemble([row for _, row in rows], sources, top)
         counts[top] = ring.check_emitters(layout.cell(top), ring.emitter_limit())
-    assert counts == {"ring_rows": 4 * 16, "ring_row6": 2288, "ring_row7": 2284, "ring_row8": 2284, "ring_row9": 2284}
+    assert counts == {"ring_rows": 4 * 16, "ring_row6": 2288, "ring_row7": 2284}
 
 
 # Two rs4_trig in one top cell trip the rule, which is why they run apart

@@ -24,7 +24,7 @@ The strings are leakage references and trigger strings. An npn13G2 emitter is 0.
 - LEF: CLASS BLOCK with SYMMETRY X Y, pins on the template's rails, and OBS over the whole cell on every metal and via layer outside the pins, as the kit's pad cells block theirs.
 - Verilog: a wire-level module.
 - layout/NAME.txt: for every layer of the flattened cell, the merged area, the polygon and text counts, the bounding box of its polygons and labels, and the SHA-256 of its merged polygons and labels written out in database units, a sorted line each, so that any move of a shape or label shows in review although GDS is never committed.
-- reports/rs4_trig.metal.txt: the path resistance of rs4_trig's clamp array, diodes, trigger and Ro to their rails (`python -m duneclamp.metal`, made by `make views`), so that a change of the cell's metal shows too.
+- reports/rs4_trig.metal.txt: the path resistance of rs4_trig's clamp array, diodes, trigger and Ro to their rails (`python -m duneclamp.metal`, made by `make reports`, which `make test` runs), so that a change of the cell's metal shows too.
 - lib/dune_clamp_tt.lib, dune_clamp_slow.lib and dune_clamp_fast.lib: area and pin capacitance of rs4 and mr4 at the three corners (doc/liberty.md).
 
 ## Setting up and building
@@ -33,7 +33,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make cells   # template, Hdl21 netlists, GDS and views of every cell, rs4_trig's own extraction, build/npn_op.csv
-make test    # make cells, make lib, pytest, make ring, make avalanche, the committed files against the rebuilt ones, signoff run
+make test    # make cells, make reports, make lib, pytest, make ring, make avalanche, the committed files against the rebuilt ones, signoff run
 ```
 
 After `make cells`, activate the project's environment with `. .venv/bin/activate` before any of the Python commands below. The plain python on PATH has no matplotlib, which the sweep and the model need, and a Python without it stops them with one line that says so before any run.
@@ -48,7 +48,7 @@ The manual of each command is in the document of its subject (see Documents).
 
 | command | does |
 |---|---|
-| `make ring` | every cell in four rows beside the kit's pad cells and fillers, itself and its mirror, under the kit's DRC deck (run_drc.py, all tables but density); any violation fails, because a cell clean alone can break a rule at a joint |
+| `make ring` | every cell in rows beside the kit's pad cells, fillers and sg13g2_Corner, itself and its mirror, under the kit's DRC deck (run_drc.py, all tables but density); each row with a rail-entry cell is a top cell and run of its own, and any violation fails, because a cell clean alone can break a rule at a joint (doc/guard_band.md) |
 | `make lib` | `signoff extract`, then build/lib/dune_clamp_CORNER.lib, with at most `CORES=N` ngspice runs at once |
 | `make commit-views` | copies the rebuilt views in build/ over lef/, verilog/, layout/ and lib/ |
 | `make datasheet` | doc/datasheet.md from signoff's report and the runs below |

@@ -41,3 +41,14 @@ Cases that held in the reviewer's runs: the tie joins the kit band on both sides
 `make ring` runs the kit's DRC deck on rows of our cells beside the kit's pad cells and fillers, beside each other and mirrored (the rows are listed in duneclamp/ring.py), and fails on any violation. The first four rows, of rs4 beside sg13g2_IOPadIn, IOPadVdd, IOPadVss, IOPadIOVss, IOPadIOVdd, Filler200, Filler1000 and Filler10000, beside itself, plain and mirrored, took 5 min 30 s with `--cores 2` (the kit's deck in 2 parts) and found no violation.
 
 The kit's deck also holds a recommended rule, npn13G2.bR, of at most 4000 npn13G2 emitters in a chip. rs4_trig holds 228 devices of Nx=10, 2280 emitters, so a chip stays within the recommendation with one rs4_trig and not with two. `make ring` found it: a row with three rs4_trig gave one npn13G2.bR marker, so the ring's rows now hold rs4_trig once, unflipped, and its mirrored joint is not checked there. The rule stays open for the architecture, which plans rs4_trig and mr4_trig on the same rail (design review F45).
+
+The rows of `make ring` are now split by that rule. Each row that holds a rail-entry cell (rs4_trig, and mr4_trig once it is drawn) is placed in a top cell of its own and checked in a DRC run of its own, and the other rows share one top cell and run. A row with two rail-entry cells is refused before any run, and so is a top cell whose npn13G2 emitters, counted on the layers that the rule counts, exceed the deck's limit of 4000. The runs go in parallel, one core each, the largest first. A run that fails, times out or leaves no readable report fails the target, as a marker does.
+
+| row | cells | top cell |
+|---|---|---|
+| 1 to 5 | rs4 and mr4 beside the kit's pad cells and fillers, themselves and their mirrors | ring_rows |
+| 6 | sg13g2_Corner, rs4_trig, sg13g2_IOPadVss, rs4 | ring_row6 |
+| 7 | sg13g2_IOPadIOVss, mirrored rs4_trig, sg13g2_Corner turned and mirrored | ring_row7 |
+| 8 | sg13g2_IOPadIn, mr4, sg13g2_IOPadIOVdd | ring_rows |
+
+The corners stand as OpenROAD's corner placer sets them in the ORFS ihp-sg13g2 platform's pad steps on a 1 mm die. The south side has sg13g2_Corner at R0 and MY with its pads at R0, so a row meets the corner's right side. The east and west columns meet its top side, which is not the mirror image of its right side because the contact arrays differ, so row 7 takes the corner turned (x and y swapped, `/` in duneclamp/ring.py), as a column sees it. Rows 6 and 7 therefore meet both sides of the corner, with the two edges of rs4_trig. A trial with a row of corners on both sides of rs4_trig, plain and turned, in two more runs was clean as well, and was merged into rows 6 and 7 for time (15 min 30 s for five runs on two cores, `taskset -c 0,1 make ring` at commit a90c003).
