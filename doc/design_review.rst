@@ -15,10 +15,10 @@ plan" and of the reviews that follow it there ("Review of the rail clamps
 under ESD", "Review of the second release" and "Review of the timed base
 driver"), named first plan, rail clamps, second release and timed base driver
 in the From column. F35 and F36 are the two smaller points of the second
-release. F37 to F45 are our own findings, from the second review of the plan
+release. F37 to F46 are our own findings, from the second review of the plan
 (its cases 1 to 5), our review of the change it proposed (change review 1 to
-5), the guard band (G1, G2), the review of the guard strip (R1 to R4) and the
-kit's emitter rule. A finding that several reviews raised is one row, and the
+5), the guard band (G1, G2), the review of the guard strip (R1 to R4), the
+kit's emitter rule and the third review's look at the leakage runs. A finding that several reviews raised is one row, and the
 From column gives the number it had in each.
 
 A row is open while a cell that its fix applies to lacks the test or run, and
@@ -521,9 +521,23 @@ Findings
        chip. rs4_trig holds 2280, so one fits and two do not, while the plan
        puts rs4_trig and mr4_trig on the same rail.
      - medium
-     - None yet for the architecture. The rows of make ring hold rs4_trig once.
+     - None yet for the architecture. make ring gives each row with a
+       rail-entry cell its own top cell and refuses a top cell over the limit.
      - doc/guard_band.md, "Rows of make ring".
      - review:F45
+   * - F46
+     - third review 3, found by the sweep
+     - ngspice's first Newton attempt from the junction start voltages put NaN
+       on every node of rs4 at R = 48.77 kOhm, slow and 75 C, and no stepping
+       recovered, so the model's default range failed at one point.
+     - medium
+     - The sweep asks for noopiter and starts the operating point at gmin
+       stepping, which reaches the dc ramp's current there and moves every
+       other point by at most 4.5e-5.
+     - ``tests/test_sweep.py::test_nan_start_point`` and
+       ``tests/test_commands.py::test_model_as_typed``. doc/sweep.md, "Solver
+       settings".
+     - none
 
 Studies
 -------
