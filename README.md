@@ -50,7 +50,8 @@ The manual of each command is in the document of its subject (see Documents).
 |---|---|
 | `make ring` | every cell in rows beside the kit's pad cells, fillers and sg13g2_Corner, itself and its mirror, under the kit's DRC deck (run_drc.py, all tables but density); each row with a rail-entry cell is a top cell and run of its own, and any violation fails, because a cell clean alone can break a rule at a joint (doc/guard_band.md) |
 | `make lib` | `signoff extract`, then build/lib/dune_clamp_CORNER.lib, with at most `CORES=N` ngspice runs at once |
-| `make commit-views` | copies the rebuilt views in build/ over lef/, verilog/, layout/ and lib/ |
+| `make reports` | build/reports/rs4_trig.metal.txt, the path resistances of rs4_trig's metal |
+| `make commit-views` | copies the rebuilt views in build/ over lef/, verilog/, layout/, reports/ and lib/ |
 | `make datasheet` | doc/datasheet.md from signoff's report and the runs below |
 | `make esd-study` | rs4_trig's 27 design points on the rail-clamp benches, written up in doc/esd_study.md |
 | `make kit-bench` | the kit's sg13g2_IOPadVdd on our benches, about 7 minutes with two ngspice runs at once (`JOBS=N`) |
