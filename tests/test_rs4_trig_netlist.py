@@ -306,6 +306,8 @@ def test_netlist_loads_in_ngspice(tmp_path):
                             text=True, stdin=subprocess.DEVNULL, timeout=300)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output[-2000:]
+    temps = re.findall(r"Doing analysis at TEMP = (\S+)", output)
+    assert temps and all(float(found) == 125 for found in temps), temps
     for refusal in ("error", "unknown subckt", "could not find", "redefinition"):
         assert refusal not in output.lower(), output[-2000:]
     figures = re.findall(r"^leak_ua = (\S+)$", output, re.MULTILINE)

@@ -258,6 +258,8 @@ def hand_op(folder, netlist, temp, vdd, section="typ", analysis="op"):
     result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     printed = [line for line in result.stdout.splitlines() if line.startswith(("-i(v1) = ", "-ramp[length(ramp) - 1] = "))]
     assert result.returncode == 0 and len(printed) == 1, result.stdout + result.stderr
+    temps = re.findall(r"Doing analysis at TEMP = (\S+)", result.stdout)
+    assert temps and all(float(found) == temp for found in temps), temps
     return float(printed[0].split("=")[1])
 
 

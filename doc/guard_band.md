@@ -51,4 +51,4 @@ The rows of `make ring` are now split by that rule. Each row that holds a rail-e
 | 7 | sg13g2_IOPadIOVss, mirrored rs4_trig, sg13g2_Corner turned and mirrored | ring_row7 |
 | 8 | sg13g2_IOPadIn, mr4, sg13g2_IOPadIOVdd | ring_rows |
 
-The corners stand as OpenROAD's corner placer sets them in the ORFS ihp-sg13g2 platform's pad steps on a 1 mm die. The south side has sg13g2_Corner at R0 and MY with its pads at R0, so a row meets the corner's right side. The east and west columns meet its top side, which is not the mirror image of its right side because the contact arrays differ, so row 7 takes the corner turned (x and y swapped, `/` in duneclamp/ring.py), as a column sees it. Rows 6 and 7 therefore meet both sides of the corner, with the two edges of rs4_trig. A trial with a row of corners on both sides of rs4_trig, plain and turned, in two more runs was clean as well, and was merged into rows 6 and 7 for time (15 min 30 s for five runs on two cores, `taskset -c 0,1 make ring` at commit a90c003).
+The corners stand as OpenROAD's corner placer sets them in the ORFS ihp-sg13g2 platform's pad steps on a 1 mm die. The south side has sg13g2_Corner at R0 and MY with its pads at R0, so a row meets the corner's right side. The east and west columns meet its top side, which is not the mirror image of its right side because the contact arrays differ, so row 7 takes the corner turned (x and y swapped, `/` in duneclamp/ring.py), as a column sees it. Rows 6 and 7 therefore meet both sides of the corner, with the two edges of rs4_trig. A trial with a row of corners on both sides of rs4_trig, plain and turned, in two more runs was clean as well, and was merged into rows 6 and 7 for time (15 min 30 s for five runs, `taskset -c 0,1 make ring` at commit a90c003, with a full `make test` of the main checkout running on the machine at the same time).

@@ -97,7 +97,7 @@ python -m duneclamp.model rs4 --r 2k:10M --points 13 --temp 25,75,125 --corner t
 python -m duneclamp.model mr4 --r 2k:10M --points 13 --temp 25,75,125 --corner typ --vdd 1.2 --jobs 2
 ```
 
-at 1.2 V, hbt_typ and res_typ, with ngspice run by the command itself (no build/sweep CSV held these points) and the output in a scratch folder (`-o`). The three runs took 8.5 s, 8.7 s and 25.6 s. Currents are in nA, and the ratio of model to ngspice is given in parentheses. The 75 C and 125 C figures that the earlier table, which stopped at 1 pA, also reached are unchanged.
+at 1.2 V, hbt_typ and res_typ, with ngspice run by the command itself (no build/sweep CSV held these points) and the output in a scratch folder (`-o`). The three runs took 8.5 s, 8.7 s and 25.6 s, with other ngspice and KLayout runs of the same session on the machine beside them. Currents are in nA, and the ratio of model to ngspice is given in parentheses. The 75 C and 125 C figures that the earlier table, which stopped at 1 pA, also reached are unchanged.
 
 rs4:
 
@@ -141,7 +141,7 @@ At 25 C the model reads only 0.07 to 0.14 of ngspice for rs4 and 0.24 for mr4, a
 
 ## Test point
 
-tests/test_model.py makes its own table at hbt_typ and compares the model with one ngspice operating point through duneclamp.sweep's `run_point`, and with the avalanche share of the kit's model at that point from duneclamp.avalanche. It also runs the model over the default range (2 kOhm to 10 MOhm, nine points, 1.32 V) at 25, 75 and 125 C and holds every stage inside the table. The whole file takes about 22 s, most of it in mr4's default range.
+tests/test_model.py makes its own table at hbt_typ and compares the model with one ngspice operating point through duneclamp.sweep's `run_point`, and with the avalanche share of the kit's model at that point from duneclamp.avalanche. It also runs the model over the default range (2 kOhm to 10 MOhm, nine points, 1.32 V) at 25, 75 and 125 C and holds every stage inside the table. The whole file took about 22 s with other runs on the machine beside it, most of it in mr4's default range.
 
 | cell | point | corrected | printed | ngspice | avalanche share | tolerance |
 |---|---|---|---|---|---|---|

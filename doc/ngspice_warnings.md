@@ -61,7 +61,7 @@ One point did not survive the first Newton attempt. In the model's default range
 
 ## Runs
 
-The sweep and npn-op runs were made at commit 5331761 and the deck runs at commit 75b8934, with ngspice 45 and the kit on this machine.
+The sweep and npn-op runs were made at commit 5331761 and the deck runs at commit 75b8934, with ngspice 45 and the kit on this machine. The check of each log's TEMP line against the temperature of its deck was added to the block below afterwards, and the block was run again at commit d404617: every log ran at its temperature, and the message counts and leak figures were those of the table above.
 
 ```
 .venv/bin/python -m duneclamp.sweep rs4 --r 10k:20k --points 2 --temp 125 --corner typ,fast --jobs 2 -o build/nanprobe
@@ -86,6 +86,11 @@ for deck in nan_leak nan_leak_ramp; do for corner in typ bcs; do for heat in 1 0
   ngspice -b run.sp > $deck-$corner-heat$heat.log 2>&1
 done; done; done
 ngspice -b nan_other_devices.sp > other-devices.log 2>&1
+for log in *.log; do
+  want=$(echo $log | sed -n 's/^device-t\(-*[0-9]*\)-.*/\1/p'); want=${want:-125}
+  grep "Doing analysis at TEMP" $log | grep -qv "TEMP = $want.000000" && echo "$log: not at $want C"
+  grep -q "Doing analysis at TEMP = $want.000000" $log || echo "$log: no TEMP line at $want C"
+done
 grep -c "received NaN" *.log
 grep "_leak = " nan_leak*.log
 ```

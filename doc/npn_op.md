@@ -25,4 +25,4 @@ The substrate sits on the collector node in both, so no collector-substrate leak
 
 The script stops without writing the CSV when a run folder lacks a file or a temperature, when a line does not parse, and when a sweep does not cover 1 fA to 1 mA with a rising collector current.
 
-`make npn-op` took 2.2 s at commit 128d3d7 with the 1 pA table and about 2.3 s at commit 75b7a07 with the 1 fA table.
+`make npn-op` took 2.2 s at commit 128d3d7 with the 1 pA table and about 2.3 s at commit 75b7a07 with the 1 fA table, with other runs of the session on the machine beside it.
