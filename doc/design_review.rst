@@ -15,10 +15,11 @@ plan" and of the reviews that follow it there ("Review of the rail clamps
 under ESD", "Review of the second release" and "Review of the timed base
 driver"), named first plan, rail clamps, second release and timed base driver
 in the From column. F35 and F36 are the two smaller points of the second
-release. F37 to F46 are our own findings, from the second review of the plan
+release. F37 to F47 are our own findings, from the second review of the plan
 (its cases 1 to 5), our review of the change it proposed (change review 1 to
 5), the guard band (G1, G2), the review of the guard strip (R1 to R4), the
-kit's emitter rule and the third review's look at the leakage runs. A finding that several reviews raised is one row, and the
+kit's emitter rule, the third review's look at the leakage runs and a report
+on the datasheet. A finding that several reviews raised is one row, and the
 From column gives the number it had in each.
 
 A row is open while a cell that its fix applies to lacks the test or run, and
@@ -537,6 +538,14 @@ Findings
      - ``tests/test_sweep.py::test_nan_start_point`` and
        ``tests/test_commands.py::test_model_as_typed``. doc/sweep.md, "Solver
        settings".
+     - none
+   * - F47
+     - datasheet report
+     - The datasheet gave rs4_trig's pulse rows as met and rated it 2 kV HBM,
+       from a netlist with the ring rails ideal.
+     - high
+     - The rows name that condition, and the rating is withdrawn.
+     - ``tests/test_datasheet.py::test_no_hbm_rating_while_the_cell_edges_miss``
      - none
 
 Studies

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from duneclamp import cellparams, esdstudy, files, kit as kitroot
+from duneclamp import cellparams, esdstudy, files, kit as kitroot, tlp
 from duneclamp.corners import CornerError, read_config as read_signoff_config, read_corners
 from duneclamp.lef import LefError, macro_size
 from duneclamp.record import RecordError, last_commit, relative, tree_state
@@ -84,6 +84,12 @@ HBM_DEVICES = 45
 HBM_KV = 2
 HBM_PEAK_A = Decimal("1.33")
 VCE_RANGE = ("0.4", "2.0")              # V, the npn13G2 model's stated range
+
+# The own extracted netlist holds each ring rail as one ideal node. The drawn
+# cell misses these rows with the rails in place, as the design review found.
+RAILS_IDEAL = "ring rails ideal"
+EDGE_V_TLP = ("2.18", "2.80")           # V at slow, zap at either cell edge (review F25)
+WHOLE_PULSE_V_REV = "1.046"             # V at fast, largest over the negative pulse (review F30)
 
 
 class DatasheetError(Exception):
@@ -664,8 +670,38 @@ def metal_label(sources):
     return "with the cell's metal" if sources.metal else "without the cell's metal"
 
 
+def pulse_title(sources, name):
+    """The title of a clamp row with the conditions of its pulse figures."""
+    title = CLAMP_ROWS[name][0]
+    if name in PULSE_ROWS:
+        return f"{title}, {metal_label(sources)}, {RAILS_IDEAL}"
+    if name == "v_rev":
+        start, end = (round(time * 1e9) for time in tlp.WINDOW)
+        return f"{title}, mean over {start} to {end} ns, {RAILS_IDEAL}"
+    return title
+
+
+def limit_of(sources, name):
+    row = f"{CLAMP}_{name}"
+    if row not in sources.limits:
+        raise DatasheetError(f"{SIGNOFF_CONFIG}: spec row {row} has no limit")
+    _, value, unit = sources.limits[row]
+    return f"{value} {unit}"
+
+
+def edge_misses(sources):
+    v_tlp, v_rev = limit_of(sources, "v_tlp"), limit_of(sources, "v_rev")
+    left, right = EDGE_V_TLP
+    return (f"With the current entering at either cell edge through the cell's own ring rails, v_tlp misses "
+            f"{v_tlp} at every corner (review F25: {left} V and {right} V at slow) and v_rev misses {v_rev} on the "
+            f"own extracted netlist. Over the whole negative pulse v_rev misses {v_rev} at tt and fast "
+            f"(review F30: {WHOLE_PULSE_V_REV} V at fast).")
+
+
 def hbm_rating(sources):
-    """(rated, sentences) of the array's HBM rating."""
+    """(table entry, sentences) of the array's HBM rating."""
+    reason = (f"The array is not rated for {HBM_KV} kV HBM, because v_tlp misses {limit_of(sources, 'v_tlp')} "
+              "with the current entering at either cell edge (review F25).")
     pulses = [clamp_figure(sources, name) for name in PULSE_ROWS]
     broken = [figure for figure in pulses if figure.word != "pass"]
     if broken:
@@ -673,24 +709,15 @@ def hbm_rating(sources):
         for figure in broken:
             words.setdefault(figure.word, []).append(figure.row)
         named = " and ".join(f"{' and '.join(rows)} as {word}" for word, rows in words.items())
-        return False, f"The array has no HBM rating yet, since signoff gives {named}."
-    corners = [corner.name for corner in sources.corners]
-    v_tlp = worst([(corner, pulses[0].values[corner, None]) for corner in corners], "max")
-    v_peak = worst([(corner, max(figure.values[corner, None] for figure in pulses[1:])) for corner in corners], "max")
-    sense, limit, unit = sources.limits[pulses[0].row]
-    held = (f"signoff holds vdd at {volts(v_tlp[1])} V or less at {HBM_PEAK_A} A (worst at {v_tlp[0]}), and v_peak "
-            f"stays at {volts(v_peak[1])} V or less (worst at {v_peak[0]}), inside {limit} {unit} at every corner")
-    if sources.metal:
-        return True, f"With the cell's metal {held}. We therefore rate the array at {HBM_KV} kV HBM."
-    return False, (f"Without the cell's metal {held}. We rate the array only when these hold with its metal, "
-                   "so it has no HBM rating yet.")
+        reason += f" signoff also gives {named}."
+    return "none (review F25)", reason
 
 
 def beside_kit_section(sources, record):
     corners = [corner.name for corner in sources.corners]
     kit, report = sources.kit, sources.report
     leak = {cell: sources.figures[f"{cell}_leak_ua"] for cell in ("rs4", CLAMP)}
-    rated, _ = hbm_rating(sources)
+    rating, _ = hbm_rating(sources)
     sizes = {**sources.sizes, KIT_CELL: sources.kit_size}
     areas = {"rs4": f"{plain(report.areas['rs4'])} um2", CLAMP: f"{plain(report.areas[CLAMP])} um2",
              KIT_CELL: f"{plain(sources.kit_size[0] * sources.kit_size[1])} um2"}
@@ -729,17 +756,14 @@ def beside_kit_section(sources, record):
                       *(worst_text(sources, leak[cell], "nA", Decimal(125)) for cell in ("rs4", CLAMP)),
                       "tt only"]))
     for name in ("v_t1", "v_hold", "v_tlp", "v_peak_low", "v_peak_high", "v_rev"):
-        title, unit = CLAMP_ROWS[name][:2]
-        if name in PULSE_ROWS:
-            title = f"{title}, {metal_label(sources)}"
+        title, unit = pulse_title(sources, name), CLAMP_ROWS[name][1]
         theirs = {"v_tlp": kit_worst("v_tlp"), "v_peak_high": kit_worst("v_peak")}.get(name, "n/a")
         lines.append(row([f"{title}, in {unit}", limit_text(sources, f"{CLAMP}_{name}", unit), "n/a",
                           clamp_worst(name), theirs]))
     lines += [
         row(["area", "none", *(areas[cell] for cell in ("rs4", CLAMP, KIT_CELL))]),
         row(["width", "none", *(width(cell) for cell in ("rs4", CLAMP, KIT_CELL))]),
-        row(["HBM rating", "none", "none, a trigger string", f"{HBM_KV} kV" if rated else "none yet",
-             "not judged here"]),
+        row(["HBM rating", "none", "none, a trigger string", rating, "not judged here"]),
         "",
         "rs4 carries milliamperes, so it has no pulse figures. The kit bench has one list of TLP steps from "
         "1.4 V to 80 V, and its v_peak over the steps up to 1.33 A stands in the high list's row.",
@@ -797,11 +821,10 @@ def clamp_section(sources, record):
         rule(4 + 2 * len(corners)),
     ]
     kit_rows = {"v_peak_high": "v_peak", "v_tlp": "v_tlp", "i_latch_ua": "i_latch_ua"}
-    for name, (title, unit, temp, _) in CLAMP_ROWS.items():
+    for name, (_, unit, temp, _) in CLAMP_ROWS.items():
         figure = clamp_figure(sources, name)
         temp = temp and Decimal(temp)
-        if name in PULSE_ROWS:
-            title = f"{title}, {metal_label(sources)}"
+        title = pulse_title(sources, name)
         if name in kit_rows:
             theirs = [show(kit[kit_rows[name], corner, None], unit) for corner in corners]
         else:
@@ -812,8 +835,8 @@ def clamp_section(sources, record):
     lines.append(row(["vdd at -1.33 A", "none", *(["n/a"] * len(corners)), "n/a", "n/a",
                       *(volts(kit["v_neg", corner, None]) for corner in corners)]))
 
-    lines += ["", *clamp_notes(sources)]
-    rated, rating = hbm_rating(sources)
+    lines += ["", edge_misses(sources), "", *clamp_notes(sources)]
+    _, rating = hbm_rating(sources)
     lines += [
         "",
         "### HBM rating",

@@ -93,14 +93,17 @@ def test_clamp_beside_the_kit(tmp_path):
     assert table_row(text, "run") == ["run", "", "signoff", "signoff", "kit bench"]
     assert table_row(text, "leakage at 125 C, tt, in nA") == [
         "leakage at 125 C, tt, in nA", "max 1000 nA", "451", "552", "13.3"]
-    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, in V")[2:] == ["n/a", "1.930 (slow)",
-                                                                                      "8.760 (slow)"]
-    assert table_row(text, "v_peak, low list, without the cell's metal, in V")[2:] == ["n/a", "1.710 (fast)", "n/a"]
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, ring rails ideal, in V")[2:] == [
+        "n/a", "1.930 (slow)", "8.760 (slow)"]
+    assert table_row(text, "v_peak, low list, without the cell's metal, ring rails ideal, in V")[2:] == [
+        "n/a", "1.710 (fast)", "n/a"]
     assert table_row(text, "v_t1, in V")[1:4] == ["min 1.5 V", "n/a", "2.600 (slow)"]
     assert table_row(text, "area") == ["area", "none", "14400 um2", "172800 um2", "14400 um2"]
     assert table_row(text, "width") == ["width", "none", "1 pitch (80 um)", "12 pitches (960 um)",
                                         "1 pitch (80 um)"]
-    assert table_row(text, "HBM rating")[2:] == ["none, a trigger string", "none yet", "not judged here"]
+    assert table_row(text, "v_rev at -1.33 A, mean over 70 to 90 ns, ring rails ideal, in V")[1:3] == [
+        "max 1.0 V", "n/a"]
+    assert table_row(text, "HBM rating")[2:] == ["none, a trigger string", "none (review F25)", "not judged here"]
 
 
 def test_corners_in_either_order_give_the_same_document(tmp_path):
@@ -117,11 +120,13 @@ def test_corners_in_either_order_give_the_same_document(tmp_path):
 def test_error_row_shows_as_an_error(tmp_path):
     report = report_data(words={"rs4_trig_v_tlp": ("error", SLOW_STOP)})
     text = sheet(tmp_path, values="values_tlp_error.csv", report=report)
-    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal")[2:10] == ["error"] * 5 + ["7.820", "8.760", "6.930"]
-    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, in V")[3] == "error"
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, ring rails ideal")[2:10] == [
+        *["error"] * 5, "7.820", "8.760", "6.930"]
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, ring rails ideal, in V")[3] == "error"
     assert "signoff gives rs4_trig_v_tlp no value at any corner, and its word is error" in text
     assert "at slow, ngspice stopped before the measures" in text
-    assert "The array has no HBM rating yet, since signoff gives rs4_trig_v_tlp as error." in text
+    assert ("The array is not rated for 2 kV HBM, because v_tlp misses 2.0 V with the current entering at either "
+            "cell edge (review F25). signoff also gives rs4_trig_v_tlp as error.") in text
 
 
 def test_missed_row_keeps_its_numbers_beside_signoffs_word(tmp_path):
@@ -130,16 +135,17 @@ def test_missed_row_keeps_its_numbers_beside_signoffs_word(tmp_path):
                                                                    "rs4_trig_v_peak_high,fast,2.05"))
     os.utime(paths["report"])
     text = datasheet.render(datasheet.gather(ROOT, paths), RECORD)
-    assert table_row(text, "v_peak, high list, without the cell's metal")[2:7] == [
+    assert table_row(text, "v_peak, high list, without the cell's metal, ring rails ideal")[2:7] == [
         "1.860", "1.940", "2.050", "2.050 (fast)", "fail"]
-    assert table_row(text, "v_peak, high list, without the cell's metal, in V")[3] == "2.050 (fast), fail"
+    assert table_row(text, "v_peak, high list, without the cell's metal, ring rails ideal, in V")[3] == \
+        "2.050 (fast), fail"
 
 
 def test_row_held_open_keeps_signoffs_word(tmp_path):
     report = report_data("PARTIAL", words={"rs4_trig_v_tlp": ("error", SLOW_STOP)})
     next(item for item in report["checks"]["spec"]["items"] if item["name"] == "rs4_trig_v_tlp")["pending"] = "tool"
     text = sheet(tmp_path, values="values_tlp_error.csv", report=report)
-    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal")[2:7] == ["error"] * 5
+    assert table_row(text, "v_tlp at 1.33 A, without the cell's metal, ring rails ideal")[2:7] == ["error"] * 5
     assert "see build/signoff/dune_clamp/spec/tlp_high/slow/log.txt\". signoff/pending holds the row open." in text
 
 
@@ -157,18 +163,33 @@ def test_metal_statement_follows_the_netlist_header(tmp_path, netlist, says):
     assert f"signoff simulated rs4_trig on {NETLIST}, whose first line {says}" in text
     label = "with the cell's metal" if netlist == "rs4_trig_metal.spice" else "without the cell's metal"
     for title in ("v_tlp at 1.33 A", "v_peak, low list", "v_peak, high list"):
-        assert table_row(text, f"{title}, {label}")
+        assert table_row(text, f"{title}, {label}, ring rails ideal")
 
 
-def test_hbm_rating_needs_the_cell_metal(tmp_path):
-    assert "no HBM rating yet" in sheet(tmp_path)
-    folder = tmp_path / "metal"
-    folder.mkdir()
-    text = sheet(folder, netlist="rs4_trig_metal.spice")
-    assert "With the cell's metal signoff holds vdd at 1.930 V or less at 1.33 A (worst at slow)" in text
-    assert "v_peak stays at 1.970 V or less (worst at fast)" in text
-    assert "We therefore rate the array at 2 kV HBM." in text
-    assert table_row(text, "HBM rating")[3] == "2 kV"
+@pytest.mark.parametrize("netlist", ["rs4_trig_devices.spice", "rs4_trig_metal.spice"])
+def test_no_hbm_rating_while_the_cell_edges_miss(tmp_path, netlist):
+    text = sheet(tmp_path, netlist=netlist)
+    assert ("The array is not rated for 2 kV HBM, because v_tlp misses 2.0 V with the current entering at either "
+            "cell edge (review F25).\n") in text
+    assert "rate the array at" not in text
+    assert table_row(text, "HBM rating")[3] == "none (review F25)"
+
+
+def test_misses_from_the_cell_edges_follow_the_corner_table(tmp_path):
+    lines = sheet(tmp_path).splitlines()
+    statement = lines.index(
+        "With the current entering at either cell edge through the cell's own ring rails, v_tlp misses 2.0 V at "
+        "every corner (review F25: 2.18 V and 2.80 V at slow) and v_rev misses 1.0 V on the own extracted netlist. "
+        "Over the whole negative pulse v_rev misses 1.0 V at tt and fast (review F30: 1.046 V at fast).")
+    assert lines[statement - 2].startswith("| vdd at -1.33 A |")
+    assert lines.index("### Every corner") < statement < lines.index("### HBM rating")
+
+
+def test_pulse_row_without_a_limit_fails(tmp_path):
+    found = datasheet.gather(ROOT, sources(tmp_path))
+    del found.limits["rs4_trig_v_rev"]
+    with pytest.raises(DatasheetError, match="spec row rs4_trig_v_rev has no limit"):
+        datasheet.render(found, RECORD)
 
 
 def test_netlist_changed_since_the_run_fails(tmp_path):

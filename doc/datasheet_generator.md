@@ -14,7 +14,7 @@ The datasheet (doc/datasheet.md) is generated and never edited. `make datasheet`
 | lib/dune_clamp_tt.lib | pin capacitance |
 | lef/CELL.lef | each cell's width in pitches, against signoff's area |
 
-The datasheet names the command and commit of each source. A spec row that signoff gives as an error or a fail shows signoff's word. rs4_trig's v_tlp and v_peak say whether they include the cell's metal, as the first line of the netlist that signoff simulated tells.
+The datasheet names the command and commit of each source. A spec row that signoff gives as an error or a fail shows signoff's word. rs4_trig's v_tlp and v_peak say whether they include the cell's metal, as the first line of the netlist that signoff simulated tells. Its pulse rows also say that the ring rails are ideal nodes in that netlist, and v_rev that it is the mean over 70 to 90 ns. The figures of the drawn cell with the zap at a cell edge and over the whole negative pulse are the design review's (F25, F30), and they are written into the generator. While v_tlp misses its limit from a cell edge, the array carries no HBM rating.
 
 ## Make
 
