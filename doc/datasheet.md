@@ -7,7 +7,7 @@ dune-clamp holds ESD cells for the 1.2 V core rail of a radar chip in IHP SG13G2
 
 rs4 and mr4 are drawn. They are leakage references and trigger strings. An npn13G2 emitter is 0.07 um by 0.9 um, so a string carries milliamperes, not an ESD pulse. The ESD current is carried by the clamp array of a rail-entry cell such as rs4_trig.
 
-The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit f93ae0c (clean) on the layout netlist. The limit is 1 uA at every temperature and corner, and the worst is the highest of the three corners. The signoff column gives signoff's word for the row.
+The leakage is the current from vdd at 1.32 V with bias on vdd, in nA, from the leak bench of `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit e7ab9ce (clean) on the layout netlist. The limit is 1 uA at every temperature and corner, and the worst is the highest of the three corners. The signoff column gives signoff's word for the row.
 
 | cell | temp | tt | slow | fast | worst | signoff |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Area is signoff's figure of the same run and width is the LEF SIZE, in pitches o
 | rs4 | 14400 um2 | 80 um | 1 | 343.4 fF | 545.3 fF | 136.4 fF | 152.7 fF | 28.65 fF |
 | mr4 | 14400 um2 | 80 um | 1 | 265.7 fF | 543.0 fF | 136.5 fF | 153.6 fF | 82.38 fF |
 
-The kit's npn13G2 model has weak avalanche (avc1 and avc2), and its headroom against BVCEO is least at hbt_bcs and 125 C. There, at 1.32 V with res_bcs, rs4 draws 653.3 nA with the kit's model and 653.0 nA with avc1 and avc2 set to 0, so avalanche carries 0.044 % of its leakage (`make avalanche`, build/avalanche/rs4.csv, with its sources as at commit f93ae0c (clean)). The avalanche bench holds rs4 only, so mr4 has no such figure yet.
+The kit's npn13G2 model has weak avalanche (avc1 and avc2), and its headroom against BVCEO is least at hbt_bcs and 125 C. There, at 1.32 V with res_bcs, rs4 draws 653.3 nA with the kit's model and 653.0 nA with avc1 and avc2 set to 0, so avalanche carries 0.044 % of its leakage (`make avalanche`, build/avalanche/rs4.csv, with its sources as at commit e7ab9ce (clean)). The avalanche bench holds rs4 only, so mr4 has no such figure yet.
 
 ## Rail clamp rs4_trig beside rs4 and the kit's sg13g2_IOPadVdd
 
@@ -42,7 +42,7 @@ rs4_trig is drawn 960 um by 180 um, 12 pitches wide. Magic drops the kit's diode
 
 ### Beside sg13g2_IOPadVdd
 
-The signoff run is `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit f93ae0c (clean). The kit bench is `make kit-bench` (build/kit/kit_figures.csv, with its sources as at commit f93ae0c (clean)), and the kit cell's size is its LEF's ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef). A pulse figure is the worst of the three corners, and a figure that signoff gave no value for shows signoff's word.
+The signoff run is `signoff run signoff/dune_clamp.toml --only lvs,spec` (signoff 1.6c, SIGNOFF PARTIAL dune_clamp) with every input as at commit e7ab9ce (clean). The kit bench is `make kit-bench` (build/kit/kit_figures.csv, with its sources as at commit e7ab9ce (clean)), and the kit cell's size is its LEF's ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef). A pulse figure is the worst of the three corners, and a figure that signoff gave no value for shows signoff's word.
 
 | figure | limit | rs4 | rs4_trig | sg13g2_IOPadVdd |
 |---|---|---|---|---|
@@ -53,13 +53,13 @@ The signoff run is `signoff run signoff/dune_clamp.toml --only lvs,spec` (signof
 | leakage at 125 C, worst corner, in nA | max 1000 nA | 653 (fast) | 753 (fast) | tt only |
 | v_t1, in V | min 1.5 V | n/a | 2.597 (slow) | n/a |
 | v_hold at 125 C, in V | min 1.5 V | n/a | 1.533 (fast) | n/a |
-| v_tlp at 1.33 A, with the cell's metal, in V | max 2.0 V | n/a | 1.957 (slow) | 8.762 (slow) |
-| v_peak, low list, with the cell's metal, in V | max 2.0 V | n/a | 1.942 (fast) | n/a |
-| v_peak, high list, with the cell's metal, in V | max 2.0 V | n/a | 1.963 (slow) | 8.774 (slow) |
-| v_rev at -1.33 A, in V | max 1.0 V | n/a | 0.956 (slow) | n/a |
+| v_tlp at 1.33 A, with the cell's metal, ring rails ideal, in V | max 2.0 V | n/a | 1.957 (slow) | 8.762 (slow) |
+| v_peak, low list, with the cell's metal, ring rails ideal, in V | max 2.0 V | n/a | 1.942 (fast) | n/a |
+| v_peak, high list, with the cell's metal, ring rails ideal, in V | max 2.0 V | n/a | 1.963 (slow) | 8.774 (slow) |
+| v_rev at -1.33 A, mean over 70 to 90 ns, ring rails ideal, in V | max 1.0 V | n/a | 0.956 (slow) | n/a |
 | area | none | 14400 um2 | 172800 um2 | 14400 um2 |
 | width | none | 1 pitch (80 um) | 12 pitches (960 um) | 1 pitch (80 um) |
-| HBM rating | none | none, a trigger string | 2 kV | not judged here |
+| HBM rating | none | none, a trigger string | none (review F25) | not judged here |
 
 rs4 carries milliamperes, so it has no pulse figures. The kit bench has one list of TLP steps from 1.4 V to 80 V, and its v_peak over the steps up to 1.33 A stands in the high list's row.
 
@@ -79,12 +79,14 @@ Pulse and DC figures at each corner's temperature and vdd unless the row says ot
 |---|---|---|---|---|---|---|---|---|---|
 | v_t1 | min 1.5 V | 3.157 | 2.597 | 3.229 | 2.597 (slow) | pass | n/a | n/a | n/a |
 | v_hold at 125 C | min 1.5 V | 1.613 | 1.706 | 1.533 | 1.533 (fast) | pass | n/a | n/a | n/a |
-| v_peak, low list, with the cell's metal | max 2.0 V | 1.806 | 1.710 | 1.942 | 1.942 (fast) | pass | n/a | n/a | n/a |
-| v_peak, high list, with the cell's metal | max 2.0 V | 1.883 | 1.963 | 1.924 | 1.963 (slow) | pass | 7.865 | 8.774 | 6.896 |
-| v_tlp at 1.33 A, with the cell's metal | max 2.0 V | 1.878 | 1.957 | 1.748 | 1.957 (slow) | pass | 7.816 | 8.762 | 6.933 |
-| v_rev at -1.33 A | max 1.0 V | 0.917 | 0.956 | 0.880 | 0.956 (slow) | pass | n/a | n/a | n/a |
+| v_peak, low list, with the cell's metal, ring rails ideal | max 2.0 V | 1.806 | 1.710 | 1.942 | 1.942 (fast) | pass | n/a | n/a | n/a |
+| v_peak, high list, with the cell's metal, ring rails ideal | max 2.0 V | 1.883 | 1.963 | 1.924 | 1.963 (slow) | pass | 7.865 | 8.774 | 6.896 |
+| v_tlp at 1.33 A, with the cell's metal, ring rails ideal | max 2.0 V | 1.878 | 1.957 | 1.748 | 1.957 (slow) | pass | 7.816 | 8.762 | 6.933 |
+| v_rev at -1.33 A, mean over 70 to 90 ns, ring rails ideal | max 1.0 V | 0.917 | 0.956 | 0.880 | 0.956 (slow) | pass | n/a | n/a | n/a |
 | i_latch at 1.32 V | max 1000 nA | 0.977 | 409 | 0.937 | 409 (slow) | pass | 0.0157 | 5.63 | 0.000444 |
 | vdd at -1.33 A | none | n/a | n/a | n/a | n/a | n/a | -6.844 | -7.282 | -6.440 |
+
+With the current entering at either cell edge through the cell's own ring rails, v_tlp misses 2.0 V at every corner (review F25: 2.18 V and 2.80 V at slow) and v_rev misses 1.0 V on the own extracted netlist. Over the whole negative pulse v_rev misses 1.0 V at tt and fast (review F30: 1.046 V at fast).
 
 - signoff simulated rs4_trig on build/extracted_own/rs4_trig.spice, whose first line says that it holds the cell's metal network, so its v_tlp and v_peak include the cell's metal resistance.
 - The clamp works outside the model's stated VCE range (0.4 to 2.0 V) on its way to snapback. It triggers through its own avalanche, helped by the string, and v_t1 reaches 3.229 V, above the top of that range.
@@ -94,16 +96,16 @@ Pulse and DC figures at each corner's temperature and vdd unless the row says ot
 
 The plan sizes the array at 45 npn13G2 of Nx=10 or more for 2 kV HBM (1.33 A peak). rs4_trig holds 228, 5.1 times that count, because the array is sized by v_tlp at 1.33 A with metal, not by the count.
 
-With the cell's metal signoff holds vdd at 1.957 V or less at 1.33 A (worst at slow), and v_peak stays at 1.963 V or less (worst at slow), inside 2.0 V at every corner. We therefore rate the array at 2 kV HBM.
+The array is not rated for 2 kV HBM, because v_tlp misses 2.0 V with the current entering at either cell edge (review F25).
 
 ## Runs
 
 | source | command | run |
 |---|---|---|
-| build/signoff/dune_clamp/report.json, build/signoff/dune_clamp/spec/values.csv | `signoff run signoff/dune_clamp.toml --only lvs,spec` | signoff 1.6c, checks lvs and spec, SIGNOFF PARTIAL dune_clamp, every input as at commit f93ae0c (clean) |
-| build/extracted_own/rs4_trig.spice | `make extracted-own` | the netlist that run hashed, as at commit f93ae0c (clean) |
-| build/kit/kit_figures.csv | `make kit-bench` | newer than its sources, as at commit f93ae0c (clean) |
+| build/signoff/dune_clamp/report.json, build/signoff/dune_clamp/spec/values.csv | `signoff run signoff/dune_clamp.toml --only lvs,spec` | signoff 1.6c, checks lvs and spec, SIGNOFF PARTIAL dune_clamp, every input as at commit e7ab9ce (clean) |
+| build/extracted_own/rs4_trig.spice | `make extracted-own` | the netlist that run hashed, as at commit e7ab9ce (clean) |
+| build/kit/kit_figures.csv | `make kit-bench` | newer than its sources, as at commit e7ab9ce (clean) |
 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef | none | the kit's LEF as installed |
-| build/avalanche/rs4.csv | `make avalanche` | newer than its sources, as at commit f93ae0c (clean) |
+| build/avalanche/rs4.csv | `make avalanche` | newer than its sources, as at commit e7ab9ce (clean) |
 | lib/dune_clamp_tt.lib | `make lib`, `make commit-views` | commit a802f10 |
-| doc/datasheet.md | `make datasheet` | commit f93ae0c (clean) |
+| doc/datasheet.md | `make datasheet` | commit e7ab9ce (clean) |
